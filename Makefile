@@ -1,0 +1,31 @@
+RTL_DIR   := rtl
+COSIM_DIR := build/cosim
+
+COSIM_FILES   := wef_calctrl_cosim.sv wef_calctrl.sv sg13g2_lgcp_1.sv
+COSIM_SOURCES := $(RTL_DIR)/wef_calctrl_cosim.sv $(RTL_DIR)/wef_calctrl.sv $(RTL_DIR)/sim/sg13g2_lgcp_1.sv
+COSIM_LIB     := $(COSIM_DIR)/wef_calctrl.so
+
+.PHONY: all cosim test channel clean
+
+all: cosim
+
+cosim: $(COSIM_LIB)
+
+# vlnggen names the library after the first source ending in .v, so a .v stub
+# that includes the SystemVerilog sources is compiled in their place.
+$(COSIM_LIB): $(COSIM_SOURCES)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	for file in $(COSIM_FILES); do echo "\`include \"$$file\""; done > $(COSIM_DIR)/wef_calctrl.v
+	cd $(COSIM_DIR) && ngspice -b vlnggen -- --top-module wef_calctrl_cosim -Wall \
+		+incdir+$(CURDIR)/$(RTL_DIR) +incdir+$(CURDIR)/$(RTL_DIR)/sim wef_calctrl.v > vlnggen.log 2>&1
+	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
+
+test: all
+	python3 -m pytest -q tests
+
+channel: all
+	signoff sim signoff/frontend.toml wake --corner tt --at istray=0 --out build/channel
+
+clean:
+	rm -rf $(COSIM_DIR)

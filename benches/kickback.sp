@@ -1,0 +1,97 @@
+kickback of the comparator core at the tia output at the end of track
+.include ../spice/wef_bias.spice
+.include ../spice/wef_tia.spice
+.include ../spice/wef_trackhold.spice
+.include ../spice/wef_comparator.spice
+.include ../spice/wef_bank.spice
+.include ../spice/wef_core.spice
+.include ../spice/wef_clockgen.spice
+
+.param vdd=1.2
+.param vcm={0.58*vdd}
+.csparam vdd_cs={vdd}
+.csparam vcm_cs={vcm}
+
+vdd vdd 0 {vdd}
+
+* shared clock generator
+vclk clk_src 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
+xclk_buf clk clk_src vdd 0 sg13g2_buf_4
+xlow zero vdd 0 sg13g2_tielo
+xhigh one vdd 0 sg13g2_tiehi
+xclock vdd 0 clk zero clk1 clks trk trkb wef_clockgen
+
+* threshold through 10 kohm, its sign sets the previous decision
+vthp_src thp 0 {vcm}
+vthn_src thn 0 {vcm}
+rthp thp vthp 10k
+rthn thn vthn 10k
+
+* active channel, dark photodiodes
+xbias_a vdd 0 zero ibias_a vocm_a ok_a wef_bias
+xtia_a vdd 0 iinp_a iinn_a tiap_a tian_a vocm_a ibias_a zero zero wef_tia
+ipd_ap iinp_a 0 0.1u
+ipd_an iinn_a 0 0.1u
+cpd_ap iinp_a 0 2p
+cpd_an iinn_a 0 2p
+xcore_a vdd 0 tiap_a tian_a vthp vthn trk trkb zero clk1 clks
++ one zero zero zero zero zero one zero zero zero zero zero q_a qb_a wef_core
+xload_qa q_load_a q_a vdd 0 sg13g2_inv_1
+xload_qba qb_load_a qb_a vdd 0 sg13g2_inv_1
+
+* idle copy, switches track but the comparator never fires
+xbias_i vdd 0 zero ibias_i vocm_i ok_i wef_bias
+xtia_i vdd 0 iinp_i iinn_i tiap_i tian_i vocm_i ibias_i zero zero wef_tia
+ipd_ip iinp_i 0 0.1u
+ipd_in iinn_i 0 0.1u
+cpd_ip iinp_i 0 2p
+cpd_in iinn_i 0 2p
+xcore_i vdd 0 tiap_i tian_i vthp vthn trk trkb zero zero zero
++ one zero zero zero zero zero one zero zero zero zero zero q_i qb_i wef_core
+xload_qi q_load_i q_i vdd 0 sg13g2_inv_1
+xload_qbi qb_load_i qb_i vdd 0 sg13g2_inv_1
+
+.control
+save v(tiap_a) v(tian_a) v(tiap_i) v(tian_i) v(trk) v(q_a)
+let half = vdd_cs/2
+let vp = vcm_cs + 10m
+let vn = vcm_cs - 10m
+let kick_low = 0
+let kick_high = 0
+let decision_low = 0
+let decision_high = 0
+
+* previous decision q = 0, threshold 20 mV above the input
+alter vthp_src dc = $&vp
+alter vthn_src dc = $&vn
+tran 50p 33n
+let disturbance = (v(tiap_a) - v(tian_a)) - (v(tiap_i) - v(tian_i))
+meas tran t_end when v(trk)=$&half fall=2
+meas tran kick_before_low find disturbance at=$&t_end
+let kick_low = kick_before_low
+meas tran q_low find v(q_a) at=$&t_end
+let decision_low = q_low
+
+* previous decision q = 1, threshold 20 mV below the input
+alter vthp_src dc = $&vn
+alter vthn_src dc = $&vp
+tran 50p 33n
+let disturbance = (v(tiap_a) - v(tian_a)) - (v(tiap_i) - v(tian_i))
+meas tran t_end when v(trk)=$&half fall=2
+meas tran kick_before_high find disturbance at=$&t_end
+let kick_high = kick_before_high
+meas tran q_high find v(q_a) at=$&t_end
+let decision_high = q_high
+
+let diff_mv = 1e3*(abs(kick_low) gt abs(kick_high))*abs(kick_low) + 1e3*(abs(kick_low) le abs(kick_high))*abs(kick_high)
+let kick_dep_mv = 1e3*abs(kick_high - kick_low)/2
+let kick_low_mv = kick_low*1e3
+let kick_high_mv = kick_high*1e3
+print decision_low
+print decision_high
+print kick_low_mv
+print kick_high_mv
+print diff_mv
+print kick_dep_mv
+.endc
+.end

@@ -1,0 +1,64 @@
+wake: whole channel from the pd-high operating point to ready and one encoder period
+.include ../spice/wef_bias.spice
+.include ../spice/wef_tia.spice
+.include ../spice/wef_trackhold.spice
+.include ../spice/wef_comparator.spice
+.include ../spice/wef_bank.spice
+.include ../spice/wef_core.spice
+.include ../spice/wef_clockgen.spice
+.include ../spice/wef_logic.spice
+.include ../spice/wef_top.spice
+.include drivers.spice
+
+.param vdd=1.2 istray=0
+.param tclk=4n trel=20n idark=0.1u
+* bench timer in us after ready: led on at 0.1, sine from 0.2, one 500 kHz period
+.param xled=0.2 xend=2.2
+
+vmacro vdd 0 {vdd}
+vbench vddb 0 {vdd}
+xclock vddb 0 clk bench_clock
+xpd vddb 0 pd bench_pd
+
+* the timer runs at 1 V/us once ready is high, so the encoder period follows wake-up
+btimer 0 timer i=1u*(v(ready) > 0.5*vdd ? 1 : 0)
+ctimer timer 0 1p
+
+* threshold, +100 mV on the rising half, -100 mV on the falling half
+bth vth 0 v=pwl(v(timer), 0, 0.1, 1.195, 0.1, 1.205, -0.1, 2.195, -0.1, 2.205, 0.1)
+xthreshold 0 vthp vthn vth bench_threshold
+
+* photodiodes, dark until the timer reaches 0.1, then 1 uA +- 1 uA in antiphase
+vamp iinp iinp_src 0
+vamn iinn iinn_src 0
+cjp iinp 0 2p
+cjn iinn 0 2p
+bcm cm 0 v=pwl(v(timer), 0, {idark}, 0.1, {idark}, 0.2, 1u)
+bsig sig 0 v=(v(timer) < 0.1) ? 0 : (v(timer) < {xled}) ? -2u*(v(timer)-0.1)/0.1 : -2u*cos(pi*(v(timer)-{xled}))
+bdiodep iinp_src 0 i=v(cm) + 0.5*v(sig) + {istray}
+bdioden iinn_src 0 i=v(cm) - 0.5*v(sig)
+
+* replica of one feedback resistor, for the expected decisions
+vrep rep 0 0.1
+xrep rep 0 0 rhigh w=3.7u l=266u
+
+xdut vdd 0 iinp iinn vthp vthn clk pd q qb ready wef_top
+cq q 0 5f
+cqb qb 0 5f
+cready ready 0 5f
+
+.tran 100p 5u
+.csparam trel={trel} xled={xled} xend={xend}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ready) v(q) v(xdut.trk) v(vth) i(vamp) i(vamn) v(timer) i(vmacro) v(xdut.dp0) v(xdut.dp1) v(xdut.dp2) v(xdut.dp3) v(xdut.dp4) v(xdut.dp5) v(xdut.dn0) v(xdut.dn1) v(xdut.dn2) v(xdut.dn3) v(xdut.dn4) v(xdut.dn5) i(vrep)
+stop when v(timer) > 2.21
+run
+meas tran irep find i(vrep) at=10n
+let rf_kohm = -0.1/irep*1e-3
+print rf_kohm trel xled xend
+wrdata wake.dat v(ready) v(q) v(xdut.trk) v(vth) i(vamp) i(vamn) v(timer) i(vmacro) v(xdut.dp0) v(xdut.dp1) v(xdut.dp2) v(xdut.dp3) v(xdut.dp4) v(xdut.dp5) v(xdut.dn0) v(xdut.dn1) v(xdut.dn2) v(xdut.dn3) v(xdut.dn4) v(xdut.dn5)
+.endc
+.end

@@ -1,0 +1,170 @@
+module wef_calctrl (
+    input  logic       clk,
+    input  logic       pd,
+    input  logic       bias_ok,
+    input  logic       q,
+    output logic       cal,
+    output logic       ready,
+    output logic       byp,
+    output logic [5:0] dp,
+    output logic [5:0] dn
+);
+
+    localparam int SETTLE_CYCLES = 28;
+    localparam int BYPASS_CYCLES = 4;
+    localparam logic [5:0] CODE_FIRST = 6'd1;
+    localparam logic [5:0] CODE_LAST = 6'd62;
+
+    typedef enum logic [2:0] {
+        SETTLE,
+        FIRST,
+        SEARCH,
+        CHECK,
+        FINISH,
+        DONE
+    } state_t;
+
+    logic       reset_n;
+    logic [1:0] reset_pipe;
+    logic       sync_reset_n;
+    logic       enable;
+    logic       gate;
+    logic       gclk;
+
+    state_t     state;
+    logic [4:0] settle_count;
+    logic [1:0] sample_count;
+    logic [1:0] votes;
+    logic       direction;
+
+    logic [5:0] moving;
+    logic       last_step;
+    logic       first_majority;
+    logic       flip_majority;
+
+    assign reset_n = bias_ok & ~pd;
+
+    // The gate is also held open by the reset itself, so the synchronizer and
+    // every flop see clock edges while reset is asserted. Verilator starts with
+    // the reset already low and sees no edge, so it relies on those clocks.
+    assign gate = enable | ~sync_reset_n;
+
+    sg13g2_lgcp_1 clock_gate (
+        .GCLK(gclk),
+        .CLK (clk),
+        .GATE(gate)
+    );
+
+    // reset synchronizer
+    always_ff @(posedge gclk or negedge reset_n)
+        if (!reset_n)
+            reset_pipe <= 2'b00;
+        else
+            reset_pipe <= {reset_pipe[0], 1'b1};
+
+    assign sync_reset_n = reset_pipe[1];
+
+    assign moving    = direction ? dp : dn;
+    assign last_step = (moving == CODE_LAST - 6'd1);
+
+    // votes of three, the third being the sample at this edge
+    assign first_majority = (votes + {1'b0, q}) >= 2'd2;
+    assign flip_majority  = (votes + {1'b0, q != direction}) >= 2'd2;
+
+    // q is taken without a synchronizer because the SR latch holds it from
+    // the decision phase through the rising edge of trk
+    always_ff @(posedge gclk or negedge sync_reset_n)
+        if (!sync_reset_n) begin
+            state        <= SETTLE;
+            settle_count <= '0;
+            sample_count <= '0;
+            votes        <= '0;
+            direction    <= 1'b0;
+            dp           <= CODE_FIRST;
+            dn           <= CODE_FIRST;
+            cal          <= 1'b1;
+            ready        <= 1'b0;
+            byp          <= 1'b1;
+            enable       <= 1'b1;
+        end else begin
+            case (state)
+                SETTLE: begin
+                    settle_count <= settle_count + 5'd1;
+                    if (settle_count == 5'(BYPASS_CYCLES - 1))
+                        byp <= 1'b0;
+                    if (settle_count == 5'(SETTLE_CYCLES - 1))
+                        state <= FIRST;
+                end
+
+                FIRST: begin
+                    sample_count <= sample_count + 2'd1;
+                    votes        <= votes + {1'b0, q};
+                    if (sample_count == 2'd2) begin
+                        sample_count <= '0;
+                        votes        <= '0;
+                        direction    <= first_majority;
+                        if (first_majority)
+                            dp <= dp + 6'd1;
+                        else
+                            dn <= dn + 6'd1;
+                        state <= SEARCH;
+                    end
+                end
+
+                SEARCH: begin
+                    if (q == direction) begin
+                        if (direction)
+                            dp <= dp + 6'd1;
+                        else
+                            dn <= dn + 6'd1;
+                        if (last_step) begin
+                            cal   <= 1'b0;
+                            state <= FINISH;
+                        end
+                    end else begin
+                        votes <= 2'd1;
+                        state <= CHECK;
+                    end
+                end
+
+                // a disagreeing sample is voted on at the same code
+                CHECK: begin
+                    sample_count <= sample_count + 2'd1;
+                    votes        <= votes + {1'b0, q != direction};
+                    if (sample_count == 2'd1) begin
+                        sample_count <= '0;
+                        votes        <= '0;
+                        if (flip_majority) begin
+                            cal   <= 1'b0;
+                            state <= FINISH;
+                        end else begin
+                            if (direction)
+                                dp <= dp + 6'd1;
+                            else
+                                dn <= dn + 6'd1;
+                            if (last_step) begin
+                                cal   <= 1'b0;
+                                state <= FINISH;
+                            end else
+                                state <= SEARCH;
+                        end
+                    end
+                end
+
+                // q is decided against the threshold twice before ready
+                FINISH: begin
+                    sample_count <= sample_count + 2'd1;
+                    if (sample_count == 2'd1) begin
+                        sample_count <= '0;
+                        ready        <= 1'b1;
+                        state        <= DONE;
+                    end
+                end
+
+                DONE: enable <= 1'b0;
+
+                default: state <= SETTLE;
+            endcase
+        end
+
+endmodule

@@ -1,0 +1,54 @@
+.subckt wef_bias vdd vss pd ibias vocm bias_ok
+
+* power-down complement
+xpdi_p pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpdi_n pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* beta multiplier, k = 4
+xmp1 nbias pbias vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA at vsg near 0.55 v
+xmp2 pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn1 nbias nbias vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; moderate inversion, long l for output resistance
+xmn2 pbias nbias src vss sg13_lv_nmos w=16u l=1u ng=4 as=3.4p ad=3.4p ps=21.7u pd=21.7u ; four times mn1
+xrs src vss vss rhigh w=1u l=9u ; sets 5 uA at tt
+
+* start-up
+xsu_sw su1 pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsu_pu1 su2 vss su1 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak pull-up near 0.1 uA, well below the sense current
+xsu_pu2 su vss su2 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsu_sense su nbias vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsu_pd su pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsu_kick pbias su vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short l so it is fully off at vgs = 0
+
+* power-down clamps
+xpd_p pbias pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpd_n nbias pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ibias output, 10 uA
+xout_m out1 pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13u pd=13u ; twice mp2
+xout_sw ibias pd out1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* bias_ok current comparator
+xok_m ok1 pbias vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half of mp2
+xok_sw okn pd ok1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* sink near 0.4 uA holds okn low until the reference current flows
+xok_sink1 okn vdd ok2 vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xok_sink2 ok2 vdd ok3 vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xok_sink3 ok3 vdd vss vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xok_pd okn pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xok_i1p okb okn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xok_i1n okb okn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xok_i2p bias_ok okb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xok_i2n bias_ok okb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* vocm divider, 0.58 of vdd
+xvd_sw vtop pd vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xvd_top vtop vocm vss rhigh w=1u l=35u
+xvd_bot vocm vss vss rhigh w=1u l=49u
+
+* estimated wire loads
+cw_pbias pbias vss 5f
+cw_nbias nbias vss 5f
+cw_ibias ibias vss 10f
+cw_vocm vocm vss 10f
+cw_bias_ok bias_ok vss 3f
+.ends wef_bias

@@ -1,0 +1,51 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = [
+    ROOT / "tests" / "logic" / "tb_wef_calctrl.sv",
+    ROOT / "rtl" / "wef_calctrl.sv",
+    ROOT / "rtl" / "sim" / "sg13g2_lgcp_1.sv",
+]
+
+
+def figure(log, name):
+    found = re.findall(rf"^{name} = (\d+)$", log, re.MULTILINE)
+    if len(found) != 1:
+        pytest.fail(f"{name} is missing from the testbench log")
+    return int(found[0])
+
+
+@pytest.fixture(scope="module")
+def log(tmp_path_factory):
+    iverilog = shutil.which("iverilog")
+    vvp = shutil.which("vvp")
+    if iverilog is None or vvp is None:
+        pytest.fail("iverilog and vvp must be on PATH")
+
+    image = tmp_path_factory.mktemp("logic") / "tb_wef_calctrl.vvp"
+    subprocess.run([iverilog, "-g2012", "-o", str(image), *map(str, SOURCES)], check=True)
+    run = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, timeout=60, check=True)
+    return run.stdout
+
+
+def test_bench_completes(log):
+    assert re.search(r"^done$", log, re.MULTILINE)
+    assert figure(log, "runs") >= 300
+
+
+def test_search_matches_reference(log):
+    assert figure(log, "failures") == 0, "\n".join(line for line in log.splitlines() if line.startswith("FAIL"))
+
+
+def test_no_unknown_output_after_reset(log):
+    assert figure(log, "reset_unknowns") == 0
+
+
+def test_noiseless_worst_case_is_counted(log):
+    # a noiseless flip at code 61 makes ready at edge 97, noise only adds to that
+    assert figure(log, "worst_ready_edge") >= 97

@@ -1,0 +1,96 @@
+from pathlib import Path
+
+import pytest
+
+from measure import trim
+
+CASES = Path(__file__).parent / "cases"
+
+
+def linear_trips(lsb_p, lsb_n, base=0.5):
+    trips = {}
+    for dp, dn in trim.code_pairs():
+        trips[(dp, dn)] = base + lsb_p * (dp - 1) - lsb_n * (dn - 1)
+    return trips
+
+
+def test_code_bits_lsb_first():
+    assert trim.code_bits(1) == [1, 0, 0, 0, 0, 0]
+    assert trim.code_bits(62) == [0, 1, 1, 1, 1, 1]
+    with pytest.raises(ValueError):
+        trim.code_bits(64)
+
+
+def test_secant_finds_zero_of_a_line():
+    assert trim.secant_zero(0.0, -2.0, 1.0, 2.0) == pytest.approx(0.5)
+    assert trim.trip_from_points([(9.0, 0.0), (-1e-3, -4e-3), (3e-3, 4e-3)]) == pytest.approx(1e-3)
+    with pytest.raises(ValueError):
+        trim.secant_zero(0.0, 1.0, 1.0, 1.0)
+    with pytest.raises(ValueError):
+        trim.trip_from_points([(0.0, 1.0)])
+
+
+def test_ramp_trip_is_halfway_at_the_flip():
+    inputs = [0.0, 0.1, 0.2, 0.3, 0.4]
+    assert trim.trip_from_ramp(inputs, [0, 0, 0, 1, 1]) == pytest.approx(0.25)
+    with pytest.raises(ValueError):
+        trim.trip_from_ramp(inputs, [1, 1, 0, 0, 0])
+    with pytest.raises(ValueError):
+        trim.trip_from_ramp(inputs, [0, 1, 0, 1, 1])
+    with pytest.raises(ValueError):
+        trim.trip_from_ramp(inputs, [0, 0, 1])
+
+
+def test_figures_of_a_correct_bank():
+    figures = trim.trim_figures(linear_trips(0.9, 1.1))
+    assert figures["range_pos_mv"] == pytest.approx(54.9)
+    assert figures["range_neg_mv"] == pytest.approx(67.1)
+    assert figures["lsb_mv"] == pytest.approx(1.0)
+    assert figures["step_max_mv"] == pytest.approx(1.1)
+    assert figures["step_min_mv"] == pytest.approx(0.9)
+
+
+def test_figures_of_a_wrong_sign_bank_are_negative():
+    figures = trim.trim_figures(linear_trips(-0.9, -0.9))
+    assert figures["range_pos_mv"] == pytest.approx(-54.9)
+    assert figures["range_neg_mv"] == pytest.approx(-54.9)
+    assert figures["lsb_mv"] == pytest.approx(-0.9)
+    assert figures["step_max_mv"] < 0
+
+
+def test_largest_step_in_either_order():
+    trips = linear_trips(1.0, 1.0)
+    trips[(32, 1)] += 1.5
+    trips[(62, 1)] += 1.5
+    trips[(61, 1)] += 1.5
+    assert trim.trim_figures(trips)["step_max_mv"] == pytest.approx(2.5)
+    trips = linear_trips(1.0, 1.0)
+    trips[(1, 2)] -= 1.5
+    trips[(1, 32)] += 1.5
+    assert trim.trim_figures(trips)["step_max_mv"] == pytest.approx(2.5)
+    assert trim.trim_figures(trips)["step_min_mv"] == pytest.approx(-0.5)
+
+
+def test_missing_code_raises():
+    trips = linear_trips(1.0, 1.0)
+    del trips[(1, 62)]
+    with pytest.raises(ValueError):
+        trim.trim_figures(trips)
+
+
+def test_log_gives_trip_between_decisions():
+    text = (CASES / "trim_log_good.txt").read_text()
+    assert trim.trip_from_log(text, 1.2) == pytest.approx(0.0687125)
+    # a wrong decision amid the search must not pass for a trip point
+    bad = text.replace("decision 0.0684 0.0040 8.09E-08", "decision 0.0684 0.0040 1.2")
+    with pytest.raises(ValueError):
+        trim.trip_from_log(bad, 1.2)
+
+
+def test_garbled_or_missing_log_raises():
+    with pytest.raises(ValueError):
+        trim.parse_log((CASES / "trim_log_garbled.txt").read_text())
+    with pytest.raises(ValueError):
+        trim.parse_log("point 0.1 0.2 1.2\n")
+    with pytest.raises(ValueError):
+        trim.trip_from_log("decision 0.1 0.0 1.2\ndecision 0.2 0.0 1.2\n", 1.2)
