@@ -19,8 +19,8 @@ xmt_sw tsw pdb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.25p ad=4.25p ps=26.7
 * the common-mode diode keeps the input common-mode loop through rf below unity gain
 xrxp x1 xcm vss rhigh w=0.5u l=169u ; 500 kohm
 xrxn x2 xcm vss rhigh w=0.5u l=169u
-xm3a x1 xcm vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13u pd=13u
-xm4a x2 xcm vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13u pd=13u
+xm3a x1 xcm vdd vdd sg13_lv_pmos w=5u l=0.5u ng=2 as=1.28p ad=1.28p ps=8.7u pd=8.7u ; same l as m6 so the split tracks m6 over corners; leaves the cmfb half of the load
+xm4a x2 xcm vdd vdd sg13_lv_pmos w=5u l=0.5u ng=2 as=1.28p ad=1.28p ps=8.7u pd=8.7u
 xm3b x1 vcmfb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13u pd=13u ; twice mc4
 xm4b x2 vcmfb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13u pd=13u
 
@@ -46,6 +46,15 @@ xmc2 cref vocm ctail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13u pd
 xmc3 cref cref vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmc4 vcmfb vcmfb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmct ctail ibias vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13u pd=13u ; 20 uA
+
+* start-up: with the output common mode near 0 v the input pair is off and nothing pulls x1 and x2 down,
+* a stable dead state. The sense nmos sees vcs, which sits near 0.58 vdd at the working point and near 0 v
+* in the dead state; only there does the small pmos source pull st high, and st pulls x1 and x2 down until m6 turns on.
+xst1 st vcs vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; some uA at vgs 0.63 v (ss cold), off near 0 v
+xst2 st cref vdd vdd sg13_lv_pmos w=0.4u l=2u as=0.14p ad=0.14p ps=1.48u pd=1.48u ; 0.5 uA mirrored from mc3, 1 uA in the dead state
+xst4 x1 st vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tens of uA once st is high, off at the working point
+xst5 x2 st vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrs_st st pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; st held low in power-down, when cref floats
 
 * feedback
 xrfp tiap iinp vss rhigh w=3.7u l=266u ; 100 kohm, about 1000 um2 for matching
