@@ -5,7 +5,7 @@ COSIM_FILES   := wef_calctrl_cosim.sv wef_calctrl.sv sg13g2_lgcp_1.sv
 COSIM_SOURCES := $(RTL_DIR)/wef_calctrl_cosim.sv $(RTL_DIR)/wef_calctrl.sv $(RTL_DIR)/sim/sg13g2_lgcp_1.sv
 COSIM_LIB     := $(COSIM_DIR)/wef_calctrl.so
 
-.PHONY: all cosim test channel clean
+.PHONY: all cosim deps test channel clean
 
 all: cosim
 
@@ -21,10 +21,13 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 		+incdir+$(CURDIR)/$(RTL_DIR) +incdir+$(CURDIR)/$(RTL_DIR)/sim wef_calctrl.v > vlnggen.log 2>&1
 	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
 
-test: all
+deps:
+	python3 -c "import pytest, numpy" 2>/dev/null || python3 -m pip install -q --root-user-action=ignore pytest numpy
+
+test: all deps
 	python3 -m pytest -q tests
 
-channel: all
+channel: all deps
 	signoff sim signoff/frontend.toml wake --corner tt --at istray=0 --out build/channel
 
 clean:

@@ -36,11 +36,12 @@ vth vth 0 0
 xthreshold 0 vthp vthn vth bench_threshold
 
 * photodiodes, dark then 1 uA each, with the differential ramps split between them
+* a b-source pwl extrapolates its last segment, so each table ends on a flat point far out
 cjp iinp 0 2p
 cjn iinn 0 2p
-bcm cm 0 v=pwl(v(timer), 0, 0.1u, 0.05, 0.1u, 0.15, 1u)
-bafter after 0 v=pwl(v(timer), 0, 0, {xzero+0.08}, 0, {xup}, {-iafter}, {xdown}, {iafter}, {xend}, {-iafter})
-bbefore before 0 v=(v(timer) < {xend}) ? 0 : pwl(v(pulse), 0, {-ibefore}, {ybefore}, {-ibefore}, {ystop}, {ibefore})
+bcm cm 0 v=pwl(v(timer), 0, 0.1u, 0.05, 0.1u, 0.15, 1u, 1e3, 1u)
+bafter after 0 v=pwl(v(timer), 0, 0, {xzero+0.08}, 0, {xup}, {-iafter}, {xdown}, {iafter}, {xend}, {-iafter}, 1e3, {-iafter})
+bbefore before 0 v=(v(timer) < {xend}) ? 0 : pwl(v(pulse), 0, {-ibefore}, {ybefore}, {-ibefore}, {ystop}, {ibefore}, 1e3, {ibefore})
 bdiodep iinp 0 i=v(cm) + 0.5*(v(after) + v(before)) + {istray}
 bdioden iinn 0 i=v(cm) - 0.5*(v(after) + v(before))
 

@@ -106,8 +106,8 @@ Second review of the plan
    * - A2
      - A supply ramp with pd low starts the TIA from 0 V, where the clamps, driven by pd alone, do nothing, so the TIA can hold its dead state while ready rises.
      - blocks function after a supply ramp
-     - The TIA clamps and bypass switches take the internal reset (pd or a low bias_ok) in place of pd. The datasheet states that pd must be held high until vdd is in range.
-     - not run yet: a wake run from a supply ramp is listed as open
+     - The TIA clamps and bypass switches take the internal reset (pd or a low bias_ok) in place of pd, and a start-up branch in the TIA pulls the first stage out of the dead state. The README states that pd must be held high until vdd is in range.
+     - tia_loop operating point at every corner with no nodeset; the wake bench from a 4 us supply ramp with pd low (``tramp``), run outside CI at ss_cold, see the README. The calibration then finishes while vdd is still below its range, which the rule on pd excludes.
    * - A3
      - The residual rows see one point of a trim step at each corner, and no row limits the step itself, so a large LSB can pass while a real part keeps 1.7 mV.
      - degrades residual
@@ -117,9 +117,9 @@ Second review of the plan
      - While cal and trk are both high, vthp and vthn were joined through two track gates and the cal gate, so a filtered threshold source sags by about 36 mV and is still 29 mV low at ready.
      - degrades the first decisions after ready
      - The cal gate conducts only while cal is high and trk is low, so REF+ and REF- sample the threshold and then share charge, with no path between the pins.
-     - wef_trackhold decodes cal and trk itself; no bench with a filtered threshold source has been run yet
+     - threshold_filter bench with 10 kOhm and 10 pF on each threshold pin (project row threshold_at_ready, 1.5 mV). The sag falls to about 2.6 mV, but the error at the first decisions after ready is still 1.7 to 1.8 mV at tt and ss_cold, so the row is open.
    * - A5
      - The IN pair sits at vocm and the REF pair at the threshold common mode, up to 50 mV apart, so the two pairs have different gm and a 100 mV threshold trips at about 117 mV.
      - blocks edge accuracy
-     - Not fixed yet. Bringing vocm out as the reference of the threshold source and narrowing the allowed common-mode difference are the candidate fixes.
-     - still open, listed in signoff/pending
+     - Not fixed yet. Bringing vocm out as the reference of the threshold source and narrowing the allowed common-mode difference, or one shared tail for both pairs, are the candidate fixes.
+     - threshold_cm bench (project row threshold_cm_error, 1.5 mV). The shift reads 5.4 mV at tt, 20 mV at ss_cold and 3.3 mV at ff_hot, so the row is open.
