@@ -62,9 +62,10 @@ meas tran t_cal when v(cal)=$&half fall=1
 let pins = v(vthp) - v(vthn)
 meas tran pins_min min pins from=0 to=$&t_cal
 
-* the sample is read 1 ns ahead of the trk edge, before the clock edge that ends track kicks it through trkb
+* the sample is read 1 ns ahead of the trk edge, before the clock edge that ends track kicks it through trkb;
+* ready rises RELEASE_CYCLES = 8 cycles (128 ns) after cal falls, as in rtl/wef_calctrl.sv
 let refs = v(xcore.refp) - v(xcore.refn)
-let t_ready = t_cal + 32n
+let t_ready = t_cal + 128n
 meas tran t_end1 when v(trk)=$&half fall=1 td=$&t_ready
 meas tran t_end2 when v(trk)=$&half fall=2 td=$&t_ready
 meas tran t_end3 when v(trk)=$&half fall=3 td=$&t_ready

@@ -48,7 +48,7 @@ Review of the plan
    * - 7
      - The edge that ended the search raised ready while Q still held a decision against vocm.
      - blocks valid output at ready
-     - cal falls on the stopping edge, ready rises two cycles later, and the clock gate closes after that.
+     - cal falls on the stopping edge, ready rises eight cycles later (see A4), and the clock gate closes after that.
      - wake bench judges Q from the first track edge after ready, and ``ready_us`` moves to the first right edge if Q is wrong there; ``tests/test_logic.py``
    * - 8
      - A supply ramp with pd low leaves the logic unreset, with a closed clock gate and random codes.
@@ -116,8 +116,8 @@ Second review of the plan
    * - A4
      - While cal and trk are both high, vthp and vthn were joined through two track gates and the cal gate, so a filtered threshold source sags by about 36 mV and is still 29 mV low at ready.
      - degrades the first decisions after ready
-     - The cal gate conducts only while cal is high and trk is low, so REF+ and REF- sample the threshold and then share charge, with no path between the pins.
-     - threshold_filter bench with 10 kOhm and 10 pF on each threshold pin (project row threshold_at_ready, 1.5 mV). The sag falls to about 2.6 mV, but the error at the first decisions after ready is still 1.7 to 1.8 mV at tt and ss_cold, so the row is open.
+     - The cal gate conducts only while cal is high and trk is low, so REF+ and REF- sample the threshold and then share charge, with no path between the pins. That left a sag of about 2.6 mV, still 1.7 to 1.8 mV at ready two cycles after cal, so ready now rises eight cycles (128 ns) after cal falls, which gives the 100 ns filter time to recover.
+     - threshold_filter bench with 10 kOhm and 10 pF on each threshold pin (project row threshold_at_ready, 1.5 mV): 0.71 mV at tt on the schematic (``signoff sim`` of that bench); the CI run gives every corner.
    * - A5
      - The IN pair sits at vocm and the REF pair at the threshold common mode, up to 50 mV apart, so the two pairs have different gm and a 100 mV threshold trips at about 117 mV.
      - blocks edge accuracy

@@ -12,6 +12,10 @@ module wef_calctrl (
 
     localparam int SETTLE_CYCLES = 28;
     localparam int BYPASS_CYCLES = 4;
+    // cycles from the fall of cal to ready: a threshold filtered by 10 kohm and
+    // 10 pF recovers from the calibration sag with 100 ns, so eight cycles
+    // (128 ns) leave it within 0.75 mV where two cycles left 1.8 mV
+    localparam int RELEASE_CYCLES = 8;
     localparam logic [5:0] CODE_FIRST = 6'd1;
     localparam logic [5:0] CODE_LAST = 6'd62;
 
@@ -34,6 +38,7 @@ module wef_calctrl (
     state_t     state;
     logic [4:0] settle_count;
     logic [1:0] sample_count;
+    logic [2:0] release_count;
     logic [1:0] votes;
     logic       direction;
 
@@ -78,6 +83,7 @@ module wef_calctrl (
             state        <= SETTLE;
             settle_count <= '0;
             sample_count <= '0;
+            release_count <= '0;
             votes        <= '0;
             direction    <= 1'b0;
             dp           <= CODE_FIRST;
@@ -151,13 +157,14 @@ module wef_calctrl (
                     end
                 end
 
-                // q is decided against the threshold twice before ready
+                // q is decided against the threshold for RELEASE_CYCLES
+                // cycles before ready, while the threshold pins recover
                 FINISH: begin
-                    sample_count <= sample_count + 2'd1;
-                    if (sample_count == 2'd1) begin
-                        sample_count <= '0;
-                        ready        <= 1'b1;
-                        state        <= DONE;
+                    release_count <= release_count + 3'd1;
+                    if (release_count == 3'(RELEASE_CYCLES - 1)) begin
+                        release_count <= '0;
+                        ready         <= 1'b1;
+                        state         <= DONE;
                     end
                 end
 

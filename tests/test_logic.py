@@ -47,5 +47,6 @@ def test_no_unknown_output_after_reset(log):
 
 
 def test_noiseless_worst_case_is_counted(log):
-    # a noiseless flip at code 61 makes ready at edge 97, noise only adds to that
-    assert figure(log, "worst_ready_edge") >= 97
+    # a noiseless flip at code 61 stops at edge 95 and ready follows eight
+    # edges later, noise only adds to that
+    assert figure(log, "worst_ready_edge") >= 103

@@ -6,6 +6,8 @@ module tb_wef_calctrl;
     localparam real TRACK_HIGH = 4.0;
     localparam real DECISION_AT = 9.0;
     localparam int RANDOM_RUNS = 300;
+    // cycles from the fall of cal to ready
+    localparam int RELEASE = 8;
 
     logic       clk = 1'b0;
     logic       pd;
@@ -170,7 +172,7 @@ module tb_wef_calctrl;
         end
         stop_edge = edge_count + 1;
 
-        repeat (2) @(posedge clk);
+        repeat (RELEASE) @(posedge clk);
         exp_ready  = 1'b1;
         ready_edge = edge_count + 1;
         if (ready_edge > worst_ready_edge)
@@ -294,36 +296,36 @@ module tb_wef_calctrl;
             expect_codes(offset, final_p, final_n);
         end
 
-        // flip on the first step: stop at edge 36, ready at 38
+        // flip on the first step: stop at edge 36, ready RELEASE edges later
         calibrate(1, '0, final_p, final_n);
-        expect_ready_edge(38, "flip on the first step");
+        expect_ready_edge(36 + RELEASE, "flip on the first step");
         calibrate(-1, '0, final_p, final_n);
-        expect_ready_edge(38, "flip on the first step, dn side");
+        expect_ready_edge(36 + RELEASE, "flip on the first step, dn side");
 
-        // counter reaches 62 at edge 93, ready at 95
+        // counter reaches 62 at edge 93
         calibrate(127, '0, final_p, final_n);
-        expect_ready_edge(95, "dp reaches 62");
+        expect_ready_edge(93 + RELEASE, "dp reaches 62");
         calibrate(-127, '0, final_p, final_n);
-        expect_ready_edge(95, "dn reaches 62");
+        expect_ready_edge(93 + RELEASE, "dn reaches 62");
 
-        // flip at code 61 is the latest stop, ready at 97
+        // flip at code 61 is the latest stop, at edge 95
         calibrate(119, '0, final_p, final_n);
         expect_codes(119, final_p, final_n);
-        expect_ready_edge(97, "flip at 61");
+        expect_ready_edge(95 + RELEASE, "flip at 61");
 
         // single noisy sample costs two cycles and no code
         pattern = '0;
         pattern[10] = 1'b1;
         calibrate(81, pattern, final_p, final_n);
         expect_codes(81, final_p, final_n);
-        expect_ready_edge(34 + 42 + 2 + 2, "single noisy sample");
+        expect_ready_edge(34 + 42 + 2 + RELEASE, "single noisy sample");
 
         // noisy sample in the first vote
         pattern = '0;
         pattern[1] = 1'b1;
         calibrate(-81, pattern, final_p, final_n);
         expect_codes(-81, final_p, final_n);
-        expect_ready_edge(34 + 42 + 2, "noise in the first vote");
+        expect_ready_edge(34 + 42 + RELEASE, "noise in the first vote");
 
         // two noisy samples in a row stop the search on sample 10, at code 9
         pattern = '0;
@@ -332,7 +334,7 @@ module tb_wef_calctrl;
         calibrate(81, pattern, final_p, final_n);
         if (final_p != 9 || final_n != 1)
             fail($sformatf("majority flip kept dp=%0d dn=%0d, expected 9 and 1", final_p, final_n));
-        expect_ready_edge(43 + 2, "majority flip");
+        expect_ready_edge(43 + RELEASE, "majority flip");
 
         // random offsets, a third of them with sparse noise
         for (int run = 0; run < RANDOM_RUNS; run++) begin

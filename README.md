@@ -49,7 +49,7 @@ The input convention is I(iinp) minus I(iinn), ±2 uA at full scale. pd must be 
 | wef_top | spice/wef_top.spice | the macro, with the internal reset pd or a low bias_ok |
 | wef_calctrl | rtl/wef_calctrl.sv | reset synchronizer, settle counter, search state machine, two counters 1 to 62, kit clock gate |
 
-The calibration takes the first decision and every candidate flip as a majority of three at the same code, so that a single noisy decision does not end the search.
+The calibration takes the first decision and every candidate flip as a majority of three at the same code, so that a single noisy decision does not end the search. ready rises eight comparator cycles (128 ns) after cal falls, so that a threshold filtered by 10 kOhm and 10 pF on each pin has recovered from the charge that calibration took from it.
 
 ## Getting started
 
