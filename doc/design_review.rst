@@ -107,7 +107,7 @@ Second review of the plan
      - A supply ramp with pd low starts the TIA from 0 V, where the clamps, driven by pd alone, do nothing, so the TIA can hold its dead state while ready rises.
      - blocks function after a supply ramp
      - The TIA clamps and bypass switches take the internal reset (pd or a low bias_ok) in place of pd, and a start-up branch in the TIA pulls the first stage out of the dead state. The README states that pd must be held high until vdd is in range.
-     - tia_loop operating point at every corner with no nodeset; the wake bench from a 4 us supply ramp with pd low (``tramp``), run outside CI at ss_cold, see the README. The calibration then finishes while vdd is still below its range, which the rule on pd excludes.
+     - tia_loop operating point at every corner with no nodeset; the wake bench from a 4 us supply ramp with pd low (``tramp``), run outside CI at ss_cold, see the README: no dead state, but the calibration finishes while vdd is still ramping and keeps codes (1 and 8) that leave 34 of 101 samples wrong. The rule on pd excludes this use; a supply detector is not built, so the case stays open and is listed in signoff/pending (supply_ramp_wake).
    * - A3
      - The residual rows see one point of a trim step at each corner, and no row limits the step itself, so a large LSB can pass while a real part keeps 1.7 mV.
      - degrades residual

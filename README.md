@@ -70,7 +70,7 @@ Longer runs outside CI:
 signoff sim signoff/frontend.toml wake --corner ss_cold --at istray=2e-7 --at tramp=4e-6 --at trel=1e-9
 ```
 
-runs the whole channel from a 4 us supply ramp with pd low.
+runs the whole channel from a 4 us supply ramp with pd low. Run once on the schematic at ss_cold (outside CI, one thread): no dead state, calibration converged with ready at 3.26 us, but it finished while vdd was still ramping, so the codes it kept (1 and 8, against 51 and 1 from the pd-high start) left 34 of 101 samples wrong, all where the signal was above about 80% of full scale. This is why pd must be held high until vdd is in range; a supply detector that would hold the internal reset is not built, and the case is listed in signoff/pending as supply_ramp_wake.
 
 ## Open items
 
