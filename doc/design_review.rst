@@ -121,5 +121,5 @@ Second review of the plan
    * - A5
      - The IN pair sits at vocm and the REF pair at the threshold common mode, up to 50 mV apart, so the two pairs have different gm and a 100 mV threshold trips at about 117 mV.
      - blocks edge accuracy
-     - Not fixed yet. Bringing vocm out as the reference of the threshold source and narrowing the allowed common-mode difference, or one shared tail for both pairs, are the candidate fixes.
+     - Not fixed yet. A cross-connected quad was tried and dropped (doc/notes, threshold common mode). Tails with a biased current source, or vocm brought out as the reference of the threshold source with a narrower common-mode range, are the candidate fixes.
      - threshold_cm bench (project row threshold_cm_error, 1.5 mV). The shift reads 5.4 mV at tt, 20 mV at ss_cold and 3.3 mV at ff_hot, so the row is open.

@@ -108,10 +108,12 @@ trip point of the core at codes {dp} and {dn}
 .csparam vcm_cs={{vcm}}
 vdd vdd 0 {{vdd}}
 
-* clock through a kit buffer, decision from 4.6 ns
+* clock through a kit buffer; the reset, released at 1 ns through a kit buffer, starts the
+* clock generator in one phase at every corner, so clk1 rises near 5 ns and stays high past 12 ns
 vclk clk_src 0 pulse(0 {{vdd}} 0.5n 50p 50p 1.95n 4n)
 xclk_buf clk clk_src vdd 0 sg13g2_buf_4
-xrst_low rst vdd 0 sg13g2_tielo
+vrst rst_src 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)
+xrst_buf rst rst_src vdd 0 sg13g2_buf_1
 xclock vdd 0 clk rst clk1 clks trk trkb wef_clockgen
 
 * input and threshold through 10 kohm
@@ -150,13 +152,14 @@ let vp = vcm_cs + {x}/2
 let vn = vcm_cs - {x}/2
 alter vsp dc = $&vp
 alter vsn dc = $&vn
-tran 50p 7n
+* q is read near the end of the clk1 phase, since a decision takes about 2 ns at ss_cold
+tran 50p 12n
 let common = (v(xcore.lp) + v(xcore.ln))/2
 let split = v(xcore.lp) - v(xcore.ln)
 let level = 0.6*vdd_cs
 meas tran t_level when common=$&level fall=1 td=4n
 meas tran f_run find split at=$&t_level
-meas tran q_run find v(q) at=6.9n
+meas tran q_run find v(q) at=11.9n
 let {store} = f_run
 let qv = q_run
 echo "{tag} $&{x} $&f_run $&q_run"
