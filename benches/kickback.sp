@@ -21,6 +21,12 @@ xlow zero vdd 0 sg13g2_tielo
 xhigh one vdd 0 sg13g2_tiehi
 xclock vdd 0 clk zero clk1 clks trk trkb wef_clockgen
 
+* power-down released at 1 ns through a kit buffer: the bench starts from the pd-high operating
+* point, as the wake bench does (Rf bypass released with it), since with pd low the operating point of the two channels
+* did not converge at ss_cold; the kick is read after 400 ns, when bias and TIA have settled
+vpd pd_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+xpd_buf pd pd_src vdd 0 sg13g2_buf_4
+
 * threshold through 10 kohm, its sign sets the previous decision
 vthp_src thp 0 {vcm}
 vthn_src thn 0 {vcm}
@@ -28,8 +34,8 @@ rthp thp vthp 10k
 rthn thn vthn 10k
 
 * active channel, dark photodiodes
-xbias_a vdd 0 zero ibias_a vocm_a ok_a wef_bias
-xtia_a vdd 0 iinp_a iinn_a tiap_a tian_a vocm_a ibias_a zero zero wef_tia
+xbias_a vdd 0 pd ibias_a vocm_a ok_a wef_bias
+xtia_a vdd 0 iinp_a iinn_a tiap_a tian_a vocm_a ibias_a pd pd wef_tia
 ipd_ap iinp_a 0 0.1u
 ipd_an iinn_a 0 0.1u
 cpd_ap iinp_a 0 2p
@@ -40,8 +46,8 @@ xload_qa q_load_a q_a vdd 0 sg13g2_inv_1
 xload_qba qb_load_a qb_a vdd 0 sg13g2_inv_1
 
 * idle copy, switches track but the comparator never fires
-xbias_i vdd 0 zero ibias_i vocm_i ok_i wef_bias
-xtia_i vdd 0 iinp_i iinn_i tiap_i tian_i vocm_i ibias_i zero zero wef_tia
+xbias_i vdd 0 pd ibias_i vocm_i ok_i wef_bias
+xtia_i vdd 0 iinp_i iinn_i tiap_i tian_i vocm_i ibias_i pd pd wef_tia
 ipd_ip iinp_i 0 0.1u
 ipd_in iinn_i 0 0.1u
 cpd_ip iinp_i 0 2p
@@ -64,9 +70,9 @@ let decision_high = 0
 * previous decision q = 0, threshold 20 mV above the input
 alter vthp_src dc = $&vp
 alter vthn_src dc = $&vn
-tran 50p 33n
+tran 50p 420n
 let disturbance = (v(tiap_a) - v(tian_a)) - (v(tiap_i) - v(tian_i))
-meas tran t_end when v(trk)=$&half fall=2
+meas tran t_end when v(trk)=$&half fall=1 td=400n
 meas tran kick_before_low find disturbance at=$&t_end
 let kick_low = kick_before_low
 meas tran q_low find v(q_a) at=$&t_end
@@ -75,9 +81,9 @@ let decision_low = q_low
 * previous decision q = 1, threshold 20 mV below the input
 alter vthp_src dc = $&vn
 alter vthn_src dc = $&vp
-tran 50p 33n
+tran 50p 420n
 let disturbance = (v(tiap_a) - v(tian_a)) - (v(tiap_i) - v(tian_i))
-meas tran t_end when v(trk)=$&half fall=2
+meas tran t_end when v(trk)=$&half fall=1 td=400n
 meas tran kick_before_high find disturbance at=$&t_end
 let kick_high = kick_before_high
 meas tran q_high find v(q_a) at=$&t_end

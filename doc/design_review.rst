@@ -112,7 +112,7 @@ Second review of the plan
      - The residual rows see one point of a trim step at each corner, and no row limits the step itself, so a large LSB can pass while a real part keeps 1.7 mV.
      - degrades residual
      - A project row holds the largest measured step of either bank to 1.35 mV, which leaves the 0.15 mV decision-dependent kick of the budget.
-     - trim bench ``step_max_mv`` (project row trim_step)
+     - trim bench ``step_max_mv`` (project row trim_step). It reads 1.57 mV at tt, 0.75 mV at ss_cold and 2.29 mV at ff_hot, so the row is open and listed in signoff/pending (doc/notes, trim weight over corners).
    * - A4
      - While cal and trk are both high, vthp and vthn were joined through two track gates and the cal gate, so a filtered threshold source sags by about 36 mV and is still 29 mV low at ready.
      - degrades the first decisions after ready
