@@ -64,12 +64,12 @@ Review of the plan
      - Every search decision has the same sign, so the kick adds to the step and 1.3 mV plus 0.3 mV passes 1.5 mV.
      - blocks residual at the largest LSB
      - LSB window 0.70 to 1.15 mV and a decision-dependent kick of 0.15 mV. The 0.75 mV stretch is out of reach with this bank.
-     - kickback bench after either previous decision (``diff_mv``, ``kick_dep_mv``); trim bench ``lsb_mv`` at every corner
+     - kickback bench after either previous decision (``diff_mv``, ``kick_dep_mv``); trim bench ``lsb_mv`` at every corner. The mean step reads 0.65 mV at ss_cold, 1.14 mV at tt and 1.58 mV at ff_hot, so the window holds at tt only (doc/notes, trim weight over corners), and the case stays open with the rows trim_range_pos, trim_range_neg and trim_step in signoff/pending.
    * - 11
      - Counted from the clk pin, the decision adds the clock generator and output buffer, 1.7 to 2.0 ns at ss_cold.
      - blocks decision time unless the edge is stated
      - Decision time runs from clk1 at the comparator to Q at the macro output. Latency from the clk pin is printed beside it.
-     - decision bench prints ``time_ns`` and ``latency_ns``
+     - decision bench prints ``time_ns`` and ``latency_ns``. From clk1 it reads 1.05 ns at tt, 1.26 ns at ff_hot and 3.02 ns at ss_cold, so the row decision_time is open and listed in signoff/pending.
    * - 12
      - The CPU budget did not count runs, and 35 whole-channel runs came to 49 minutes on 8 cores.
      - degrades the CI time
