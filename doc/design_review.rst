@@ -19,7 +19,7 @@ Review of the plan
      - A bank driven by the inverted bit adds load to the node that it should speed up, so every search runs to code 62 and leaves about 75 mV.
      - blocks convergence and residual
      - Source and drain of each unit carry the true bit, and each count removes one unit from the latch node that stayed high.
-     - trim bench prints ``lsb_mv`` and both ranges with their sign (rows trim_range_pos and trim_range_neg); ``tests/test_trim.py`` fails on a wrong sign; planted fault ``bank_inverted_bit``
+     - trim bench prints ``lsb_mv`` and both ranges with their sign (rows trim_range_pos and trim_range_neg); ``tests/test_trim.py`` fails on a wrong sign; planted fault ``bank_inverted_bit``, which is listed as open in signoff/pending while its target row trim_range_pos misses at ss_cold (39.4 mV) without it, since a row that already fails catches nothing
    * - 2
      - Dark calibration against a lit channel adds 1 uA times the Rf mismatch, 1.1 mV at one sigma with narrow rhigh.
      - blocks residual when lit

@@ -18,7 +18,35 @@ wheelencoder-frontend is a hard macro in IHP SG13G2 that forms one count-track c
 
 ## Results
 
-The figures of the latest CI run are in build/signoff/frontend/report.json after `.ci/run`; rows not met are listed in signoff/pending.
+Every figure below is from the schematic (estimated wire loads, no layout yet) and was made by one `.ci/run` of commit 78948fe on a clean clone, which ran `signoff run signoff/frontend.toml` at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C). The worst figure over the corners, stray-light signs and mismatch samples of each row is given. Rows marked open are in signoff/pending with their reasons.
+
+| Row | Worst figure | Limit | Worst at | Status |
+|---|---|---|---|---|
+| function_typical (wrong Q samples over one encoder period) | 0 | 0 | tt | met |
+| function | 0 | 0 | every corner, istray ±200 nA | met |
+| cal_converges | 1 | 1 | every corner | met |
+| wake_time (pd release to ready) | 1.525 us | ≤ 2 us | ss_cold, istray +200 nA | met |
+| residual_offset | 1.307 mV | ≤ 1.5 mV | ff_hot | met |
+| residual_offset_mismatch (8 samples, both stray signs) | 1.035 mV | ≤ 1.5 mV | tt, sample 2 | met |
+| trim_range_pos | 39.45 mV | ≥ 40 mV | ss_cold | open |
+| trim_range_neg | 39.33 mV | ≥ 40 mV | ss_cold | open |
+| decision_time (clk1 to Q) | 3.02 ns | ≤ 1.5 ns | ss_cold | open |
+| kickback | 0.0002 mV | ≤ 0.5 mV | ss_cold | met |
+| powerdown_current | 2.69 uA | ≤ 5 uA | ff_hot | met |
+| active_power | 0.561 mW | ≤ 1.2 mW | tt | met |
+| tia_dm_phase_margin | 62.7 deg | ≥ 60 deg | ff_hot | met |
+| tia_cm_phase_margin | 39.1 deg | ≥ 50 deg | tt | open |
+| bias_startup | 69.6 ns | ≤ 300 ns | ss_cold | met |
+| trim_step (project row) | 2.29 mV | ≤ 1.35 mV | ff_hot | open |
+| threshold_cm_error (project row) | 19.96 mV | ≤ 1.5 mV | ss_cold | open |
+| threshold_at_ready (project row) | 0.72 mV | ≤ 1.5 mV | ff_hot | met |
+| residual_offset_stretch, residual_offset_mismatch_stretch | 1.307 mV, 1.035 mV | ≤ 0.75 mV | ff_hot, tt | missed (stretch, gates nothing) |
+| decision_time_stretch | 3.02 ns | ≤ 1 ns | ss_cold | missed (stretch, gates nothing) |
+| model_agreement, logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | no figure | | | open: model, logic bench and logic flow not built |
+
+That run ended SIGNOFF FAIL, for one reason outside the table: the planted fault bank_inverted_bit is aimed at trim_range_pos, which misses at ss_cold without the fault, so the fault can catch nothing. The fault is now listed in signoff/pending with that reason. The whole CI has not been run again since that change, so no green `.ci/run` of the current commit is on record yet; a run of `signoff run --only faults` was started and stopped, since it first reruns every row without the fault.
+
+The whole-channel wake deck at tt takes about 9.1 CPU minutes per simulated microsecond (one ngspice thread, reltol 1e-4; doc/notes, whole-channel CPU time), against the 1.6 minutes that the plan assumed. The whole CI run above took 2 h 19 min of wall time on 8 cores (8333 s, of which 7981 s in the spec check), against the plan's 31 minutes.
 
 ## Ports
 
