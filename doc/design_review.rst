@@ -74,7 +74,7 @@ Review of the plan
      - The CPU budget did not count runs, and 35 whole-channel runs came to 49 minutes on 8 cores.
      - degrades the CI time
      - Runs are counted by bench in simulated microseconds, and the offset bench is held to about 4.5 us.
-     - README records the CPU minutes per simulated microsecond of the wake deck (about 9.1 against the 1.6 assumed) and the wall time of CI (2 h 19 min on 8 cores for 28 whole-channel runs and the block benches, against 31 minutes assumed), so the case holds and the CI time stays well over the budget; no run was dropped to meet it.
+     - README records the CPU minutes per simulated microsecond of the wake deck (about 9.1 against the 1.6 assumed) and the wall time of CI (2 h 19 min on 8 cores for 30 whole-channel runs (7 wake, 22 offset, 1 power-down) and the block benches, against 31 minutes assumed), so the case holds and the CI time stays well over the budget; no run was dropped to meet it.
    * - 13
      - With noise on, the model's codes differ from the noiseless transistors by 2 or more in 3 to 10% of calibrations.
      - degrades margin
