@@ -69,7 +69,7 @@ Review of the plan
      - Counted from the clk pin, the decision adds the clock generator and output buffer, 1.7 to 2.0 ns at ss_cold.
      - blocks decision time unless the edge is stated
      - Decision time runs from clk1 at the comparator to Q at the macro output. Latency from the clk pin is printed beside it.
-     - decision bench prints ``time_ns`` and ``latency_ns``. From clk1 it reads 1.05 ns at tt, 1.26 ns at ff_hot and 3.02 ns at ss_cold, so the row decision_time is open and listed in signoff/pending.
+     - decision bench prints ``time_ns`` and ``latency_ns``. From clk1 it reads 1.06 ns at tt, 1.26 ns at ff_hot and 3.02 ns at ss_cold in the CI run, so the row decision_time is open and listed in signoff/pending.
    * - 12
      - The CPU budget did not count runs, and 35 whole-channel runs came to 49 minutes on 8 cores.
      - degrades the CI time
