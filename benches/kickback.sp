@@ -21,9 +21,9 @@ xlow zero vdd 0 sg13g2_tielo
 xhigh one vdd 0 sg13g2_tiehi
 xclock vdd 0 clk zero clk1 clks trk trkb wef_clockgen
 
-* power-down released at 1 ns through a kit buffer: the bench starts from the pd-high operating
-* point, as the wake bench does (Rf bypass released with it), since with pd low the operating point of the two channels
-* did not converge at ss_cold; the kick is read after 400 ns, when bias and TIA have settled
+* power-down and the Rf bypass released at 1 ns through a kit buffer: the bench starts from the
+* pd-high operating point, as the wake bench does, since with pd low the operating point of the
+* two channels did not converge at ss_cold; the kick is read after 400 ns, once bias and TIA settle
 vpd pd_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 xpd_buf pd pd_src vdd 0 sg13g2_buf_4
 
