@@ -5,9 +5,9 @@ COSIM_FILES   := wef_calctrl_cosim.sv wef_calctrl.sv sg13g2_lgcp_1.sv
 COSIM_SOURCES := $(RTL_DIR)/wef_calctrl_cosim.sv $(RTL_DIR)/wef_calctrl.sv $(RTL_DIR)/sim/sg13g2_lgcp_1.sv
 COSIM_LIB     := $(COSIM_DIR)/wef_calctrl.so
 
-.PHONY: all cosim deps test channel clean
+.PHONY: all cosim deps test channel crossings clean
 
-all: cosim
+all: deps cosim
 
 cosim: $(COSIM_LIB)
 
@@ -21,14 +21,24 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 		+incdir+$(CURDIR)/$(RTL_DIR) +incdir+$(CURDIR)/$(RTL_DIR)/sim wef_calctrl.v > vlnggen.log 2>&1
 	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
 
-deps:
-	python3 -c "import pytest, numpy" 2>/dev/null || python3 -m pip install -q --root-user-action=ignore pytest numpy
+# the kit image carries newer iverilog and verilator ahead of Debian's on PATH, which these only back up
+APT_PACKAGES := make g++ perl patch iverilog verilator
+PIP_PACKAGES := pytest numpy
 
-test: all deps
+deps:
+	dpkg -s $(APT_PACKAGES) >/dev/null 2>&1 || { apt-get update -qq && \
+		DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $(APT_PACKAGES) >/dev/null; }
+	python3 -c "import pytest, numpy" 2>/dev/null || python3 -m pip install -q --root-user-action=ignore $(PIP_PACKAGES)
+
+test: all
 	python3 -m pytest -q tests
 
-channel: all deps
+channel: all
 	signoff sim signoff/frontend.toml wake --corner tt --at istray=0 --out build/channel
 
 clean:
 	rm -rf $(COSIM_DIR)
+
+# each block's shortest bench at the corners between the sign-off ones, outside CI
+crossings: all
+	python3 crossings/run.py

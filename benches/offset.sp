@@ -12,12 +12,13 @@ offset: whole channel, trip points after a dark calibration and with the trim at
 
 .param vdd=1.2 istray=0
 .param tclk=4n trel=20n
-* timer in us after ready: lit from 0.05, zero-signal window, 24 decisions up and 24 down
-.param xzero=0.30 xup=0.46 xdown={xup+24*0.016} xend={xdown+24*0.016} xpulse={xend+0.032}
-.param iafter=35n
+* timer in us after ready: lit from 0.05, zero-signal window, then one ramp up and one down, each 4
+* coarse decisions to the fine window, 32 fine ones of 0.1 mV across it and 4 coarse ones beyond
+.param xzero=0.24 xup=0.40 ncoarse=4 nfine=32 coarse=8 fine=1.6
+.param xdown={xup+(2*ncoarse+nfine)*0.016} xend={xdown+(2*ncoarse+nfine)*0.016} xpulse={xend+0.032}
 * second timer in us from the power-down pulse, whose 40 ns bring back the reset codes for the settle count
 .param ypd=0.04 ybefore={ypd+6*0.016} ystop={ypd+30*0.016}
-.param ibefore=400n
+.param before=40
 
 vmacro vdd 0 {vdd}
 vbench vddb 0 {vdd}
@@ -40,10 +41,16 @@ xthreshold 0 vthp vthn vth bench_threshold
 cjp iinp 0 2p
 cjn iinn 0 2p
 bcm cm 0 v=pwl(v(timer), 0, 0.1u, 0.05, 0.1u, 0.15, 1u, 1e3, 1u)
-bafter after 0 v=pwl(v(timer), 0, 0, {xzero+0.08}, 0, {xup}, {-iafter}, {xdown}, {iafter}, {xend}, {-iafter}, 1e3, {-iafter})
-bbefore before 0 v=(v(timer) < {xend}) ? 0 : pwl(v(pulse), 0, {-ibefore}, {ybefore}, {-ibefore}, {ystop}, {ibefore}, 1e3, {ibefore})
-bdiodep iinp 0 i=v(cm) + 0.5*(v(after) + v(before)) + {istray}
-bdioden iinn 0 i=v(cm) - 0.5*(v(after) + v(before))
+* the ramps are in mV at the TIA output, turned into current through a replica of one feedback resistor
+vrep rep 0 0.1
+xrep rep 0 0 rhigh w=3.7u l=266u
+.param xfine={xup+ncoarse*0.016} xfine_end={xup+(ncoarse+nfine)*0.016}
+.param yfine={xdown+ncoarse*0.016} yfine_end={xdown+(ncoarse+nfine)*0.016}
+bafter after 0 v=pwl(v(timer), 0, 0, {xzero+0.08}, 0, {xup}, {-coarse}, {xfine}, {-fine}, {xfine_end}, {fine}, {xdown}, {coarse},
++ {yfine}, {fine}, {yfine_end}, {-fine}, {xend}, {-coarse}, 1e3, {-coarse})
+bbefore before 0 v=(v(timer) < {xend}) ? 0 : pwl(v(pulse), 0, {-before}, {ybefore}, {-before}, {ystop}, {before}, 1e3, {before})
+bdiodep iinp 0 i=v(cm) + 0.5e-3*(v(after) + v(before))*abs(i(vrep))/0.1 + {istray}
+bdioden iinn 0 i=v(cm) - 0.5e-3*(v(after) + v(before))*abs(i(vrep))/0.1
 
 xdut vdd 0 iinp iinn vthp vthn clk pd q qb ready wef_top
 cq q 0 5f

@@ -14,8 +14,8 @@ wake: whole channel from the pd-high operating point, or from a supply ramp with
 .param tclk=4n trel=20n idark=0.1u
 * with tramp above zero the supply ramps from 0 V over tramp and pd is low from trel on, so a short trel starts the ramp unpowered
 .param tramp=0
-* bench timer in us after ready: led on at 0.1, sine from 0.2, one 500 kHz period
-.param xled=0.2 xend=2.2
+* bench timer in us after ready: dark until xdark, led ramping on until xled, then one 500 kHz period
+.param xdark=0.1 xled=0.2 xend=2.2
 
 vmacro vdd 0 pwl(0 {tramp > 0 ? 0 : vdd} {max(tramp, 1p)} {vdd})
 vbench vddb 0 pwl(0 {tramp > 0 ? 0 : vdd} {max(tramp, 1p)} {vdd})
@@ -31,19 +31,13 @@ bth vth 0 v=pwl(v(timer), 0, 0.1, 1.195, 0.1, 1.205, -0.1, 2.195, -0.1, 2.205, 0
 xthreshold 0 vthp vthn vth bench_threshold
 
 * a b-source pwl extrapolates its last segment, so each table ends on a flat point far out
-* photodiodes, dark until the timer reaches 0.1, then 1 uA +- 1 uA in antiphase
-vamp iinp iinp_src 0
-vamn iinn iinn_src 0
+* photodiodes, dark until xdark, then 1 uA +- 1 uA in antiphase
 cjp iinp 0 2p
 cjn iinn 0 2p
-bcm cm 0 v=pwl(v(timer), 0, {idark}, 0.1, {idark}, 0.2, 1u, 1e3, 1u)
-bsig sig 0 v=(v(timer) < 0.1) ? 0 : (v(timer) < {xled}) ? -2u*(v(timer)-0.1)/0.1 : -2u*cos(pi*(v(timer)-{xled}))
-bdiodep iinp_src 0 i=v(cm) + 0.5*v(sig) + {istray}
-bdioden iinn_src 0 i=v(cm) - 0.5*v(sig)
-
-* replica of one feedback resistor, for the expected decisions
-vrep rep 0 0.1
-xrep rep 0 0 rhigh w=3.7u l=266u
+bcm cm 0 v=pwl(v(timer), 0, {idark}, {xdark}, {idark}, {xled}, 1u, 1e3, 1u)
+bsig sig 0 v=(v(timer) < {xdark}) ? 0 : (v(timer) < {xled}) ? -2u*(v(timer)-{xdark})/({xled}-{xdark}) : -2u*cos(pi*(v(timer)-{xled}))
+bdiodep iinp 0 i=v(cm) + 0.5*v(sig) + {istray}
+bdioden iinn 0 i=v(cm) - 0.5*v(sig)
 
 xdut vdd 0 iinp iinn vthp vthn clk pd q qb ready wef_top
 cq q 0 5f
@@ -51,22 +45,20 @@ cqb qb 0 5f
 cready ready 0 5f
 
 .tran 100p {tramp+5u}
-.csparam trel={trel} xled={xled} xend={xend} tramp={tramp}
+.csparam trel={trel} xdark={xdark} xled={xled} xend={xend} tramp={tramp}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ready) v(q) v(xdut.trk) v(vth) i(vamp) i(vamn) v(timer) i(vmacro) v(xdut.dp0) v(xdut.dp1) v(xdut.dp2) v(xdut.dp3) v(xdut.dp4) v(xdut.dp5) v(xdut.dn0) v(xdut.dn1) v(xdut.dn2) v(xdut.dn3) v(xdut.dn4) v(xdut.dn5) i(vrep)
+save v(ready) v(q) v(xdut.trk) v(vth) v(xdut.tiap) v(xdut.tian) v(timer) i(vmacro) v(xdut.dp0) v(xdut.dp1) v(xdut.dp2) v(xdut.dp3) v(xdut.dp4) v(xdut.dp5) v(xdut.dn0) v(xdut.dn1) v(xdut.dn2) v(xdut.dn3) v(xdut.dn4) v(xdut.dn5)
 stop when v(timer) > 2.21
 run
-meas tran irep find i(vrep) at=10n
-let rf_kohm = -0.1/irep*1e-3
 * one vector a print, since a line that mixes plots prefixes each name with its plot
-print rf_kohm
 print trel
+print xdark
 print xled
 print xend
 print tramp
-wrdata wake.dat v(ready) v(q) v(xdut.trk) v(vth) i(vamp) i(vamn) v(timer) i(vmacro) v(xdut.dp0) v(xdut.dp1) v(xdut.dp2) v(xdut.dp3) v(xdut.dp4) v(xdut.dp5) v(xdut.dn0) v(xdut.dn1) v(xdut.dn2) v(xdut.dn3) v(xdut.dn4) v(xdut.dn5)
+wrdata wake.dat v(ready) v(q) v(xdut.trk) v(vth) v(xdut.tiap) v(xdut.tian) v(timer) i(vmacro) v(xdut.dp0) v(xdut.dp1) v(xdut.dp2) v(xdut.dp3) v(xdut.dp4) v(xdut.dp5) v(xdut.dn0) v(xdut.dn1) v(xdut.dn2) v(xdut.dn3) v(xdut.dn4) v(xdut.dn5)
 .endc
 .end

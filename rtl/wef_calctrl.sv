@@ -39,15 +39,27 @@ module wef_calctrl (
     logic [4:0] settle_count;
     logic [1:0] sample_count;
     logic [2:0] release_count;
-    logic [1:0] votes;
+    logic [2:0] votes;
     logic       direction;
+    logic       ready_q;
+    logic       lost;
 
     logic [5:0] moving;
     logic       last_step;
     logic       first_majority;
     logic       flip_majority;
 
-    assign reset_n = bias_ok & ~pd;
+    // once ready, a low bias_ok no longer resets the search, since the LED is on by then
+    assign reset_n = ~pd & (bias_ok | ready_q);
+
+    // a loss of bias after ready holds ready low until the next power-down
+    always_ff @(negedge bias_ok or posedge pd)
+        if (pd)
+            lost <= 1'b0;
+        else if (ready_q)
+            lost <= 1'b1;
+
+    assign ready = ready_q & ~lost;
 
     // The gate is also held open by the reset itself, so the synchronizer and
     // every flop see clock edges while reset is asserted. Verilator starts with
@@ -72,9 +84,10 @@ module wef_calctrl (
     assign moving    = direction ? dp : dn;
     assign last_step = (moving == CODE_LAST - 6'd1);
 
-    // votes of three, the third being the sample at this edge
-    assign first_majority = (votes + {1'b0, q}) >= 2'd2;
-    assign flip_majority  = (votes + {1'b0, q != direction}) >= 2'd2;
+    // the first decision is a vote of three and a candidate flip one of five,
+    // the last sample being the one at this edge
+    assign first_majority = (votes + {2'b0, q}) >= 3'd2;
+    assign flip_majority  = (votes + {2'b0, q != direction}) >= 3'd3;
 
     // q is taken without a synchronizer because the SR latch holds it from
     // the decision phase through the rising edge of trk
@@ -89,7 +102,7 @@ module wef_calctrl (
             dp           <= CODE_FIRST;
             dn           <= CODE_FIRST;
             cal          <= 1'b1;
-            ready        <= 1'b0;
+            ready_q      <= 1'b0;
             byp          <= 1'b1;
             enable       <= 1'b1;
         end else begin
@@ -104,7 +117,7 @@ module wef_calctrl (
 
                 FIRST: begin
                     sample_count <= sample_count + 2'd1;
-                    votes        <= votes + {1'b0, q};
+                    votes        <= votes + {2'b0, q};
                     if (sample_count == 2'd2) begin
                         sample_count <= '0;
                         votes        <= '0;
@@ -128,16 +141,16 @@ module wef_calctrl (
                             state <= FINISH;
                         end
                     end else begin
-                        votes <= 2'd1;
+                        votes <= 3'd1;
                         state <= CHECK;
                     end
                 end
 
-                // a disagreeing sample is voted on at the same code
+                // a disagreeing sample is voted on four more times at the same code
                 CHECK: begin
                     sample_count <= sample_count + 2'd1;
-                    votes        <= votes + {1'b0, q != direction};
-                    if (sample_count == 2'd1) begin
+                    votes        <= votes + {2'b0, q != direction};
+                    if (sample_count == 2'd3) begin
                         sample_count <= '0;
                         votes        <= '0;
                         if (flip_majority) begin
@@ -163,7 +176,7 @@ module wef_calctrl (
                     release_count <= release_count + 3'd1;
                     if (release_count == 3'(RELEASE_CYCLES - 1)) begin
                         release_count <= '0;
-                        ready         <= 1'b1;
+                        ready_q       <= 1'b1;
                         state         <= DONE;
                     end
                 end

@@ -37,7 +37,8 @@ module wef_calctrl_cosim (
         calctrl.dp           = 6'd1;
         calctrl.dn           = 6'd1;
         calctrl.cal          = 1'b1;
-        calctrl.ready        = 1'b0;
+        calctrl.ready_q      = 1'b0;
+        calctrl.lost         = 1'b0;
         calctrl.byp          = 1'b1;
         calctrl.enable       = 1'b1;
     end

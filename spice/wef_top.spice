@@ -1,8 +1,9 @@
 .subckt wef_top vdd vss iinp iinn vthp vthn clk pd q qb ready
 xbias vdd vss pd ibias vocm bias_ok wef_bias
 
-* internal reset, pd or a low bias_ok
-xrst rst pd bias_ok vdd vss sg13g2_nand2b_1
+* internal reset, pd or a low bias_ok until ready
+xpdb pdb pd vdd vss sg13g2_inv_1
+xrst rst bias_ok ready pdb vdd vss sg13g2_o21ai_1
 
 xtia vdd vss iinp iinn tiap tian vocm ibias rst byp wef_tia
 xclock vdd vss clk rst clk1 clks trk trkb wef_clockgen

@@ -29,13 +29,15 @@ def log(tmp_path_factory):
 
     image = tmp_path_factory.mktemp("logic") / "tb_wef_calctrl.vvp"
     subprocess.run([iverilog, "-g2012", "-o", str(image), *map(str, SOURCES)], check=True)
-    run = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, timeout=60, check=True)
-    return run.stdout
+    run = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, timeout=120)
+    return run.stdout + f"\nexit = {run.returncode}\n"
 
 
 def test_bench_completes(log):
     assert re.search(r"^done$", log, re.MULTILINE)
+    assert figure(log, "exit") == 0
     assert figure(log, "runs") >= 300
+    assert figure(log, "readies") == figure(log, "runs")
 
 
 def test_search_matches_reference(log):
@@ -46,7 +48,8 @@ def test_no_unknown_output_after_reset(log):
     assert figure(log, "reset_unknowns") == 0
 
 
-def test_noiseless_worst_case_is_counted(log):
-    # a noiseless flip at code 61 stops at edge 95 and ready follows eight
-    # edges later, noise only adds to that
-    assert figure(log, "worst_ready_edge") >= 103
+def test_worst_noiseless_ready_edge(log):
+    # a flip at code 61 with its vote stops at edge 97 and ready follows eight edges later, which with
+    # the 70 ns bias start fits the 2 us of the wake time; noise adds four edges for each outvoted sample
+    assert figure(log, "worst_ready_edge") == 105
+    assert 0.07 + figure(log, "worst_ready_edge") * 0.016 <= 2.0

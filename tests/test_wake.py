@@ -6,68 +6,83 @@ import pytest
 from measure import wake
 from measure.wave import MeasureError, read_table
 
-VDD, TREL, TLED, FENC, RF = 1.2, 20e-9, 1.2e-6, 500e3, 100e3
-TSTOP = TLED + 1 / FENC
-XLED = 0.2
+VDD, TREL, FENC, CYCLE = 1.2, 20e-9, 500e3, 16e-9
+XDARK, XLED, XEND = 0.1, 0.2, 2.2
 
 
-def channel(ready_at=1.0e-6, code_p=5, code_n=1, flip=False):
-    """An ideal channel: q follows signal minus threshold as sampled at the trk fall."""
-    time = np.arange(0, TSTOP, 0.25e-9)
-    phase = time % 16e-9
-    trk = np.where(phase < 4e-9, VDD, 0.0)
-    lit = time > TLED
-    diff = np.where(lit, -2e-6 * np.cos(2 * np.pi * FENC * (time - TLED)), 0.0)
-    vth = np.where(lit & ((time - TLED) % (1 / FENC) >= 0.5 / FENC), -0.1, 0.1)
-    error = diff * RF - vth
-    moment = np.where(phase >= 10e-9, time - phase + 4e-9, time - phase - 12e-9)
-    decision = (np.interp(moment, time, error) > 0) != flip
-    q = np.where(decision, VDD, 0.0)
-    table = {"time": time, "xdut.trk": trk, "q": q, "vth": vth, "ready": np.where(time > ready_at, VDD, 0.0),
-             "vamp#branch": 1e-6 + diff / 2, "vamn#branch": 1e-6 - diff / 2,
-             "timer": np.clip(time - ready_at, 0, None) * 1e6, "vmacro#branch": np.where(lit, -0.5e-3, -0.1e-3)}
+def channel(ready_at=1.0e-6, code_p=5, code_n=1, trip=0.0, dark=0.0, phase=0.0, flip=False, ready_fall=None, stop=None):
+    """An ideal channel whose q trips at the given offset from the threshold, with the TIA at dark plus signal."""
+    tled = ready_at + XLED * 1e-6
+    time = np.arange(0, stop or tled + 1 / FENC + 20e-9, 0.25e-9)
+    cycle = (time + phase) % CYCLE
+    trk = np.where(cycle < 4e-9, VDD, 0.0)
+    lit = time > tled
+    signal = np.where(lit, -0.2 * np.cos(2 * np.pi * FENC * (time - tled)), 0.0)
+    vth = np.where(lit & ((time - tled) % (1 / FENC) >= 0.5 / FENC), -0.1, 0.1)
+    held = np.interp(np.where(cycle >= 4e-9, time - cycle + 4e-9, time - cycle - 12e-9), time, signal - vth)
+    q = np.where((held > trip) != flip, VDD, 0.0)
+    ready = np.where(time > ready_at, VDD, 0.0)
+    if ready_fall is not None:
+        ready[time > ready_fall] = 0.0
+    table = {"time": time, "xdut.trk": trk, "q": q, "vth": vth, "ready": ready,
+             "xdut.tiap": 0.7 + (dark + signal) / 2, "xdut.tian": 0.7 - (dark + signal) / 2,
+             "timer": np.clip(time - ready_at, 0, None) * 1e6, "vmacro#branch": np.where(time > ready_at + XDARK * 1e-6, -0.5e-3, -0.1e-3)}
     for side, code in (("p", code_p), ("n", code_n)):
         for k in range(6):
             table[f"xdut.d{side}{k}"] = np.full_like(time, VDD if code >> k & 1 else 0.0)
     return table
 
 
+def figures(table):
+    return wake.figures(table, VDD, TREL, XDARK, XEND)
+
+
 def test_ideal_channel_has_no_errors():
-    result = wake.figures(channel(), VDD, 0.0, RF, TREL, XLED)
+    result = figures(channel())
     assert result["func_errors"] == 0
-    assert result["func_samples"] > 90
+    assert result["func_samples"] > 100
     assert result["ready_us"] == pytest.approx(0.98, abs=0.01)
     assert (result["code_p"], result["code_n"], result["cal_converged"]) == (5, 1, 1)
     assert result["active_mw"] == pytest.approx(0.6, rel=0.01)
 
 
 def test_inverted_output_is_counted():
-    result = wake.figures(channel(flip=True), VDD, 0.0, RF, TREL, XLED)
+    result = figures(channel(flip=True))
     assert result["func_errors"] > 100
     assert math.isnan(result["ready_us"])
 
 
-def test_swapped_photocurrents_are_counted():
-    table = channel()
-    table["vamp#branch"], table["vamn#branch"] = table["vamn#branch"], table["vamp#branch"]
-    assert wake.figures(table, VDD, 0.0, RF, TREL, XLED)["func_errors"] > 50
+@pytest.mark.parametrize("dark", [0.02, -0.02])
+def test_dark_level_is_taken_out(dark):
+    result = figures(channel(dark=dark))
+    assert result["dark_mv"] == pytest.approx(dark * 1e3, abs=0.01)
+    assert result["func_errors"] == 0
 
 
-def test_stray_light_is_taken_out_of_the_signal():
-    table = channel()
-    table["vamp#branch"] = table["vamp#branch"] + 2e-7
-    assert wake.figures(table, VDD, 2e-7, RF, TREL, XLED)["func_errors"] == 0
-    assert wake.figures(table, VDD, 0.0, RF / 2, TREL, XLED)["func_errors"] > 10
+@pytest.mark.parametrize("trip", [5e-3, -5e-3])
+def test_five_millivolt_trip_error_gives_errors(trip):
+    # one period passes each threshold twice, 8.7 mV a decision apart, so only some sampling phases land
+    # a decision between the 3 mV margin and the trip
+    errors = [figures(channel(trip=trip, phase=phase * 2e-9))["func_errors"] for phase in range(8)]
+    assert sum(error > 0 for error in errors) >= 3
+    assert all(figures(channel(trip=trip / 3, phase=phase * 2e-9))["func_errors"] == 0 for phase in range(8))
 
 
-def test_search_that_ran_to_the_end_did_not_converge():
-    for code_p, code_n, converged in ((62, 1, 0), (1, 62, 0), (1, 61, 1), (61, 1, 1), (1, 1, 1), (5, 7, 0)):
-        result = wake.figures(channel(code_p=code_p, code_n=code_n), VDD, 0.0, RF, TREL, XLED)
+def test_search_that_did_not_end_on_a_flip_did_not_converge():
+    for code_p, code_n, converged in ((62, 1, 0), (1, 62, 0), (1, 1, 0), (5, 7, 0), (1, 61, 1), (61, 1, 1), (1, 2, 1), (2, 1, 1)):
+        result = figures(channel(code_p=code_p, code_n=code_n))
         assert result["cal_converged"] == converged, (code_p, code_n)
 
 
+def test_short_run_or_lost_ready_gives_no_count():
+    assert math.isnan(figures(channel(stop=1.0e-6 + 1.5e-6))["func_errors"])
+    result = figures(channel(ready_fall=2.0e-6))
+    assert math.isnan(result["func_errors"])
+    assert result["ready_us"] == pytest.approx(0.98, abs=0.01)
+
+
 def test_no_ready_leaves_no_figure():
-    result = wake.figures(channel(ready_at=10.0), VDD, 0.0, RF, TREL, XLED)
+    result = figures(channel(ready_at=10.0, stop=3.4e-6))
     assert result["cal_converged"] == 0
     assert math.isnan(result["ready_us"]) and math.isnan(result["func_errors"]) and math.isnan(result["active_mw"])
 

@@ -35,6 +35,7 @@ module tb_wef_calctrl;
     int reset_unknowns = 0;
     int runs = 0;
     int worst_ready_edge = 0;
+    int readies = 0;
     int seed = 20261224;
 
     // comparator stand-in
@@ -53,6 +54,7 @@ module tb_wef_calctrl;
     logic       powered = 1'b0;
     int         ready_edge;
     int         stop_edge;
+    logic       ready_seen;
 
     // trk-like clock, high for one of four phases
     always begin
@@ -98,6 +100,13 @@ module tb_wef_calctrl;
         if (powered && (^{cal, ready, byp, dp, dn} === 1'bx)) begin
             reset_unknowns++;
             $display("FAIL at %0.1f ns: unknown output cal=%b ready=%b byp=%b dp=%b dn=%b", $realtime, cal, ready, byp, dp, dn);
+        end
+        if (released && ready === 1'b1 && !ready_seen) begin
+            ready_seen = 1'b1;
+            ready_edge = edge_count;
+            readies++;
+            if (noise == '0 && ready_edge > worst_ready_edge)
+                worst_ready_edge = ready_edge;
         end
         if (checking && {cal, ready, byp, dp, dn} !== {exp_cal, exp_ready, exp_byp, exp_dp, exp_dn})
             fail($sformatf("got cal=%b ready=%b byp=%b dp=%0d dn=%0d, expected cal=%b ready=%b byp=%b dp=%0d dn=%0d",
@@ -159,11 +168,11 @@ module tb_wef_calctrl;
                 reference_step(direction, stopped);
             else begin
                 against = 1;
-                repeat (2) begin
+                repeat (4) begin
                     @(posedge clk);
                     against += (q != direction);
                 end
-                if (against >= 2) begin
+                if (against >= 3) begin
                     exp_cal = 1'b0;
                     stopped = 1'b1;
                 end else
@@ -174,9 +183,6 @@ module tb_wef_calctrl;
 
         repeat (RELEASE) @(posedge clk);
         exp_ready  = 1'b1;
-        ready_edge = edge_count + 1;
-        if (ready_edge > worst_ready_edge)
-            worst_ready_edge = ready_edge;
         @(posedge clk);
     endtask
 
@@ -201,6 +207,8 @@ module tb_wef_calctrl;
         #($unsigned($random(seed)) % 10);
         released   = 1'b0;
         edge_count = 0;
+        ready_seen = 1'b0;
+        ready_edge = 0;
         pd         = 1'b0;
         bias_ok    = 1'b1;
         released   = 1'b1;
@@ -263,6 +271,7 @@ module tb_wef_calctrl;
     int final_n;
     int offset;
     logic [255:0] pattern;
+    logic held_low;
 
     initial begin
         released = 1'b0;
@@ -296,11 +305,11 @@ module tb_wef_calctrl;
             expect_codes(offset, final_p, final_n);
         end
 
-        // flip on the first step: stop at edge 36, ready RELEASE edges later
+        // flip on the first step: stop at edge 38 after its vote, ready RELEASE edges later
         calibrate(1, '0, final_p, final_n);
-        expect_ready_edge(36 + RELEASE, "flip on the first step");
+        expect_ready_edge(38 + RELEASE, "flip on the first step");
         calibrate(-1, '0, final_p, final_n);
-        expect_ready_edge(36 + RELEASE, "flip on the first step, dn side");
+        expect_ready_edge(38 + RELEASE, "flip on the first step, dn side");
 
         // counter reaches 62 at edge 93
         calibrate(127, '0, final_p, final_n);
@@ -308,33 +317,41 @@ module tb_wef_calctrl;
         calibrate(-127, '0, final_p, final_n);
         expect_ready_edge(93 + RELEASE, "dn reaches 62");
 
-        // flip at code 61 is the latest stop, at edge 95
+        // flip at code 61 is the latest stop, at edge 97
         calibrate(119, '0, final_p, final_n);
         expect_codes(119, final_p, final_n);
-        expect_ready_edge(95 + RELEASE, "flip at 61");
+        expect_ready_edge(97 + RELEASE, "flip at 61");
 
-        // single noisy sample costs two cycles and no code
+        // single noisy sample costs four cycles and no code
         pattern = '0;
         pattern[10] = 1'b1;
         calibrate(81, pattern, final_p, final_n);
         expect_codes(81, final_p, final_n);
-        expect_ready_edge(34 + 42 + 2 + RELEASE, "single noisy sample");
+        expect_ready_edge(34 + 44 + 4 + RELEASE, "single noisy sample");
 
         // noisy sample in the first vote
         pattern = '0;
         pattern[1] = 1'b1;
         calibrate(-81, pattern, final_p, final_n);
         expect_codes(-81, final_p, final_n);
-        expect_ready_edge(34 + 42 + RELEASE, "noise in the first vote");
+        expect_ready_edge(34 + 44 + RELEASE, "noise in the first vote");
 
-        // two noisy samples in a row stop the search on sample 10, at code 9
+        // two noisy samples in a row are outvoted
         pattern = '0;
         pattern[10] = 1'b1;
         pattern[11] = 1'b1;
         calibrate(81, pattern, final_p, final_n);
+        expect_codes(81, final_p, final_n);
+
+        // three noisy samples in a row stop the search on sample 10, at code 9
+        pattern = '0;
+        pattern[10] = 1'b1;
+        pattern[11] = 1'b1;
+        pattern[12] = 1'b1;
+        calibrate(81, pattern, final_p, final_n);
         if (final_p != 9 || final_n != 1)
             fail($sformatf("majority flip kept dp=%0d dn=%0d, expected 9 and 1", final_p, final_n));
-        expect_ready_edge(43 + RELEASE, "majority flip");
+        expect_ready_edge(45 + RELEASE, "majority flip");
 
         // random offsets, a third of them with sparse noise
         for (int run = 0; run < RANDOM_RUNS; run++) begin
@@ -367,10 +384,55 @@ module tb_wef_calctrl;
         calibrate(81, '0, final_p, final_n);
         expect_codes(81, final_p, final_n);
 
+        // bias_ok lost for 140 ps after ready: ready falls and stays low, with no second search
+        offset_half = 21;
+        noise = '0;
+        @(negedge clk);
+        released = 1'b0;
+        edge_count = 0;
+        ready_seen = 1'b0;
+        pd = 1'b0;
+        bias_ok = 1'b1;
+        released = 1'b1;
+        runs++;
+        for (int cycle = 0; cycle < 200 && ready !== 1'b1; cycle++)
+            @(negedge clk);
+        if (ready !== 1'b1)
+            fail("no ready before the bias loss");
+        final_p = dp;
+        final_n = dn;
+        #2;
+        bias_ok = 1'b0;
+        #0.14;
+        bias_ok = 1'b1;
+        held_low = 1'b1;
+        repeat (100) begin
+            @(negedge clk);
+            held_low &= (ready === 1'b0 && cal === 1'b0 && dp == final_p && dn == final_n);
+        end
+        bias_ok = 1'b0;
+        repeat (3) @(negedge clk);
+        bias_ok = 1'b1;
+        repeat (3) begin
+            @(negedge clk);
+            held_low &= (ready === 1'b0 && cal === 1'b0 && dp == final_p && dn == final_n);
+        end
+        if (!held_low)
+            fail("a lost bias_ok after ready did not hold ready low with the codes kept");
+        pd = 1'b1;
+        released = 1'b0;
+        #1;
+        expect_reset_values("pd after a lost bias_ok");
+        calibrate(21, '0, final_p, final_n);
+        expect_codes(21, final_p, final_n);
+
         $display("runs = %0d", runs);
+        $display("readies = %0d", readies);
         $display("worst_ready_edge = %0d", worst_ready_edge);
         $display("reset_unknowns = %0d", reset_unknowns);
         $display("failures = %0d", failures);
+        if (failures != 0 || reset_unknowns != 0)
+            $fatal(1, "%0d failures, %0d unknown outputs", failures, reset_unknowns);
         $display("done");
         $finish;
     end
