@@ -12,7 +12,10 @@ xnb ibias ibias vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.6
 * input pair and tail
 xm1 x1 iinp tail vss sg13_lv_nmos w=40u l=1u ng=8 as=7.65p ad=7.65p ps=48.1u pd=48.1u ; weak inversion so it runs from 0.47 v common mode
 xm2 x2 iinn tail vss sg13_lv_nmos w=40u l=1u ng=8 as=7.65p ad=7.65p ps=48.1u pd=48.1u
-xmt tail ibias tsw vss sg13_lv_nmos w=32u l=1u ng=8 as=6.12p ad=6.12p ps=39.1u pd=39.1u ; 80 uA
+* Self-cascoded tail, so the input common mode that follows the outputs through rf moves the tail current
+* too little to close a positive common-mode loop of gain above one around the output stage.
+xmt tail ibias tmid vss sg13_lv_nmos w=128u l=1u ng=16 as=23.1p ad=23.1p ps=142u pd=142u ; 80 uA, wide so it saturates with little vds
+xmt2 tmid ibias tsw vss sg13_lv_nmos w=40u l=1u ng=8 as=7.65p ad=7.65p ps=48.1u pd=48.1u ; in triode, degenerates xmt
 xmt_sw tsw pdb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.25p ad=4.25p ps=26.7u pd=26.7u ; wide so the tail keeps its headroom
 
 * first-stage loads, half from the cmfb and half diode-connected for common mode only
@@ -31,14 +34,18 @@ xm7p tiap ibias snp vss sg13_lv_nmos w=52u l=1u ng=13 as=9.52p ad=9.52p ps=60.8u
 xm7n tian ibias snn vss sg13_lv_nmos w=52u l=1u ng=13 as=9.52p ad=9.52p ps=60.8u pd=60.8u
 xm7p_sw snp pdb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.25p ad=4.25p ps=26.7u pd=26.7u
 xm7n_sw snn pdb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.25p ad=4.25p ps=26.7u pd=26.7u
-xccp x2 tiap cap_cmim w=15u l=15u ; miller, near 0.34 pF
-xccn x1 tian cap_cmim w=15u l=15u
+xccp x2 zp cap_cmim w=15u l=15u ; miller, near 0.34 pF
+xccn x1 zn cap_cmim w=15u l=15u
+xrzp zp tiap vss rhigh w=1u l=2u ; about 2.9 kohm, moves the miller zero into the left half plane
+xrzn zn tian vss rhigh w=1u l=2u
 
-* common-mode sense
-xrsp tiap vcs vss rhigh w=0.5u l=135u ; 400 kohm
-xrsn tian vcs vss rhigh w=0.5u l=135u
-xcsp tiap vcs cap_cmim w=4.5u l=4.5u
-xcsn tian vcs cap_cmim w=4.5u l=4.5u
+* Common-mode sense with a lag: above about 3 MHz vcs follows the outputs through the divider of cs and csg
+* at 0.4, which lowers the common-mode loop gain at its crossing and keeps the full gain for the dc error.
+xrsp tiap vcs vss rhigh w=0.5u l=270u ; 800 kohm
+xrsn tian vcs vss rhigh w=0.5u l=270u
+xcsp tiap vcs cap_cmim w=6.4u l=6.4u ; near 65 fF
+xcsn tian vcs cap_cmim w=6.4u l=6.4u
+xcsg vcs vss cap_cmim w=10.4u l=10.4u ; near 170 fF
 
 * cmfb amplifier
 xmc1 vcmfb vcs ctail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13u pd=13u ; weak inversion for gain
@@ -86,4 +93,5 @@ cw_x2 x2 vss 5f
 cw_vcs vcs vss 3f
 cw_vcmfb vcmfb vss 3f
 cw_tail tail vss 5f
+cw_tmid tmid vss 3f
 .ends wef_tia
