@@ -39,17 +39,17 @@ xccn x1 zn cap_cmim w=15u l=15u
 xrzp zp tiap vss rhigh w=1u l=2u ; about 2.9 kohm, moves the miller zero into the left half plane
 xrzn zn tian vss rhigh w=1u l=2u
 
-* Common-mode sense with a lag: above about 3 MHz vcs follows the outputs through the divider of cs and csg
-* at 0.4, which lowers the common-mode loop gain at its crossing and keeps the full gain for the dc error.
-xrsp tiap vcs vss rhigh w=0.5u l=270u ; 800 kohm
-xrsn tian vcs vss rhigh w=0.5u l=270u
-xcsp tiap vcs cap_cmim w=6.4u l=6.4u ; near 65 fF
-xcsn tian vcs cap_cmim w=6.4u l=6.4u
-xcsg vcs vss cap_cmim w=10.4u l=10.4u ; near 170 fF
+* common-mode sense
+xrsp tiap vcs vss rhigh w=0.5u l=135u ; 400 kohm
+xrsn tian vcs vss rhigh w=0.5u l=135u
+xcsp tiap vcs cap_cmim w=4.5u l=4.5u
+xcsn tian vcs cap_cmim w=4.5u l=4.5u
 
 * cmfb amplifier
-xmc1 vcmfb vcs ctail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13u pd=13u ; weak inversion for gain
-xmc2 cref vocm ctail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13u pd=13u
+xmc1 vcmfb vcs cs1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13u pd=13u ; weak inversion for gain
+xmc2 cref vocm cs2 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13u pd=13u
+xrd1 cs1 ctail vss rhigh w=0.5u l=1u ; about 3.1 kohm, lowers the gm of the pair by a third so the common-mode loop crosses lower
+xrd2 cs2 ctail vss rhigh w=0.5u l=1u
 xmc3 cref cref vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmc4 vcmfb vcmfb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmct ctail ibias vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13u pd=13u ; 20 uA
