@@ -13,11 +13,33 @@ The fix has three parts.
 - A rhigh of about 2.9 kOhm in series with each Miller capacitor moves the Miller zero into the left half plane. This acts on both loops.
 - A rhigh of about 3.1 kOhm under each transistor of the CMFB pair lowers its gm by about a third, so the common-mode loop crosses near 22 MHz at tt.
 
-| Corner | DM margin | CM margin | CM crossing | Closed-loop bandwidth | Output common mode minus vocm |
-|---|---|---|---|---|---|
-| tt | 70.7 deg | 58.5 deg | 22.1 MHz | 11.1 MHz | -1.8 mV |
-| ss_cold | 72.9 deg | 64.1 deg | 14.8 MHz | 6.7 MHz | -4.8 mV |
-| ff_hot | 65.7 deg | 56.6 deg | 25.3 MHz | 20.2 MHz | +24.6 mV |
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DM margin
+     - CM margin
+     - CM crossing
+     - Closed-loop bandwidth
+     - Output common mode minus vocm
+   * - tt
+     - 70.7 deg
+     - 58.5 deg
+     - 22.1 MHz
+     - 11.1 MHz
+     - -1.8 mV
+   * - ss_cold
+     - 72.9 deg
+     - 64.1 deg
+     - 14.8 MHz
+     - 6.7 MHz
+     - -4.8 mV
+   * - ff_hot
+     - 65.7 deg
+     - 56.6 deg
+     - 25.3 MHz
+     - 20.2 MHz
+     - +24.6 mV
 
 The margins and bandwidths are from signoff sim of tia_loop at each corner on the schematic, with the track-and-hold in track as the load and its hold capacitors at 14 um by 14 um (near 300 fF). The common-mode errors are from operating points of the same circuit. The supply current of the TIA is unchanged.
 
