@@ -1,0 +1,538 @@
+import math
+import os
+
+import pya
+
+OUTPUT = os.environ.get("WEF_CORE_GDS", "build/layout/wef_core.gds")
+
+# device tables: name, model, w, l, drain, gate, source (um)
+
+TRACKHOLD_SWITCHES = [
+    ("xgate_inp_n", "nmos", 1.5, 0.5, "tiap", "trk", "inp"),
+    ("xgate_inn_n", "nmos", 1.5, 0.5, "tian", "trk", "inn"),
+    ("xgate_refp_n", "nmos", 1.5, 0.5, "vthp", "trk", "refp"),
+    ("xgate_refn_n", "nmos", 1.5, 0.5, "vthn", "trk", "refn"),
+    ("xgate_cal_n", "nmos", 1.5, 0.5, "refp", "short", "refn"),
+    ("xcalb_n", "nmos", 0.3, 0.13, "calb", "cal", "vss"),
+    ("xshort_nc", "nmos", 0.3, 0.13, "short", "calb", "vss"),
+    ("xshort_nt", "nmos", 0.3, 0.13, "short", "trk", "vss"),
+    ("xshortb_n", "nmos", 0.3, 0.13, "shortb", "short", "vss"),
+]
+
+TRACKHOLD_PMOS = [
+    ("xgate_inp_p", "pmos", 1.5, 0.5, "tiap", "trkb", "inp"),
+    ("xgate_inn_p", "pmos", 1.5, 0.5, "tian", "trkb", "inn"),
+    ("xgate_refp_p", "pmos", 1.5, 0.5, "vthp", "trkb", "refp"),
+    ("xgate_refn_p", "pmos", 1.5, 0.5, "vthn", "trkb", "refn"),
+    ("xgate_cal_p", "pmos", 1.5, 0.5, "refp", "shortb", "refn"),
+    ("xcalb_p", "pmos", 0.6, 0.13, "calb", "cal", "vdd"),
+    ("xshort_pc", "pmos", 0.6, 0.13, "short_mid", "calb", "vdd"),
+    ("xshort_pt", "pmos", 0.6, 0.13, "short", "trk", "short_mid"),
+    ("xshortb_p", "pmos", 0.6, 0.13, "shortb", "short", "vdd"),
+]
+
+# name, w, l, top plate, bottom plate
+TRACKHOLD_CAPS = [
+    ("xcap_inp", 3.5, 3.5, "inp", "vss"),
+    ("xcap_inn", 3.5, 3.5, "inn", "vss"),
+    ("xcap_refp", 3.5, 3.5, "refp", "vss"),
+    ("xcap_refn", 3.5, 3.5, "refn", "vss"),
+]
+
+COMPARATOR_QUAD = {
+    "xin_p": ("nmos", 2.0, 0.5, "xn", "inp", "tail_in"),
+    "xin_n": ("nmos", 2.0, 0.5, "xp", "inn", "tail_in"),
+    "xref_n": ("nmos", 2.0, 0.5, "xn", "refn", "tail_ref"),
+    "xref_p": ("nmos", 2.0, 0.5, "xp", "refp", "tail_ref"),
+}
+
+# each quad device is drawn as two halves, mirrored about the row's centre
+COMPARATOR_QUAD_ORDER = ["dummy", "xin_p", "xin_n", "xref_n", "xref_p", "xref_p", "xref_n", "xin_n", "xin_p", "dummy"]
+
+COMPARATOR_NMOS = [
+    ("xtail_in", "nmos", 2.0, 0.13, "tail_in", "clk1", "vss"),
+    ("xtail_ref", "nmos", 2.0, 0.13, "tail_ref", "clk1", "vss"),
+    ("xlatch_nn", "nmos", 1.0, 0.13, "ln", "lp", "xn"),
+    ("xlatch_np", "nmos", 1.0, 0.13, "lp", "ln", "xp"),
+    ("xkeep_set", "nmos", 0.5, 0.13, "set", "reset", "vss"),
+    ("xkeep_reset", "nmos", 0.5, 0.13, "reset", "set", "vss"),
+    ("xclear_set", "nmos", 0.5, 0.13, "set", "clks", "vss"),
+    ("xclear_reset", "nmos", 0.5, 0.13, "reset", "clks", "vss"),
+    ("xnorb_ns", "nmos", 0.5, 0.13, "latchb", "set", "vss"),
+    ("xnorb_nl", "nmos", 0.5, 0.13, "latchb", "latch", "vss"),
+    ("xnor_nr", "nmos", 0.5, 0.13, "latch", "reset", "vss"),
+    ("xnor_nl", "nmos", 0.5, 0.13, "latch", "latchb", "vss"),
+    ("xout_qn", "nmos", 1.0, 0.13, "q", "latchb", "vss"),
+    ("xout_qbn", "nmos", 1.0, 0.13, "qb", "latch", "vss"),
+]
+
+COMPARATOR_PMOS = [
+    ("xlatch_pn", "pmos", 1.0, 0.13, "ln", "lp", "vdd"),
+    ("xlatch_pp", "pmos", 1.0, 0.13, "lp", "ln", "vdd"),
+    ("xreset_xn", "pmos", 0.5, 0.13, "xn", "clk1", "vdd"),
+    ("xreset_xp", "pmos", 0.5, 0.13, "xp", "clk1", "vdd"),
+    ("xreset_ln", "pmos", 1.0, 0.13, "ln", "clk1", "vdd"),
+    ("xreset_lp", "pmos", 1.0, 0.13, "lp", "clk1", "vdd"),
+    ("xstage_set", "pmos", 1.0, 0.13, "set", "ln", "vdd"),
+    ("xstage_reset", "pmos", 1.0, 0.13, "reset", "lp", "vdd"),
+    ("xnorb_ps", "pmos", 1.0, 0.13, "norb_mid", "set", "vdd"),
+    ("xnorb_pl", "pmos", 1.0, 0.13, "latchb", "latch", "norb_mid"),
+    ("xnor_pr", "pmos", 1.0, 0.13, "nor_mid", "reset", "vdd"),
+    ("xnor_pl", "pmos", 1.0, 0.13, "latch", "latchb", "nor_mid"),
+    ("xout_qp", "pmos", 2.0, 0.13, "q", "latchb", "vdd"),
+    ("xout_qbp", "pmos", 2.0, 0.13, "qb", "latch", "vdd"),
+]
+
+BANK = {"unit_w": 0.15, "unit_l": 0.13, "bits": 6, "rows": 7, "columns": 9, "pitch": 1.2}
+
+CORE_PORTS = ["vdd", "vss", "tiap", "tian", "vthp", "vthn", "trk", "trkb", "cal", "clk1", "clks",
+              "dp0", "dp1", "dp2", "dp3", "dp4", "dp5", "dn0", "dn1", "dn2", "dn3", "dn4", "dn5", "q", "qb"]
+
+# routing grid
+TRACK_PITCH = 0.48
+SPINE_PITCH = 0.6
+CHANNEL_MARGIN = 0.6
+BAND_GAP = 0.6
+SEGMENT_GAP = 3.0
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0),
+    "metal2": (10, 0), "via1": (19, 0), "via2": (29, 0), "metal3": (30, 0), "nwell": (31, 0),
+    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+    "topvia1": (125, 0), "topmetal1": (126, 0), "metal3_label": (30, 25), "metal3_pin": (30, 2),
+}
+LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, layer, left, bottom, right, top):
+    cell.shapes(LAYER[layer]).insert(pya.DBox(snap(left), snap(bottom), snap(right), snap(top)))
+
+
+def square(cell, layer, x, y, size):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via(cell, layer, x, y):
+    square(cell, layer, x, y, 0.42 if layer == "topvia1" else 0.19)
+
+
+def shapes_box(cell, layer):
+    region = pya.Region(cell.begin_shapes_rec(LAYER[layer]))
+    return region.bbox().to_dtype(layout.dbu)
+
+
+def strips(cell):
+    region = pya.Region(cell.begin_shapes_rec(LAYER["metal1"]))
+    region.merge()
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda box: box.left)
+
+
+_pcells = {}
+
+
+def pcell(name, **parameters):
+    key = (name, tuple(sorted(parameters.items())))
+    if key not in _pcells:
+        _pcells[key] = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in parameters.items()})
+    return _pcells[key]
+
+
+class Element:
+    """A drawn cell, the box that sets its spacing, and its pins as (role, x, y, direction)."""
+
+    def __init__(self, cell, body, pins, kind):
+        self.cell, self.body, self.pins, self.kind = cell, body, pins, kind
+
+
+_elements = {}
+
+
+def gate_contact(cell, gate):
+    # the poly pad sits below the diffusion and below a pmos's pSD, so its contact is clear of both
+    centre = snap(gate.center().x)
+    half = max(0.15, gate.width() / 2)
+    rect(cell, "gatpoly", gate.left, -0.30, gate.right, gate.bottom + 0.01)
+    rect(cell, "gatpoly", centre - half, -0.60, centre + half, -0.30)
+    square(cell, "cont", centre, -0.45, 0.16)
+    rect(cell, "metal1", centre - 0.13, -0.63, centre + 0.13, -0.27)
+    return centre
+
+
+def tie_gate(cell, left_strip, centre):
+    rect(cell, "metal1", left_strip.left, -0.63, centre + 0.13, -0.27)
+    rect(cell, "metal1", left_strip.left, -0.30, left_strip.right, left_strip.bottom + 0.05)
+
+
+def mos(model, w, l, tied=False):
+    key = ("mos", model, w, l, tied)
+    if key in _elements:
+        return _elements[key]
+    device = pcell(model, w=f"{w}u", l=f"{l}u", ng=1)
+    cell = layout.create_cell(f"{model}_{w:g}_{l:g}" + "_dummy" * tied)
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+    left, right = strips(device)[0], strips(device)[-1]
+    centre = gate_contact(cell, shapes_box(device, "gatpoly"))
+    pins = []
+    for role, strip in (("s", left), ("d", right)):
+        x, top = snap(strip.center().x), strip.top
+        # a short strip gets a taller pad to reach the Metal1 minimum area
+        rect(cell, "metal1", x - 0.105, top - 0.29, x + 0.105, max(top, top - 0.29 + 0.45 * (strip.height() < 0.5)))
+        via(cell, "via1", x, top - 0.145)
+        pins.append((role, x, top - 0.145, "up"))
+    if tied:
+        tie_gate(cell, left, centre)
+        pins = [("b", x, y, direction) for _, x, y, direction in pins]
+    else:
+        via(cell, "via1", centre, -0.45)
+        pins.append(("g", centre, -0.45, "down"))
+    element = Element(cell, shapes_box(device, "activ"), pins, model)
+    _elements[key] = element
+    return element
+
+
+def unit(w, l, dummy):
+    """Bank unit: source and drain bridged on top, gate pad left for the row's node line."""
+    key = ("unit", w, l, dummy)
+    if key in _elements:
+        return _elements[key]
+    device = pcell("nmos", w=f"{w}u", l=f"{l}u", ng=1)
+    cell = layout.create_cell(f"bank_unit" + "_dummy" * dummy)
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+    left, right = strips(device)[0], strips(device)[-1]
+    centre = gate_contact(cell, shapes_box(device, "gatpoly"))
+    rect(cell, "metal1", left.left, left.top - 0.04, right.right, left.top + 0.26)
+    via(cell, "via1", centre, left.top + 0.11)
+    if dummy:
+        tie_gate(cell, left, centre)
+    element = Element(cell, shapes_box(device, "activ"), [("b" if dummy else "sd", centre, snap(left.top + 0.11), "up")], "nmos")
+    _elements[key] = element
+    return element
+
+
+def tap(model):
+    if ("tap", model) in _elements:
+        return _elements["tap", model]
+    size = 1.0 if model == "ntap1" else 0.78  # an ntap1 narrower than 1 um breaks NBL.a
+    device = pcell(model, w=f"{size}u", l=f"{size}u")
+    cell = layout.create_cell(model + "_tie")
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+    via(cell, "via1", size / 2, size / 2)
+    element = Element(cell, shapes_box(device, "activ"), [("b", size / 2, size / 2, "up")], model)
+    _elements["tap", model] = element
+    return element
+
+
+def capacitor(w, l):
+    """MIM capacitor with both plates brought down to Metal2 below it."""
+    key = ("cap", w, l)
+    if key in _elements:
+        return _elements[key]
+    device = pcell("cmim", w=f"{w}u", l=f"{l}u")
+    cell = layout.create_cell(f"cmim_{w:g}_{l:g}")
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+    plate = shapes_box(device, "topmetal1")
+    top_x = snap(plate.left + 0.82)
+    rect(cell, "topmetal1", plate.left, -1.94, plate.left + 1.64, plate.bottom + 0.5)
+    via(cell, "topvia1", top_x, -1.31)
+    square(cell, "metal5", top_x, -1.31, 0.62)
+    bottom_x = snap(w + 0.2)
+    rect(cell, "metal5", bottom_x - 0.15, -1.4, bottom_x + 0.15, -0.5)
+    for x, y in ((top_x, -1.31), (bottom_x, -1.1)):
+        via(cell, "via4", x, y)
+        for metal, lower in (("metal4", "via3"), ("metal3", "via2"), ("metal2", None)):
+            rect(cell, metal, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+            if lower:
+                via(cell, lower, x, y)
+    element = Element(cell, shapes_box(device, "metal5"), [("a", top_x, -1.31, "down"), ("b", bottom_x, -1.1, "down")], "cap")
+    _elements[key] = element
+    return element
+
+
+class Segment:
+    """A row of elements in its own cell, with pins as (net, x, y, direction) in the cell's coordinates."""
+
+    def __init__(self, name):
+        self.cell = layout.create_cell(name)
+        self.pins = []
+        self.width = 0.0
+
+
+GAPS = {("nmos", "nmos"): 0.5, ("pmos", "pmos"): 0.5, ("cap", "cap"): 1.6}
+
+
+def row(name, entries):
+    """Place (element, nets) pairs left to right; pmos get one well and one pSD over the row."""
+    segment = Segment(name)
+    x, previous = 0.0, None
+    for element, nets in entries:
+        if previous:
+            x += GAPS.get((previous.kind, element.kind), 1.0)
+        origin = snap(x - element.body.left)
+        segment.cell.insert(pya.DCellInstArray(element.cell.cell_index(), pya.DTrans(pya.DVector(origin, 0))))
+        for role, px, py, direction in element.pins:
+            segment.pins.append((nets[role], snap(origin + px), py, direction))
+        x = origin + element.body.right
+        previous = element
+    segment.width = x
+    if any(element.kind == "pmos" for element, _ in entries):
+        well = shapes_box(segment.cell, "nwell")
+        rect(segment.cell, "nwell", well.left, well.bottom, well.right, well.top)
+        implant = pya.Region(segment.cell.begin_shapes_rec(LAYER["psd"])).bbox().to_dtype(layout.dbu)
+        rect(segment.cell, "psd", implant.left, implant.bottom, implant.right, implant.top)
+    return segment
+
+
+def device_nets(entry, prefix):
+    name, model, w, l, drain, gate, source = entry
+    local = lambda net: net if net in CORE_PORTS or net in INNER_SHARED else f"{prefix}_{net}"
+    return {"d": local(drain), "g": local(gate), "s": local(source), "b": "vss"}
+
+
+INNER_SHARED = {"inp", "inn", "refp", "refn", "lp", "ln"}
+
+
+def with_ties(entries, model, every):
+    """Ties at both ends of a row and after every few devices, for latch-up (LU.b) and the well."""
+    tie = (tap(model), {"b": "vss" if model == "ptap1" else "vdd"})
+    placed = [tie]
+    for count, entry in enumerate(entries, 1):
+        placed.append(entry)
+        if count % every == 0 and count < len(entries):
+            placed.append(tie)
+    return placed + [tie]
+
+
+def trackhold():
+    """Track-and-hold: switch rows (gates paired inp/inn and refp/refn) and the hold capacitors."""
+    nmos_row = [(mos(m, w, l), device_nets(e, "xhold")) for e in TRACKHOLD_SWITCHES for _, m, w, l, *_ in [e]]
+    pmos_row = [(mos(m, w, l), device_nets(e, "xhold")) for e in TRACKHOLD_PMOS for _, m, w, l, *_ in [e]]
+    caps = [(capacitor(w, l), {"a": top, "b": bottom}) for _, w, l, top, bottom in TRACKHOLD_CAPS]
+    return {
+        "switch_n": row("trackhold_nmos", with_ties(nmos_row, "ptap1", 5)),
+        "switch_p": row("trackhold_pmos", with_ties(pmos_row, "ntap1", len(pmos_row))),
+        "caps": row("trackhold_caps", caps),
+    }
+
+
+def comparator():
+    """Comparator: common-centroid input quad with dummies, then the n and p rows."""
+    quad = []
+    for name in COMPARATOR_QUAD_ORDER:
+        if name == "dummy":
+            quad.append((mos("nmos", 1.0, 0.5, tied=True), {"b": "vss"}))
+        else:
+            model, w, l, *_ = COMPARATOR_QUAD[name]
+            quad.append((mos(model, w / 2, l), device_nets((name, *COMPARATOR_QUAD[name]), "xcompare")))
+    nmos_row = [(mos(m, w, l), device_nets(e, "xcompare")) for e in COMPARATOR_NMOS for _, m, w, l, *_ in [e]]
+    pmos_row = [(mos(m, w, l), device_nets(e, "xcompare")) for e in COMPARATOR_PMOS for _, m, w, l, *_ in [e]]
+    return {
+        "quad": row("comparator_quad", with_ties(quad, "ptap1", 5)),
+        "nmos": row("comparator_nmos", with_ties(nmos_row, "ptap1", 7)),
+        "pmos": row("comparator_pmos", with_ties(pmos_row, "ntap1", len(pmos_row))),
+    }
+
+
+def bank_pattern(rows, columns, bits):
+    """Bit of each slot: bit 0 in the centre, the other bits in point-symmetric pairs on a ruler sequence."""
+    slots = [(r, c) for r in range(rows) for c in range(columns)]
+    centre = (rows // 2, columns // 2)
+    pattern = {centre: 0}
+    pairs = [slot for slot in slots if slot < (rows - 1 - slot[0], columns - 1 - slot[1])]
+    assert len(pairs) == 2 ** (bits - 1) - 1
+    for index, slot in enumerate(pairs, 1):
+        trailing = (index & -index).bit_length() - 1
+        bit = bits - 1 - trailing
+        pattern[slot] = pattern[(rows - 1 - slot[0], columns - 1 - slot[1])] = bit
+    return pattern
+
+
+def bank(prefix, node, bit_nets):
+    """Trim bank: unit rows with a dummy ring, one segment for each row, bottom row first."""
+    w, l, pitch = BANK["unit_w"], BANK["unit_l"], BANK["pitch"]
+    rows, columns = BANK["rows"], BANK["columns"]
+    pattern = bank_pattern(rows, columns, BANK["bits"])
+    segments = []
+    for r in range(-1, rows + 1):
+        segment = Segment(f"{prefix}_row{r + 1}")
+        cell = segment.cell
+        ptap = tap("ptap1")
+        cell.insert(pya.DCellInstArray(ptap.cell.cell_index(), pya.DTrans()))
+        segment.pins.append(("vss", 0.39, 0.39, "up"))
+        first = 0.78 + 0.6
+        centres = []
+        for c in range(-1, columns + 1):
+            dummy = not (0 <= r < rows and 0 <= c < columns)
+            element = unit(w, l, dummy)
+            origin = snap(first + (c + 1) * pitch)
+            cell.insert(pya.DCellInstArray(element.cell.cell_index(), pya.DTrans(pya.DVector(origin, 0))))
+            _, px, py, _ = element.pins[0]
+            net = "vss" if dummy else bit_nets[pattern[r, c]]
+            segment.pins.append((net, snap(origin + px), py, "up"))
+            if not dummy:
+                centres.append(snap(origin + px))
+        end = snap(first + (columns + 2) * pitch - (pitch - 0.87) + 0.6)
+        cell.insert(pya.DCellInstArray(ptap.cell.cell_index(), pya.DTrans(pya.DVector(end, 0))))
+        segment.pins.append(("vss", snap(end + 0.39), 0.39, "up"))
+        if centres:
+            rect(cell, "metal1", centres[0] - 0.13, -0.63, centres[-1] + 0.13, -0.27)
+            middle = snap((centres[len(centres) // 2 - 1] + centres[len(centres) // 2]) / 2)
+            via(cell, "via1", middle, -0.45)
+            segment.pins.append((node, middle, -0.45, "up"))
+        segment.width = end + 0.78
+        segments.append(segment)
+    return segments
+
+
+class Band:
+    def __init__(self):
+        self.placed = []  # (segment, trans)
+
+
+def extent(cell):
+    box = cell.dbbox()
+    return box.bottom, box.top
+
+
+def route(bands):
+    """Stubs on Metal2, one channel of Metal3 tracks below and above each band, Metal4 spines between channels."""
+    top = layout.create_cell("wef_core")
+    pins = []  # (net, x, band, y, direction)
+    for index, band in enumerate(bands):
+        for segment, trans in band.placed:
+            for net, x, y, direction in segment.pins:
+                point = trans * pya.DPoint(x, y)
+                pins.append((net, snap(point.x), index, y, direction))
+
+    # spines for nets in more than one channel
+    channels = {}
+    for net, x, index, y, direction in pins:
+        channels.setdefault(net, set()).add((index, direction))
+    xs = [x for _, x, *_ in pins]
+    columns = [snap(math.floor(min(xs)) + SPINE_PITCH * k) for k in range(int((max(xs) - min(xs)) / SPINE_PITCH) + 3)]
+    spines = {}
+    for net in sorted(channels, key=lambda n: -len(channels[n])):
+        if len(channels[net]) < 2:
+            continue
+        wanted = sum(x for n, x, *_ in pins if n == net) / sum(1 for n, *_ in pins if n == net)
+        column = min((c for c in columns if c not in spines.values()), key=lambda c: abs(c - wanted))
+        spines[net] = column
+
+    # tracks by the left-edge rule
+    tracks = {}
+    for key in {(index, direction) for _, _, index, _, direction in pins}:
+        spans = {}
+        for net, x, index, y, direction in pins:
+            if (index, direction) == key:
+                spans.setdefault(net, []).append(x)
+        intervals = []
+        for net, points in spans.items():
+            if net in spines:
+                points = points + [spines[net]]
+            left, right = min(points) - 0.25, max(points) + 0.25
+            if right - left < 0.8:
+                right = left + 0.8
+            intervals.append((snap(left), snap(right), net))
+        ends, placed = [], {}
+        for left, right, net in sorted(intervals):
+            for number, end in enumerate(ends):
+                if end + 0.45 <= left:
+                    ends[number] = right
+                    break
+            else:
+                number = len(ends)
+                ends.append(right)
+            placed[net] = (number, left, right)
+        tracks[key] = (len(ends), placed)
+
+    # band heights
+    cursor, baselines, track_y = 0.0, [], {}
+    for index, band in enumerate(bands):
+        bottom = min(extent(segment.cell)[0] for segment, trans in band.placed)
+        height = max(extent(segment.cell)[1] for segment, trans in band.placed)
+        count, _ = tracks.get((index, "down"), (0, {}))
+        first = cursor + 0.2
+        track_y[index, "down"] = [snap(first + TRACK_PITCH * k) for k in range(count)]
+        baseline = snap(first + TRACK_PITCH * count + CHANNEL_MARGIN - bottom)
+        baselines.append(baseline)
+        count, _ = tracks.get((index, "up"), (0, {}))
+        first = baseline + height + CHANNEL_MARGIN
+        track_y[index, "up"] = [snap(first + TRACK_PITCH * k) for k in range(count)]
+        cursor = first + TRACK_PITCH * count + BAND_GAP
+
+    for index, band in enumerate(bands):
+        for segment, trans in band.placed:
+            moved = pya.DTrans(trans.rot, trans.is_mirror(), pya.DVector(trans.disp.x, baselines[index]))
+            top.insert(pya.DCellInstArray(segment.cell.cell_index(), moved))
+
+    # stubs and vias
+    for net, x, index, y, direction in pins:
+        number, _, _ = tracks[index, direction][1][net]
+        y_track = track_y[index, direction][number]
+        y_pin = baselines[index] + y
+        if direction == "up":
+            rect(top, "metal2", x - 0.1, y_pin - 0.145, x + 0.1, y_track + 0.145)
+        else:
+            rect(top, "metal2", x - 0.1, y_track - 0.145, x + 0.1, y_pin + 0.145)
+        via(top, "via2", x, y_track)
+
+    # tracks
+    where = {}
+    for (index, direction), (count, placed) in tracks.items():
+        for net, (number, left, right) in placed.items():
+            y_track = track_y[index, direction][number]
+            rect(top, "metal3", left, y_track - 0.1, right, y_track + 0.1)
+            where.setdefault(net, []).append((y_track, left, right))
+
+    # spines
+    for net, x in spines.items():
+        heights = [y for y, _, _ in where[net]]
+        rect(top, "metal4", x - 0.1, min(heights) - 0.145, x + 0.1, max(heights) + 0.145)
+        for y in heights:
+            via(top, "via3", x, y)
+
+    # port labels
+    for net in CORE_PORTS:
+        y, left, right = min(where[net], key=lambda place: place[1])
+        label = pya.DText(net, pya.DTrans(pya.DVector(snap(left + 0.2), y)))
+        top.shapes(LAYER["metal3_label"]).insert(label)
+        rect(top, "metal3_pin", left, y - 0.1, left + 0.4, y + 0.1)
+    return top
+
+
+def floorplan():
+    """Banks mirrored about the comparator's axis, the comparator and switches between them, capacitors on top."""
+    hold = trackhold()
+    compare = comparator()
+    bank_p = bank("xbank_p", "lp", [f"dp{k}" for k in range(BANK["bits"])])
+    bank_n = bank("xbank_n", "ln", [f"dn{k}" for k in range(BANK["bits"])])
+    centre = {2: compare["pmos"], 3: compare["nmos"], 4: compare["quad"], 5: hold["switch_n"], 6: hold["switch_p"]}
+    half = max(segment.width for segment in [*centre.values(), hold["caps"]]) / 2
+    inner = snap(half + SEGMENT_GAP)
+    bands = []
+    for index, (left, right) in enumerate(zip(bank_p, bank_n)):
+        band = Band()
+        width = left.width
+        band.placed.append((left, pya.DTrans(pya.DVector(-inner - width, 0))))
+        band.placed.append((right, pya.DTrans(2, True, inner + width, 0)))
+        if index in centre:
+            segment = centre[index]
+            band.placed.append((segment, pya.DTrans(pya.DVector(snap(-segment.width / 2), 0))))
+        bands.append(band)
+    band = Band()
+    band.placed.append((hold["caps"], pya.DTrans(pya.DVector(snap(-hold["caps"].width / 2), 0))))
+    bands.append(band)
+    return bands
+
+
+top = route(floorplan())
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
+print(f"wrote {OUTPUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
