@@ -5,9 +5,14 @@ COSIM_FILES   := wef_calctrl_cosim.sv wef_calctrl.sv sg13g2_lgcp_1.sv
 COSIM_SOURCES := $(RTL_DIR)/wef_calctrl_cosim.sv $(RTL_DIR)/wef_calctrl.sv $(RTL_DIR)/sim/sg13g2_lgcp_1.sv
 COSIM_LIB     := $(COSIM_DIR)/wef_calctrl.so
 
-.PHONY: all cosim deps test channel clean
+.PHONY: all cosim layout layout-rules layout-image deps test channel clean
 
-all: cosim
+PDK_ROOT   ?= /opt/pdk
+LAYOUT_DIR := build/layout
+KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CORE_SPICE := spice/wef_trackhold.spice spice/wef_comparator.spice spice/wef_bank.spice spice/wef_core.spice
+
+all: cosim layout
 
 cosim: $(COSIM_LIB)
 
@@ -21,8 +26,25 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 		+incdir+$(CURDIR)/$(RTL_DIR) +incdir+$(CURDIR)/$(RTL_DIR)/sim wef_calctrl.v > vlnggen.log 2>&1
 	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
 
+layout: $(LAYOUT_DIR)/wef_core.gds $(LAYOUT_DIR)/wef_core_schematic.spice
+
+$(LAYOUT_DIR)/wef_core.gds: layout/wef_core.py
+	mkdir -p $(LAYOUT_DIR)
+	$(KLAYOUT) -r layout/wef_core.py
+
+# the drawn core has no estimated wire loads, so the layout is compared with the blocks without them
+$(LAYOUT_DIR)/wef_core_schematic.spice: $(CORE_SPICE)
+	mkdir -p $(LAYOUT_DIR)
+	sed '/^cw_/d' $(CORE_SPICE) > $@
+
+layout-rules: layout deps
+	python3 layout/rules.py $(LAYOUT_DIR)/wef_core.gds
+
+layout-image: layout
+	$(KLAYOUT) -r layout/render.py
+
 deps:
-	python3 -c "import pytest, numpy" 2>/dev/null || python3 -m pip install -q --root-user-action=ignore pytest numpy
+	python3 -c "import pytest, numpy, klayout.db" 2>/dev/null || python3 -m pip install -q --root-user-action=ignore pytest numpy klayout
 
 test: all deps
 	python3 -m pytest -q tests
