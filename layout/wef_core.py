@@ -6,12 +6,14 @@ import pya
 OUTPUT = os.environ.get("WEF_CORE_GDS", "build/layout/wef_core.gds")
 
 # device tables: name, model, w, l, drain, gate, source (um)
+# rows are mirror images about the comparator's axis: each pair is listed from the row's ends inwards,
+# the left device first, and the right one is drawn mirrored
 
-TRACKHOLD_SWITCHES = [
-    ("xgate_inp_n", "nmos", 1.5, 0.5, "tiap", "trk", "inp"),
-    ("xgate_inn_n", "nmos", 1.5, 0.5, "tian", "trk", "inn"),
-    ("xgate_refp_n", "nmos", 1.5, 0.5, "vthp", "trk", "refp"),
-    ("xgate_refn_n", "nmos", 1.5, 0.5, "vthn", "trk", "refn"),
+TRACKHOLD_NMOS_PAIRS = [
+    (("xgate_inp_n", "nmos", 1.5, 0.5, "tiap", "trk", "inp"), ("xgate_inn_n", "nmos", 1.5, 0.5, "tian", "trk", "inn")),
+    (("xgate_refp_n", "nmos", 1.5, 0.5, "vthp", "trk", "refp"), ("xgate_refn_n", "nmos", 1.5, 0.5, "vthn", "trk", "refn")),
+]
+TRACKHOLD_NMOS_CENTRE = [
     ("xgate_cal_n", "nmos", 1.5, 0.5, "refp", "short", "refn"),
     ("xcalb_n", "nmos", 0.3, 0.13, "calb", "cal", "vss"),
     ("xshort_nc", "nmos", 0.3, 0.13, "short", "calb", "vss"),
@@ -19,11 +21,11 @@ TRACKHOLD_SWITCHES = [
     ("xshortb_n", "nmos", 0.3, 0.13, "shortb", "short", "vss"),
 ]
 
-TRACKHOLD_PMOS = [
-    ("xgate_inp_p", "pmos", 1.5, 0.5, "tiap", "trkb", "inp"),
-    ("xgate_inn_p", "pmos", 1.5, 0.5, "tian", "trkb", "inn"),
-    ("xgate_refp_p", "pmos", 1.5, 0.5, "vthp", "trkb", "refp"),
-    ("xgate_refn_p", "pmos", 1.5, 0.5, "vthn", "trkb", "refn"),
+TRACKHOLD_PMOS_PAIRS = [
+    (("xgate_inp_p", "pmos", 1.5, 0.5, "tiap", "trkb", "inp"), ("xgate_inn_p", "pmos", 1.5, 0.5, "tian", "trkb", "inn")),
+    (("xgate_refp_p", "pmos", 1.5, 0.5, "vthp", "trkb", "refp"), ("xgate_refn_p", "pmos", 1.5, 0.5, "vthn", "trkb", "refn")),
+]
+TRACKHOLD_PMOS_CENTRE = [
     ("xgate_cal_p", "pmos", 1.5, 0.5, "refp", "shortb", "refn"),
     ("xcalb_p", "pmos", 0.6, 0.13, "calb", "cal", "vdd"),
     ("xshort_pc", "pmos", 0.6, 0.13, "short_mid", "calb", "vdd"),
@@ -32,55 +34,47 @@ TRACKHOLD_PMOS = [
 ]
 
 # name, w, l, top plate, bottom plate
-TRACKHOLD_CAPS = [
-    ("xcap_inp", 3.5, 3.5, "inp", "vss"),
-    ("xcap_inn", 3.5, 3.5, "inn", "vss"),
-    ("xcap_refp", 3.5, 3.5, "refp", "vss"),
-    ("xcap_refn", 3.5, 3.5, "refn", "vss"),
+TRACKHOLD_CAP_PAIRS = [
+    (("xcap_inp", 3.5, 3.5, "inp", "vss"), ("xcap_inn", 3.5, 3.5, "inn", "vss")),
+    (("xcap_refp", 3.5, 3.5, "refp", "vss"), ("xcap_refn", 3.5, 3.5, "refn", "vss")),
 ]
 
-COMPARATOR_QUAD = {
-    "xin_p": ("nmos", 2.0, 0.5, "xn", "inp", "tail_in"),
-    "xin_n": ("nmos", 2.0, 0.5, "xp", "inn", "tail_in"),
-    "xref_n": ("nmos", 2.0, 0.5, "xn", "refn", "tail_ref"),
-    "xref_p": ("nmos", 2.0, 0.5, "xp", "refp", "tail_ref"),
-}
-
-# each quad device is drawn as two halves, mirrored about the row's centre
-COMPARATOR_QUAD_ORDER = ["dummy", "xin_p", "xin_n", "xref_n", "xref_p", "xref_p", "xref_n", "xin_n", "xin_p", "dummy"]
-
-COMPARATOR_NMOS = [
+# the quad and its tails are drawn as halves, so each device of the quad has its centroid on the axis
+COMPARATOR_QUAD_HALVES = [
     ("xtail_in", "nmos", 2.0, 0.13, "tail_in", "clk1", "vss"),
     ("xtail_ref", "nmos", 2.0, 0.13, "tail_ref", "clk1", "vss"),
-    ("xlatch_nn", "nmos", 1.0, 0.13, "ln", "lp", "xn"),
-    ("xlatch_np", "nmos", 1.0, 0.13, "lp", "ln", "xp"),
-    ("xkeep_set", "nmos", 0.5, 0.13, "set", "reset", "vss"),
-    ("xkeep_reset", "nmos", 0.5, 0.13, "reset", "set", "vss"),
-    ("xclear_set", "nmos", 0.5, 0.13, "set", "clks", "vss"),
-    ("xclear_reset", "nmos", 0.5, 0.13, "reset", "clks", "vss"),
-    ("xnorb_ns", "nmos", 0.5, 0.13, "latchb", "set", "vss"),
-    ("xnorb_nl", "nmos", 0.5, 0.13, "latchb", "latch", "vss"),
-    ("xnor_nr", "nmos", 0.5, 0.13, "latch", "reset", "vss"),
-    ("xnor_nl", "nmos", 0.5, 0.13, "latch", "latchb", "vss"),
-    ("xout_qn", "nmos", 1.0, 0.13, "q", "latchb", "vss"),
-    ("xout_qbn", "nmos", 1.0, 0.13, "qb", "latch", "vss"),
+    ("dummy", "nmos", 2.0, 0.5, "vss", "vss", "vss"),
+    ("xin_p", "nmos", 2.0, 0.5, "xn", "inp", "tail_in"),
+    ("xin_n", "nmos", 2.0, 0.5, "xp", "inn", "tail_in"),
+    ("xref_n", "nmos", 2.0, 0.5, "xn", "refn", "tail_ref"),
+    ("xref_p", "nmos", 2.0, 0.5, "xp", "refp", "tail_ref"),
 ]
 
-COMPARATOR_PMOS = [
-    ("xlatch_pn", "pmos", 1.0, 0.13, "ln", "lp", "vdd"),
-    ("xlatch_pp", "pmos", 1.0, 0.13, "lp", "ln", "vdd"),
-    ("xreset_xn", "pmos", 0.5, 0.13, "xn", "clk1", "vdd"),
-    ("xreset_xp", "pmos", 0.5, 0.13, "xp", "clk1", "vdd"),
-    ("xreset_ln", "pmos", 1.0, 0.13, "ln", "clk1", "vdd"),
-    ("xreset_lp", "pmos", 1.0, 0.13, "lp", "clk1", "vdd"),
-    ("xstage_set", "pmos", 1.0, 0.13, "set", "ln", "vdd"),
-    ("xstage_reset", "pmos", 1.0, 0.13, "reset", "lp", "vdd"),
-    ("xnorb_ps", "pmos", 1.0, 0.13, "norb_mid", "set", "vdd"),
-    ("xnorb_pl", "pmos", 1.0, 0.13, "latchb", "latch", "norb_mid"),
-    ("xnor_pr", "pmos", 1.0, 0.13, "nor_mid", "reset", "vdd"),
-    ("xnor_pl", "pmos", 1.0, 0.13, "latch", "latchb", "nor_mid"),
-    ("xout_qp", "pmos", 2.0, 0.13, "q", "latchb", "vdd"),
-    ("xout_qbp", "pmos", 2.0, 0.13, "qb", "latch", "vdd"),
+COMPARATOR_NMOS_PAIRS = [
+    (("xout_qn", "nmos", 1.0, 0.13, "q", "latchb", "vss"), ("xout_qbn", "nmos", 1.0, 0.13, "qb", "latch", "vss")),
+    (("xnorb_ns", "nmos", 0.5, 0.13, "latchb", "set", "vss"), ("xnor_nr", "nmos", 0.5, 0.13, "latch", "reset", "vss")),
+    (("xnorb_nl", "nmos", 0.5, 0.13, "latchb", "latch", "vss"), ("xnor_nl", "nmos", 0.5, 0.13, "latch", "latchb", "vss")),
+    (("xclear_set", "nmos", 0.5, 0.13, "set", "clks", "vss"), ("xclear_reset", "nmos", 0.5, 0.13, "reset", "clks", "vss")),
+    (("xkeep_set", "nmos", 0.5, 0.13, "set", "reset", "vss"), ("xkeep_reset", "nmos", 0.5, 0.13, "reset", "set", "vss")),
+    (("xlatch_nn", "nmos", 1.0, 0.13, "ln", "lp", "xn"), ("xlatch_np", "nmos", 1.0, 0.13, "lp", "ln", "xp")),
+]
+
+COMPARATOR_PMOS_PAIRS = [
+    (("xout_qp", "pmos", 2.0, 0.13, "q", "latchb", "vdd"), ("xout_qbp", "pmos", 2.0, 0.13, "qb", "latch", "vdd")),
+    (("xnorb_ps", "pmos", 1.0, 0.13, "norb_mid", "set", "vdd"), ("xnor_pr", "pmos", 1.0, 0.13, "nor_mid", "reset", "vdd")),
+    (("xnorb_pl", "pmos", 1.0, 0.13, "latchb", "latch", "norb_mid"), ("xnor_pl", "pmos", 1.0, 0.13, "latch", "latchb", "nor_mid")),
+    (("xstage_set", "pmos", 1.0, 0.13, "set", "ln", "vdd"), ("xstage_reset", "pmos", 1.0, 0.13, "reset", "lp", "vdd")),
+    (("xreset_xn", "pmos", 0.5, 0.13, "xn", "clk1", "vdd"), ("xreset_xp", "pmos", 0.5, 0.13, "xp", "clk1", "vdd")),
+    (("xreset_ln", "pmos", 1.0, 0.13, "ln", "clk1", "vdd"), ("xreset_lp", "pmos", 1.0, 0.13, "lp", "clk1", "vdd")),
+    (("xlatch_pn", "pmos", 1.0, 0.13, "ln", "lp", "vdd"), ("xlatch_pp", "pmos", 1.0, 0.13, "lp", "ln", "vdd")),
+]
+
+# nets routed as mirror images of each other
+MIRRORED_NETS = [
+    ("lp", "ln"), ("inp", "inn"), ("refp", "refn"), ("tiap", "tian"), ("vthp", "vthn"), ("q", "qb"),
+    ("xcompare_xn", "xcompare_xp"), ("xcompare_set", "xcompare_reset"), ("xcompare_latchb", "xcompare_latch"),
+    ("xcompare_norb_mid", "xcompare_nor_mid"),
+    *[(f"dp{k}", f"dn{k}") for k in range(6)],
 ]
 
 BANK = {"unit_w": 0.15, "unit_l": 0.13, "bits": 6, "rows": 7, "columns": 9, "pitch": 1.2}
@@ -269,25 +263,39 @@ GAPS = {("nmos", "nmos"): 0.5, ("pmos", "pmos"): 0.5, ("cap", "cap"): 1.6}
 
 
 def row(name, entries):
-    """Place (element, nets) pairs left to right; pmos get one well and one pSD over the row."""
+    """Place (element, nets, mirrored) entries left to right; pmos get one well and one pSD over the row."""
     segment = Segment(name)
     x, previous = 0.0, None
-    for element, nets in entries:
+    for element, nets, mirrored in entries:
         if previous:
             x += GAPS.get((previous.kind, element.kind), 1.0)
-        origin = snap(x - element.body.left)
-        segment.cell.insert(pya.DCellInstArray(element.cell.cell_index(), pya.DTrans(pya.DVector(origin, 0))))
+        if mirrored:
+            origin = snap(x + element.body.right)
+            trans = pya.DTrans(2, True, origin, 0)
+        else:
+            origin = snap(x - element.body.left)
+            trans = pya.DTrans(pya.DVector(origin, 0))
+        segment.cell.insert(pya.DCellInstArray(element.cell.cell_index(), trans))
         for role, px, py, direction in element.pins:
-            segment.pins.append((nets[role], snap(origin + px), py, direction))
-        x = origin + element.body.right
+            segment.pins.append((nets[role], snap(origin - px if mirrored else origin + px), py, direction))
+        x = x + element.body.width()
         previous = element
     segment.width = x
-    if any(element.kind == "pmos" for element, _ in entries):
+    if any(element.kind == "pmos" for element, *_ in entries):
         well = shapes_box(segment.cell, "nwell")
         rect(segment.cell, "nwell", well.left, well.bottom, well.right, well.top)
         implant = pya.Region(segment.cell.begin_shapes_rec(LAYER["psd"])).bbox().to_dtype(layout.dbu)
         rect(segment.cell, "psd", implant.left, implant.bottom, implant.right, implant.top)
     return segment
+
+
+def symmetric_row(name, pairs, centre, tie_model):
+    """A row that is its own mirror image: ties at both ends, the pairs' left devices, the centre, the right devices mirrored."""
+    tie = (tap(tie_model), {"b": "vss" if tie_model == "ptap1" else "vdd"}, False)
+    left = [(element, nets, False) for (element, nets), _ in pairs]
+    right = [(element, nets, True) for _, (element, nets) in reversed(pairs)]
+    middle = [(element, nets, False) for element, nets in centre]
+    return row(name, [tie, *left, *middle, *right, tie])
 
 
 def device_nets(entry, prefix):
@@ -299,44 +307,42 @@ def device_nets(entry, prefix):
 INNER_SHARED = {"inp", "inn", "refp", "refn", "lp", "ln"}
 
 
-def with_ties(entries, model, every):
-    """Ties at both ends of a row and after every few devices, for latch-up (LU.b) and the well."""
-    tie = (tap(model), {"b": "vss" if model == "ptap1" else "vdd"})
-    placed = [tie]
-    for count, entry in enumerate(entries, 1):
-        placed.append(entry)
-        if count % every == 0 and count < len(entries):
-            placed.append(tie)
-    return placed + [tie]
+def transistor(entry, prefix):
+    name, model, w, l, *_ = entry
+    tied = name == "dummy"
+    return mos(model, w, l, tied=tied), ({"b": "vss"} if tied else device_nets(entry, prefix))
+
+
+def halved(entry):
+    name, model, w, l, *nets = entry
+    return (name, model, w / 2, l, *nets)
 
 
 def trackhold():
-    """Track-and-hold: switch rows (gates paired inp/inn and refp/refn) and the hold capacitors."""
-    nmos_row = [(mos(m, w, l), device_nets(e, "xhold")) for e in TRACKHOLD_SWITCHES for _, m, w, l, *_ in [e]]
-    pmos_row = [(mos(m, w, l), device_nets(e, "xhold")) for e in TRACKHOLD_PMOS for _, m, w, l, *_ in [e]]
-    caps = [(capacitor(w, l), {"a": top, "b": bottom}) for _, w, l, top, bottom in TRACKHOLD_CAPS]
+    """Track-and-hold: switch rows with the inp/inn and refp/refn gates paired about the axis, hold capacitors on top."""
+    nmos_pairs = [(transistor(left, "xhold"), transistor(right, "xhold")) for left, right in TRACKHOLD_NMOS_PAIRS]
+    nmos_centre = [transistor(entry, "xhold") for entry in TRACKHOLD_NMOS_CENTRE]
+    nmos_centre.insert(1, (tap("ptap1"), {"b": "vss"}))
+    pmos_pairs = [(transistor(left, "xhold"), transistor(right, "xhold")) for left, right in TRACKHOLD_PMOS_PAIRS]
+    pmos_centre = [transistor(entry, "xhold") for entry in TRACKHOLD_PMOS_CENTRE]
+    cap_pairs = [tuple((capacitor(w, l), {"a": top, "b": bottom}) for _, w, l, top, bottom in pair) for pair in TRACKHOLD_CAP_PAIRS]
+    caps = [(element, nets, False) for (element, nets), _ in cap_pairs] + [(element, nets, True) for _, (element, nets) in reversed(cap_pairs)]
     return {
-        "switch_n": row("trackhold_nmos", with_ties(nmos_row, "ptap1", 5)),
-        "switch_p": row("trackhold_pmos", with_ties(pmos_row, "ntap1", len(pmos_row))),
+        "switch_n": symmetric_row("trackhold_nmos", nmos_pairs, nmos_centre, "ptap1"),
+        "switch_p": symmetric_row("trackhold_pmos", pmos_pairs, pmos_centre, "ntap1"),
         "caps": row("trackhold_caps", caps),
     }
 
 
 def comparator():
-    """Comparator: common-centroid input quad with dummies, then the n and p rows."""
-    quad = []
-    for name in COMPARATOR_QUAD_ORDER:
-        if name == "dummy":
-            quad.append((mos("nmos", 1.0, 0.5, tied=True), {"b": "vss"}))
-        else:
-            model, w, l, *_ = COMPARATOR_QUAD[name]
-            quad.append((mos(model, w / 2, l), device_nets((name, *COMPARATOR_QUAD[name]), "xcompare")))
-    nmos_row = [(mos(m, w, l), device_nets(e, "xcompare")) for e in COMPARATOR_NMOS for _, m, w, l, *_ in [e]]
-    pmos_row = [(mos(m, w, l), device_nets(e, "xcompare")) for e in COMPARATOR_PMOS for _, m, w, l, *_ in [e]]
+    """Comparator: the common-centroid quad between its tails and dummies, then the n and p rows."""
+    quad = [(transistor(halved(entry), "xcompare"),) * 2 for entry in COMPARATOR_QUAD_HALVES]
+    nmos_pairs = [(transistor(left, "xcompare"), transistor(right, "xcompare")) for left, right in COMPARATOR_NMOS_PAIRS]
+    pmos_pairs = [(transistor(left, "xcompare"), transistor(right, "xcompare")) for left, right in COMPARATOR_PMOS_PAIRS]
     return {
-        "quad": row("comparator_quad", with_ties(quad, "ptap1", 5)),
-        "nmos": row("comparator_nmos", with_ties(nmos_row, "ptap1", 7)),
-        "pmos": row("comparator_pmos", with_ties(pmos_row, "ntap1", len(pmos_row))),
+        "quad": symmetric_row("comparator_quad", quad, [(tap("ptap1"), {"b": "vss"})], "ptap1"),
+        "nmos": symmetric_row("comparator_nmos", nmos_pairs, [(tap("ptap1"), {"b": "vss"})], "ptap1"),
+        "pmos": symmetric_row("comparator_pmos", pmos_pairs, [], "ntap1"),
     }
 
 
@@ -415,15 +421,29 @@ def route(bands):
     channels = {}
     for net, x, index, y, direction in pins:
         channels.setdefault(net, set()).add((index, direction))
-    xs = [x for _, x, *_ in pins]
-    columns = [snap(math.floor(min(xs)) + SPINE_PITCH * k) for k in range(int((max(xs) - min(xs)) / SPINE_PITCH) + 3)]
+    xs = [abs(x) for _, x, *_ in pins]
+    reach = int(max(xs) / SPINE_PITCH) + 2
+    columns = [snap(SPINE_PITCH * (k + 0.5)) for k in range(-reach, reach)]
+    partner = {a: b for a, b in MIRRORED_NETS} | {b: a for a, b in MIRRORED_NETS}
     spines = {}
-    for net in sorted(channels, key=lambda n: -len(channels[n])):
-        if len(channels[net]) < 2:
+
+    def wanted(net):
+        points = [x for n, x, *_ in pins if n == net]
+        return sum(points) / len(points)
+
+    # mirrored pairs first, on columns mirrored about the axis
+    for net in sorted(channels, key=lambda n: (n not in partner, -len(channels[n]), n)):
+        if len(channels[net]) < 2 or net in spines:
             continue
-        wanted = sum(x for n, x, *_ in pins if n == net) / sum(1 for n, *_ in pins if n == net)
-        column = min((c for c in columns if c not in spines.values()), key=lambda c: abs(c - wanted))
+        free = [c for c in columns if c not in spines.values() and (net not in partner or -c not in spines.values())]
+        if net not in partner:
+            # a net without a mirror keeps a column clear of the mirrored spines, so it couples to both alike
+            paired = [spines[n] for n in spines if n in partner]
+            free = [c for c in free if all(abs(c - p) > 1.5 * SPINE_PITCH for p in paired)]
+        column = min(free, key=lambda c: abs(c - wanted(net)))
         spines[net] = column
+        if net in partner and partner[net] in channels:
+            spines[partner[net]] = snap(-column)
 
     # tracks by the left-edge rule
     tracks = {}
@@ -440,16 +460,39 @@ def route(bands):
             if right - left < 0.8:
                 right = left + 0.8
             intervals.append((snap(left), snap(right), net))
-        ends, placed = [], {}
-        for left, right, net in sorted(intervals):
-            for number, end in enumerate(ends):
-                if end + 0.45 <= left:
-                    ends[number] = right
-                    break
-            else:
-                number = len(ends)
-                ends.append(right)
-            placed[net] = (number, left, right)
+        # a mirrored pair gets tracks of the same length, each covering the mirror of the other
+        spans = {net: (left, right) for left, right, net in intervals}
+        for net, (left, right) in list(spans.items()):
+            if partner.get(net) in spans:
+                other_left, other_right = spans[partner[net]]
+                spans[net] = (min(left, snap(-other_right)), max(right, snap(-other_left)))
+        # intervals across the axis first, then each left one with its mirror on the same track
+        taken, placed = [], {}
+
+        def fits(number, left, right):
+            return all(right + 0.45 <= other_left or other_right + 0.45 <= left for other_left, other_right in taken[number])
+
+        def first_track(*spans_wanted):
+            number = 0
+            while number < len(taken) and not all(fits(number, *span) for span in spans_wanted):
+                number += 1
+            if number == len(taken):
+                taken.append([])
+            return number
+
+        order = sorted(spans, key=lambda n: (not spans[n][0] < 0 < spans[n][1], spans[n][0] >= 0, spans[n][0], n))
+        for net in order:
+            if net in placed:
+                continue
+            left, right = spans[net]
+            mate = partner.get(net)
+            mirrored = mate in spans and mate not in placed and spans[mate] == (snap(-right), snap(-left)) and right < -0.225
+            wanted_spans = [(left, right)] + ([spans[mate]] if mirrored else [])
+            number = first_track(*wanted_spans)
+            for name, span in zip([net, mate], wanted_spans):
+                taken[number].append(span)
+                placed[name] = (number, *span)
+        ends = taken
         tracks[key] = (len(ends), placed)
 
     # band heights
