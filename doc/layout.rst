@@ -70,3 +70,26 @@ The layout is compared with build/layout/wef_core_schematic.spice, which is the 
      - farthest part 7.07 um from a tie
    * - M1.e, M1.f, M2.e to M5.e, M2.f to M5.f, TM2.bR (space to a wide line over a long parallel run)
      - no violation
+
+Results
+-------
+
+Figures from one `signoff run signoff/core.toml` of the drawn core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck
+     - no violation
+   * - LVS
+     - 180 devices and 25 ports match
+   * - Area
+     - 5082 um2 (64.7 um by 78.6 um)
+   * - Extracted wiring capacitance (wef_core.wiring_fF)
+     - 418 fF, of which about 54 fF on each of lp and ln
+   * - decision.time_ns at tt, ss_cold, ff_hot
+     - 2.45 ns, 6.84 ns, not measured (trip point beyond -20 mV)
+
+The decision time misses its 1.5 ns limit on the extracted core. The bank nodes carry about ten times the estimated wire load, mostly Metal3 tracks from each bank row to a spine between the bank and the comparator, and clk1 couples unequally to lp and ln, which moves the trip point with the corner.
