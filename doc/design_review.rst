@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the channel was reviewed before any circuit existed, and a second set of cases was found later by reading the plan against the requirements. Each finding below held for the plan, and the plan or the circuit was changed to its fix. No requirement was eased. The last column names the test or the sign-off row that covers the finding, or says plainly that nothing covers it yet.
+The plan of the channel was reviewed before any circuit existed, the first cut was reviewed once it had run at every corner, and the revised plan and a second set of cases were read again against the requirements. Each finding below held, and the plan or the circuit was changed to its fix. No requirement was eased. The last column names the test or the sign-off row that covers the finding, or says plainly that nothing covers it yet. The figures of every row are in the README, with the run that made them.
 
 Review of the plan
 ------------------
@@ -19,72 +19,183 @@ Review of the plan
      - A bank driven by the inverted bit adds load to the node that it should speed up, so every search runs to code 62 and leaves about 75 mV.
      - blocks convergence and residual
      - Source and drain of each unit carry the true bit, and each count removes one unit from the latch node that stayed high.
-     - trim bench prints ``lsb_mv`` and both ranges with their sign (rows trim_range_pos and trim_range_neg); ``tests/test_trim.py`` fails on a wrong sign; planted fault ``bank_inverted_bit``, which is listed as open in signoff/pending while its target row trim_range_pos misses at ss_cold (39.4 mV) without it, since a row that already fails catches nothing
+     - trim bench prints both ranges with their sign (rows trim_range_pos and trim_range_neg); ``tests/test_trim.py`` fails on a wrong sign; planted fault ``bank_inverted_bit`` aimed at trim_range_pos.
    * - 2
      - Dark calibration against a lit channel adds 1 uA times the Rf mismatch, 1.1 mV at one sigma with narrow rhigh.
      - blocks residual when lit
      - Each Rf is about 1000 um2. The offset bench finds its trip points with 1 uA in each diode.
-     - offset bench at both stray signs (residual_offset) and over 8 mismatch samples (residual_offset_mismatch)
+     - offset bench at both stray signs (residual_offset) and over 8 mismatch samples (residual_offset_mismatch).
    * - 3
      - Bits weighted by width share one drawn-width offset, so a carry can step 0.6 to 2.7 LSB or go backwards.
      - degrades residual
      - Each bank is 63 repeated unit instances, with no m=.
-     - trim bench prints ``step_max_mv`` (project row trim_step); mismatch samples of the offset bench
+     - trim bench ``step_max_mv`` (project row trim_step); mismatch samples of the offset bench.
    * - 4
      - A vdd divider gives vocm = 0.63 V at 1.08 V, 70 mV below the old level table, and a REF pair calibrated at vocm but run at the threshold common mode brings back part of its offset.
      - degrades margin at ss_cold
-     - vocm is 0.58 vdd and the levels are taken at 0.63 V. During calibration REF takes the midpoint of vthp and vthn.
-     - wake bench at ss_cold with the threshold at +-100 mV (row function)
+     - vocm is 0.58 vdd and the levels are taken at 0.63 V. During calibration REF holds the midpoint of vthp and vthn.
+     - wake bench at ss_cold with the threshold at +-100 mV (row function); threshold_cm bench (project row threshold_cm_error).
    * - 5
      - In power-down the floating TIA input drifts to 0 V under stray light, and the TIA then holds a stable dead state.
      - blocks wake-up and function
-     - Clamps hold tiap and tian at vdd in power-down, and a switch across each Rf is closed in power-down and for 4 cycles after release.
-     - wake bench from the pd-high operating point at -200 nA and +200 nA (rows function, wake_time, cal_converges) and at 0 (function_typical)
+     - Clamps hold tiap and tian at vdd in power-down, and a switch across each Rf is closed in power-down and for 4 cycles after release. A start-up branch pulls the first stage out of the dead state.
+     - wake bench from the pd-high operating point at -200 nA and +200 nA (rows function, wake_time, cal_converges) and at 0 (function_typical); tia_start bench from every TIA node at 0 V (row tia_startup).
    * - 6
      - A TSPC node held by charge alone leaks to mid-rail in power-down at ff_hot, and the next gate draws about 10 uA.
      - blocks power-down current
      - The internal reset forces both flip-flops to S0 and holds the internal clock low.
-     - powerdown bench, averaged 2 us after pd with clk running (row powerdown_current)
+     - powerdown bench, averaged 2 us after pd with clk running (row powerdown_current).
    * - 7
      - The edge that ended the search raised ready while Q still held a decision against vocm.
      - blocks valid output at ready
      - cal falls on the stopping edge, ready rises eight cycles later (see A4), and the clock gate closes after that.
-     - wake bench judges Q from the first track edge after ready, and ``ready_us`` moves to the first right edge if Q is wrong there; ``tests/test_logic.py``
+     - wake bench judges Q from the first decision after ready, and ``ready_us`` moves to the first right decision if Q is wrong there; Icarus bench in ``tests/test_logic.py``.
    * - 8
-     - A supply ramp with pd low leaves the logic unreset, with a closed clock gate and random codes.
+     - A supply ramp with pd low leaves the logic unreset, with a closed clock gate and random codes. The settle count also started before the bias was up.
      - degrades margin
-     - bias_ok joins pd as the internal reset, and the settle count starts after it.
-     - ``tests/test_logic.py`` reset test with bias_ok low (RTL in Icarus); bias_start bench from a supply ramp. The logic_reset row and a whole-channel supply-ramp run are not built yet.
+     - bias_ok joins pd as the internal reset until ready, and the settle count starts after it.
+     - Icarus reset test with bias_ok low in ``tests/test_logic.py``; bias_start bench from a supply ramp (row bias_startup). The signoff row logic_reset is not built, and the whole-channel run from a supply ramp is recorded under A2.
    * - 9
      - Minimum-length switches at ss_cold track a threshold near 0.575 V with a 5 to 9 ns time constant against a 4 ns track phase.
      - degrades margin
      - Every signal switch is drawn long.
-     - wake bench at ss_cold (row function)
+     - wake bench at ss_cold (row function); tia_loop bench prints how much of a hold-node step is left at the end of track.
    * - 10
      - Every search decision has the same sign, so the kick adds to the step and 1.3 mV plus 0.3 mV passes 1.5 mV.
      - blocks residual at the largest LSB
-     - LSB window 0.70 to 1.15 mV and a decision-dependent kick of 0.15 mV. The 0.75 mV stretch is out of reach with this bank.
-     - kickback bench after either previous decision (``diff_mv``, ``kick_dep_mv``); trim bench ``lsb_mv`` at every corner. The mean step reads 0.65 mV at ss_cold, 1.14 mV at tt and 1.58 mV at ff_hot, so the window holds at tt only (doc/notes, trim weight over corners), and the case stays open with the rows trim_range_pos, trim_range_neg and trim_step in signoff/pending.
+     - The largest step is held to 1.35 mV with a decision-dependent kick of 0.15 mV. The 0.75 mV stretch is out of reach with this bank.
+     - kickback bench after either previous decision (row kickback, and ``kick_dep_mv``); trim bench at every corner (project row trim_step).
    * - 11
      - Counted from the clk pin, the decision adds the clock generator and output buffer, 1.7 to 2.0 ns at ss_cold.
      - blocks decision time unless the edge is stated
      - Decision time runs from clk1 at the comparator to Q at the macro output. Latency from the clk pin is printed beside it.
-     - decision bench prints ``time_ns`` and ``latency_ns``. From clk1 it reads 1.06 ns at tt, 1.26 ns at ff_hot and 3.02 ns at ss_cold in the CI run, so the row decision_time is open and listed in signoff/pending.
+     - decision bench prints ``time_ns`` and ``latency_ns`` (row decision_time, on the schematic in signoff/frontend.toml and on the extracted core in signoff/core.toml).
    * - 12
      - The CPU budget did not count runs, and 35 whole-channel runs came to 49 minutes on 8 cores.
      - degrades the CI time
-     - Runs are counted by bench in simulated microseconds, and the offset bench is held to about 4.5 us.
-     - README records the CPU minutes per simulated microsecond of the wake deck (about 9.1 against the 1.6 assumed) and the wall time of CI (2 h 19 min on 8 cores for 30 whole-channel runs (7 wake, 22 offset, 1 power-down) and the block benches, against 31 minutes assumed), so the case holds and the CI time stays well over the budget; no run was dropped to meet it.
+     - Runs are counted by bench in simulated microseconds. See R8.
+     - README records the CPU minutes per simulated microsecond of the whole-channel benches and the wall time of CI.
    * - 13
      - With noise on, the model's codes differ from the noiseless transistors by 2 or more in 3 to 10% of calibrations.
      - degrades margin
      - The agreement run is noiseless, and noise stays in recorded make targets.
-     - not covered yet: the model is not built
+     - not covered: the model is not built (listed in signoff/pending).
    * - 14
      - Long-channel devices here have the lower threshold, so a long-L off device is no low-leakage switch.
      - degrades power-down current
      - Every power-down path runs through a short-channel device held off at its rail, or two off devices in series.
-     - powerdown bench at ff_hot (row powerdown_current)
+     - powerdown bench at ff_hot (row powerdown_current).
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The function figure ignored every sample within 100 ns of a threshold crossing, which hid trip errors up to 54 mV, so an uncalibrated channel read zero errors.
+     - wrong figure for function
+     - Each Q is judged against the TIA difference sampled for it, less its dark level after ready, with a margin of 3 mV. A run that did not reach the end of the encoder period, or whose ready fell again, gives no count. A search that moved no counter, or ran one to 62, is not converged.
+     - ``tests/test_wake.py``: a 5 mV trip error gives errors in at least three of eight sampling phases and a third of it gives none; codes (1, 1) at ready are not converged; a short run and a lost ready give no count. The first run of the new figure found one wrong sample at ss_cold with the first cut's comparator, 7.7 mV past the +100 mV threshold, which the old figure had hidden (see A5).
+   * - R2
+     - The search keeps the code at which the decision flipped, so the residual lies anywhere within one step, and the rows sampled only the two ends of the stray light. The offset bench resolved a trip to 0.15 mV.
+     - blocks residual_offset in truth
+     - The largest step at every corner bounds the residual (project row trim_step). The offset bench ramps in steps of 0.1 mV across +-1.6 mV at the TIA output, scaled by a replica of Rf at each corner, so a trip is resolved to 0.05 mV.
+     - trim bench at every corner (row trim_step); offset bench. The simulated decision toggles over about 0.3 mV near the trip and the search can end on either neighbouring code, so the residual moves by up to a step with the simulator tolerance (doc/notes, repeatability of the residual offset).
+   * - R3
+     - With 19 fF hold capacitors the comparator inputs fell about 157 mV during a decision, and kT/C on four hold nodes gave 0.9 mV rms per decision.
+     - degrades decision time, blocks residual under noise
+     - Hold capacitors sized by kT/C, and votes of five at a candidate flip.
+     - noise bench at every corner (project row noise_to_step); Icarus bench (votes of three and five). Model calibrations under noise need the model, which is not built.
+   * - R4
+     - The trim weight follows the first stage's I/gm, which varied three times over the corners with switch tails, so the range missed at ss_cold while the step missed at ff_hot. The same cause scaled the threshold with its common mode.
+     - blocks trim_range, trim_step, threshold_cm_error
+     - First stage with current-source tails under the clock switches, biased so that the pairs hold their overdrive.
+     - trim bench and threshold_cm bench at every corner.
+   * - R5
+     - A minimum-length cross-coupled pair at ss_cold starts to regenerate with Vtn + abs(Vtp) near 1.15 V against a 1.08 V supply, and the decision took 3.02 ns.
+     - blocks decision_time
+     - Latch devices longer than minimum, sized with the banks and the tails.
+     - decision bench at ss_cold on the schematic (signoff/frontend.toml) and on the extracted core (signoff/core.toml).
+   * - R6
+     - The TIA stability bench loaded each output with 25 fF and started from nodesets, so no bench showed the TIA leaving its dead state.
+     - degrades TIA margins, start-up not shown
+     - tia_loop carries the track-and-hold as its load; tia_start runs from every TIA node at 0 V.
+     - tia_loop (rows tia_dm_phase_margin, tia_cm_phase_margin) and tia_start (row tia_startup) at every corner. The common-mode margin had been held down by a positive common-mode loop through the input pair's tail (doc/notes, TIA common-mode phase margin).
+   * - R7
+     - A 140 ps low pulse on bias_ok after ready reset the logic and started a second search with the LED on.
+     - blocks function after a supply disturbance
+     - After ready a lost bias_ok clears ready and holds it low until the next pd release, with no second search. The internal reset of TIA and clock generator is pd or, until ready, a low bias_ok.
+     - Icarus bench case in ``tests/test_logic.py`` (140 ps pulse after ready, then a held loss; ready stays low, codes and cal unchanged, a pd pulse recovers).
+   * - R8
+     - The whole CI took 118 of its 120 minutes. ngspice drops trtol from 7 to 1 for the whole circuit beside any XSPICE device, which doubled the timepoints of the whole-channel decks.
+     - blocks every landing
+     - xtrtol keeps trtol at 7 (doc/notes, XSPICE devices and the truncation-error tolerance), and the whole-channel decks run at reltol 1e-3.
+     - CI wall time recorded in the README, with the CPU minutes per simulated microsecond of each whole-channel bench.
+   * - R9
+     - The decision bench loaded Q with one inverter, the kickback row read the TIA output where the kick is a hundred times smaller than at the hold nodes, and the bias start-up bench timed the whole supply current.
+     - flattering figures
+     - Q loaded as in the macro (pin load and the logic's input buffer); the kick is the larger of the TIA output and the hold nodes; the bias start-up is timed at the ibias line.
+     - decision, kickback and bias_start benches.
+   * - R10
+     - Two logic tests could not fail (a count of runs, and a ready edge taken from the reference model), the Icarus bench never stopped on a failure, and the wake tests passed with stray light added twice or ignored.
+     - weak tests
+     - The bench ends with $fatal on any failure and pytest reads its exit code; ready edges are read from the logic itself and compared with closed-form values; the count of runs is checked against the count of ready edges; the function figure takes the stray light from the sampled dark level, not from a parameter.
+     - ``tests/test_logic.py``, ``tests/test_wake.py``.
+   * - R11
+     - The CI script checked for iverilog and verilator but installed neither, nor patch, and the README's commands assumed make and a compiler.
+     - blocks CI on a fresh machine
+     - ``make deps`` installs the Debian and Python packages, and every make target and .ci/run call it.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - R12
+     - Calibration runs dark and the channel runs lit. The TIA's input common mode falls about 90 mV from dark to lit, and mismatch turns that into a shift of the output difference with sigma 0.23 mV, up to 0.51 mV over 8 samples at tt.
+     - degrades residual_offset_mismatch
+     - Budgeted as its own line of the residual.
+     - offset bench over the mismatch set (dark calibration, lit trips).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Comparator tails fed from the constant-gm reference give I/gm proportional to 1/(mu R), a 5.4 times spread, and a fixed current alone still varies 1.5 to 1.7 times with temperature.
+     - blocks cal_converges, residual_offset
+     - The first stage holds its overdrive (see R4); the pair's I/gm is printed from an operating point at three corners.
+     - trim bench at every corner; the first-stage operating-point deck (benches/first_stage.sp).
+   * - P2
+     - A current source and switch under the REF pair at ss_cold leave about 20 mV of overdrive under the lowest threshold common mode.
+     - blocks threshold_cm_error
+     - The tail's headroom at ss_cold under 0.576 V is part of the first stage's sizing.
+     - threshold_cm bench at ss_cold.
+   * - P3
+     - 300 fF hold capacitors switched onto a 10 kOhm, 10 pF threshold every cycle during calibration sag it by about 17 mV.
+     - blocks threshold_at_ready
+     - During calibration the threshold gates sample once (while byp is high) and stay open, while the cal gate holds REF+ and REF- shorted.
+     - threshold_filter bench (project row threshold_at_ready).
+   * - P4
+     - The comparator's own noise with the smallest unit is near 0.63 mV at ff_hot, so an absolute noise budget was wrong.
+     - degrades residual under noise
+     - The budget is half the smallest step at each corner, with votes of five at a candidate flip.
+     - noise bench at every corner (project row noise_to_step); Icarus bench.
+   * - P5
+     - The CPU table did not add up to its own 45-minute target.
+     - degrades the CI target
+     - Rates taken from runs of this configuration.
+     - README, CPU and CI time.
 
 Second review of the plan
 -------------------------
@@ -99,27 +210,27 @@ Second review of the plan
      - Fix
      - Covered by
    * - A1
-     - With no hold capacitor, kT/C noise on the comparator gates is about 0.9 mV rms. One wrong decision 1.8 mV short of the trip point is taken as the flip and freezes the code, so about 2% of wake-ups stop early by more than 1.5 mV. Noiseless transients cannot show it.
+     - With no hold capacitor, kT/C noise on the comparator gates is about 0.9 mV rms, and one wrong decision 1.8 mV short of the trip point froze the code, so about 2% of wake-ups stopped early by more than 1.5 mV.
      - degrades residual
-     - The first decision and every candidate flip are a majority of three at the same code, and the search goes on when a flip is not confirmed. The four extra cycles come from the settle count (32 to 28).
-     - ``tests/test_logic.py`` (a single wrong sample does not stop the search, a confirmed flip does). A noise term in the residual budget needs the model, which is not built, so the case stays open.
+     - The first decision is a vote of three and a candidate flip a vote of five at the same code, and the search goes on when a flip is not confirmed. Hold capacitors are sized by kT/C.
+     - Icarus bench (two wrong samples are outvoted, three confirm a flip); noise bench (project row noise_to_step). The rate of early stops under noise needs the model's calibrations, which are not built (listed as residual_noise).
    * - A2
-     - A supply ramp with pd low starts the TIA from 0 V, where the clamps, driven by pd alone, do nothing, so the TIA can hold its dead state while ready rises.
+     - A supply ramp with pd low starts the TIA from 0 V, where clamps driven by pd alone do nothing, so the TIA can hold its dead state while ready rises.
      - blocks function after a supply ramp
-     - The TIA clamps and bypass switches take the internal reset (pd or a low bias_ok) in place of pd, and a start-up branch in the TIA pulls the first stage out of the dead state. The README states that pd must be held high until vdd is in range.
-     - tia_loop operating point at every corner with no nodeset; the wake bench from a 4 us supply ramp with pd low (``tramp``), run outside CI at ss_cold, see the README: no dead state, but the calibration finishes while vdd is still ramping and keeps codes (1 and 8) that leave 34 of 101 samples wrong. The rule on pd excludes this use; a supply detector is not built, so the case stays open and is listed in signoff/pending (supply_ramp_wake).
+     - Clamps and bypass take the internal reset, a start-up branch pulls the TIA out of the dead state, and the ports require pd high until vdd is in range.
+     - tia_start bench (row tia_startup); the wake bench from a 4 us ramp (``tramp``), run once at ss_cold on the first cut outside CI: no dead state, but the calibration ended while vdd was still ramping and left 34 of 101 samples wrong. A supply detector is not built, so the case stays listed (supply_ramp_wake).
    * - A3
-     - The residual rows see one point of a trim step at each corner, and no row limits the step itself, so a large LSB can pass while a real part keeps 1.7 mV.
+     - The residual rows see one point of a trim step at each corner, and no row limited the step, so a large LSB could pass while a real part kept 1.7 mV.
      - degrades residual
-     - A project row holds the largest measured step of either bank to 1.35 mV, which leaves the 0.15 mV decision-dependent kick of the budget.
-     - trim bench ``step_max_mv`` (project row trim_step). It reads 1.57 mV at tt, 0.75 mV at ss_cold and 2.29 mV at ff_hot, so the row is open and listed in signoff/pending (doc/notes, trim weight over corners).
+     - Project row trim_step holds the largest step of either bank to 1.35 mV, leaving 0.15 mV for the decision-dependent kick.
+     - trim bench at every corner (row trim_step).
    * - A4
-     - While cal and trk are both high, vthp and vthn were joined through two track gates and the cal gate, so a filtered threshold source sags by about 36 mV and is still 29 mV low at ready.
+     - While cal and trk were both high, vthp and vthn were joined through the track gates and the cal gate, so a filtered threshold sagged by about 36 mV and was still 29 mV low at ready.
      - degrades the first decisions after ready
-     - The cal gate conducts only while cal is high and trk is low, so REF+ and REF- sample the threshold and then share charge, with no path between the pins. That left a sag of about 2.6 mV, still 1.7 to 1.8 mV at ready two cycles after cal, so ready now rises eight cycles (128 ns) after cal falls, which gives the 100 ns filter time to recover.
-     - threshold_filter bench with 10 kOhm and 10 pF on each threshold pin (project row threshold_at_ready, 1.5 mV): 0.71 mV at tt on the schematic (``signoff sim`` of that bench); the CI run gives every corner.
+     - The threshold gates sample once and then stay open during calibration, the cal gate shorts REF+ and REF- only then, and ready rises eight cycles after cal falls.
+     - threshold_filter bench with 10 kOhm and 10 pF on each pin (project row threshold_at_ready).
    * - A5
-     - The IN pair sits at vocm and the REF pair at the threshold common mode, up to 50 mV apart, so the two pairs have different gm and a 100 mV threshold trips at about 117 mV.
+     - The IN pair sits at vocm and the REF pair at the threshold common mode, up to 50 mV apart, so with switch tails the two pairs had different gm and a 100 mV threshold tripped up to 20 mV off at ss_cold.
      - blocks edge accuracy
-     - Not fixed yet. A cross-connected quad was tried and dropped (doc/notes, threshold common mode). Tails with a biased current source, or vocm brought out as the reference of the threshold source with a narrower common-mode range, are the candidate fixes.
-     - threshold_cm bench (project row threshold_cm_error, 1.5 mV). The shift reads 5.4 mV at tt, 20 mV at ss_cold and 3.3 mV at ff_hot, so the row is open.
+     - Current-source tails hold each pair's gm whatever its gate common mode (see R4).
+     - threshold_cm bench (project row threshold_cm_error); function rows, since the wake bench now judges every decision to 3 mV.
