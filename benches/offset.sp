@@ -11,14 +11,17 @@ offset: whole channel, trip points after a dark calibration and with the trim at
 .include drivers.spice
 
 .param vdd=1.2 istray=0
-.param tclk=4n trel=20n
-* timer in us after ready: lit from 0.05, zero-signal window, then one ramp up and one down, each 4
-* coarse decisions to the fine window, 32 fine ones of 0.1 mV across it and 4 coarse ones beyond
-.param xzero=0.24 xup=0.40 ncoarse=4 nfine=32 coarse=8 fine=1.6
-.param xdown={xup+(2*ncoarse+nfine)*0.016} xend={xdown+(2*ncoarse+nfine)*0.016} xpulse={xend+0.032}
-* second timer in us from the power-down pulse, whose 40 ns bring back the reset codes for the settle count
-.param ypd=0.04 ybefore={ypd+6*0.016} ystop={ypd+30*0.016}
-.param before=40
+.param tclk=4n trel=20n cycle=0.016
+* timer in us after ready: lit from 0.05, zero-signal window from xzero, then the input tracks the trip
+* point from xtrack, moving one step a cycle against each decision, the step halving from 1.6 mV to
+* 0.1 mV; the last nwindow cycles, at 0.1 mV, give the trip point
+.param xzero=0.20 xtrack=0.30 nwindow=16
+.param xhalf1={xtrack+4*cycle} xhalf2={xhalf1+3*cycle} xhalf3={xhalf2+3*cycle} xhalf4={xhalf3+3*cycle}
+.param xwindow={xhalf4+4*cycle} xend={xwindow+nwindow*cycle} xpulse={xend+2*cycle}
+* second timer in us from the power-down pulse, whose 40 ns bring back the reset codes for the settle
+* count; the same tracking with steps from 10 mV to 1.25 mV
+.param ypd=0.04 ytrack={ypd+6*cycle} yhalf1={ytrack+4*cycle} yhalf2={yhalf1+3*cycle} yhalf3={yhalf2+3*cycle}
+.param ywindow={yhalf3+4*cycle} ystop={ywindow+8*cycle}
 
 vmacro vdd 0 {vdd}
 vbench vddb 0 {vdd}
@@ -36,21 +39,24 @@ xpdbuf pd pdraw vddb 0 sg13g2_buf_1
 vth vth 0 0
 xthreshold 0 vthp vthn vth bench_threshold
 
-* photodiodes, dark then 1 uA each, with the differential ramps split between them
+* photodiodes, dark then 1 uA each, with the tracking inputs split between them
 * a b-source pwl extrapolates its last segment, so each table ends on a flat point far out
 cjp iinp 0 2p
 cjn iinn 0 2p
 bcm cm 0 v=pwl(v(timer), 0, 0.1u, 0.05, 0.1u, 0.15, 1u, 1e3, 1u)
-* the ramps are in mV at the TIA output, turned into current through a replica of one feedback resistor
+* each tracking input is in mV at the TIA output on a 1 pF node, turned into current through a replica of
+* one feedback resistor; q high means the sample lay above the trip point, so the input moves down
 vrep rep 0 0.1
 xrep rep 0 0 rhigh w=3.7u l=266u
-.param xfine={xup+ncoarse*0.016} xfine_end={xup+(ncoarse+nfine)*0.016}
-.param yfine={xdown+ncoarse*0.016} yfine_end={xdown+(ncoarse+nfine)*0.016}
-bafter after 0 v=pwl(v(timer), 0, 0, {xzero+0.08}, 0, {xup}, {-coarse}, {xfine}, {-fine}, {xfine_end}, {fine}, {xdown}, {coarse},
-+ {yfine}, {fine}, {yfine_end}, {-fine}, {xend}, {-coarse}, 1e3, {-coarse})
-bbefore before 0 v=(v(timer) < {xend}) ? 0 : pwl(v(pulse), 0, {-before}, {ybefore}, {-before}, {ystop}, {before}, 1e3, {before})
-bdiodep iinp 0 i=v(cm) + 0.5e-3*(v(after) + v(before))*abs(i(vrep))/0.1 + {istray}
-bdioden iinn 0 i=v(cm) - 0.5e-3*(v(after) + v(before))*abs(i(vrep))/0.1
+.param rate={1p/(cycle*1e-6)}
+bafter 0 after i={rate}*(v(q) > 0.5*vdd ? -1 : 1)*((v(timer) < {xtrack} || v(timer) > {xend}) ? 0 :
++ v(timer) < {xhalf1} ? 1.6 : v(timer) < {xhalf2} ? 0.8 : v(timer) < {xhalf3} ? 0.4 : v(timer) < {xhalf4} ? 0.2 : 0.1)
+cafter after 0 1p
+bbefore 0 before i={rate}*(v(q) > 0.5*vdd ? -1 : 1)*((v(pulse) < {ytrack} || v(pulse) > {ystop}) ? 0 :
++ v(pulse) < {yhalf1} ? 10 : v(pulse) < {yhalf2} ? 5 : v(pulse) < {yhalf3} ? 2.5 : 1.25)
+cbefore before 0 1p
+bdiodep iinp 0 i=v(cm) + 0.5e-3*(v(after)*(v(timer) < {xpulse} ? 1 : 0) + v(before))*abs(i(vrep))/0.1 + {istray}
+bdioden iinn 0 i=v(cm) - 0.5e-3*(v(after)*(v(timer) < {xpulse} ? 1 : 0) + v(before))*abs(i(vrep))/0.1
 
 xdut vdd 0 iinp iinn vthp vthn clk pd q qb ready wef_top
 cq q 0 5f
@@ -58,16 +64,16 @@ cqb qb 0 5f
 cready ready 0 5f
 
 .tran 100p 6u
-.csparam xzero={xzero} xup={xup} xdown={xdown} xend={xend} ybefore={ybefore} ystop={ystop}
+.csparam xzero={xzero} xtrack={xtrack} xwindow={xwindow} xend={xend} ywindow={ywindow} ystop={ystop}
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(ready) v(q) v(xdut.trk) v(xdut.tiap) v(xdut.tian) v(timer) v(pulse)
 * ystop, as the control language takes no parameters
-stop when v(pulse) > 0.521
+stop when v(pulse) > 0.489
 run
-print xzero xup xdown xend ybefore ystop
+print xzero xtrack xwindow xend ywindow ystop
 wrdata offset.dat v(ready) v(q) v(xdut.trk) v(xdut.tiap) v(xdut.tian) v(timer) v(pulse)
 .endc
 .end

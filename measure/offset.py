@@ -11,8 +11,8 @@ from .wave import MeasureError, at, crossings, read_table, read_values, show
 
 COLUMNS = ["v(q)", "v(xdut.trk)", "v(xdut.tiap)", "v(xdut.tian)", "v(timer)", "v(pulse)"]
 # bench timers in us: timer from ready, pulse from the power-down pulse
-MARKS = {"tzero": ("timer", "xzero"), "tup": ("timer", "xup"), "tdown": ("timer", "xdown"), "tend": ("timer", "xend"),
-         "tbefore": ("pulse", "ybefore"), "tstop": ("pulse", "ystop")}
+MARKS = {"tzero": ("timer", "xzero"), "ttrack": ("timer", "xtrack"), "twindow": ("timer", "xwindow"),
+         "tend": ("timer", "xend"), "tbefore": ("pulse", "ywindow"), "tstop": ("pulse", "ystop")}
 EARLY = 50e-12
 
 
@@ -28,31 +28,31 @@ def decisions(table, vdd):
     return moments, sampled, at(time, table["q"], reads - EARLY) > vdd / 2
 
 
-def trip(moments, sampled, decided, start, stop, rising):
-    """The TIA output difference midway between the last two samples in [start, stop) across which q changes."""
-    inside = np.flatnonzero((moments >= start) & (moments < stop))
-    if len(inside) < 2:
+def trip(moments, sampled, decided, start, stop):
+    """Midway between the mean sample decided high and the mean sample decided low in [start, stop).
+
+    The bench moves its input against every decision, so inside the window the samples straddle the trip
+    point and the two means lie at equal distances from it. A window with one kind of decision only has not
+    reached the trip point and gives nan.
+    """
+    inside = (moments >= start) & (moments < stop)
+    if np.sum(inside) < 4:
         raise MeasureError(f"no samples between {start:g} and {stop:g} s")
-    before, after = decided[inside[:-1]], decided[inside[1:]]
-    changes = np.flatnonzero(~before & after if rising else before & ~after)
-    if not len(changes):
+    high, low = sampled[inside & decided], sampled[inside & ~decided]
+    if not len(high) or not len(low):
         return math.nan
-    first = inside[changes[-1]]
-    return 0.5 * (sampled[first] + sampled[first + 1])
+    return 0.5 * (float(np.mean(high)) + float(np.mean(low)))
 
 
 def figures(table, vdd, times):
     moments, sampled, decided = decisions(table, vdd)
-    zero = (moments >= times["tzero"]) & (moments < times["tup"] - 5 * 16e-9)
+    zero = (moments >= times["tzero"]) & (moments < times["ttrack"])
     if not np.any(zero):
         raise MeasureError("no samples in the zero-signal window")
     level = float(np.mean(sampled[zero]))
-    up = trip(moments, sampled, decided, times["tup"], times["tdown"], True)
-    down = trip(moments, sampled, decided, times["tdown"], times["tend"], False)
-    before = trip(moments, sampled, decided, times["tbefore"], times["tstop"], True)
-    after = 0.5 * (up + down) - level
-    return {"before_mv": (before - level) * 1e3, "after_mv": after * 1e3, "after_abs_mv": abs(after) * 1e3,
-            "hysteresis_mv": (up - down) * 1e3, "zero_mv": level * 1e3}
+    after = trip(moments, sampled, decided, times["twindow"], times["tend"]) - level
+    before = trip(moments, sampled, decided, times["tbefore"], times["tstop"]) - level
+    return {"before_mv": before * 1e3, "after_mv": after * 1e3, "after_abs_mv": abs(after) * 1e3, "zero_mv": level * 1e3}
 
 
 def schedule(table, marks):
