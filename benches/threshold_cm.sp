@@ -1,4 +1,5 @@
 trip point of the comparator core at +-100 mV threshold over the threshold common mode
+.include ../spice/wef_bias.spice
 .include ../spice/wef_trackhold.spice
 .include ../spice/wef_comparator.spice
 .include ../spice/wef_bank.spice
@@ -19,11 +20,11 @@ vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 xrst_buf rst rst_src vdd 0 sg13g2_buf_1
 xclock vdd 0 clk rst clk1 clks trk trkb wef_clockgen
 
-* tia stand-in of 10 kohm at the tia common mode
+* tia stand-in of 1 kohm at the tia common mode, about its closed-loop output near 100 MHz
 vsp sp 0 {vcm+vid/2}
 vsn sn 0 {vcm-vid/2}
-rsp sp tiap 10k
-rsn sn tian 10k
+rsp sp tiap 1k
+rsn sn tian 1k
 ctiap tiap 0 15f
 ctian tian 0 15f
 
@@ -36,7 +37,10 @@ rthn thn vthn 10k
 * codes 1 and 1, cal low
 xhi one vdd 0 sg13g2_tiehi
 xlo zero vdd 0 sg13g2_tielo
-xcore vdd 0 tiap tian vthp vthn trk trkb zero clk1 clks
+* bias, running
+xbias vdd 0 zero ibias vocm bias_ok icmp wef_bias
+
+xcore vdd 0 tiap tian vthp vthn trk trkb zero zero clk1 clks icmp
 + one zero zero zero zero zero one zero zero zero zero zero q qb wef_core
 
 * macro output loads

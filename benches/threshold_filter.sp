@@ -1,4 +1,5 @@
 threshold error at ready after calibration, from a 10 kohm, 10 pF filtered threshold
+.include ../spice/wef_bias.spice
 .include ../spice/wef_trackhold.spice
 .include ../spice/wef_comparator.spice
 .include ../spice/wef_bank.spice
@@ -21,15 +22,17 @@ vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 xrst_buf rst rst_src vdd 0 sg13g2_buf_1
 xclock vdd 0 clk rst clk1 clks trk trkb wef_clockgen
 
-* calibration for 100 cycles
+* calibration for 100 cycles; byp is high for the first 4 cycles after the reset, while the threshold gates sample
 vcal cal_src 0 pwl(0 {vdd} {tcal} {vdd} {tcal+50p} 0)
 xcal_buf cal cal_src vdd 0 sg13g2_buf_1
+vbyp byp_src 0 pwl(0 {vdd} 65n {vdd} 65.05n 0)
+xbyp_buf byp byp_src vdd 0 sg13g2_buf_1
 
-* dark tia stand-in of 10 kohm
+* dark tia stand-in of 1 kohm, about its closed-loop output near 100 MHz
 vsp sp 0 {vcm}
 vsn sn 0 {vcm}
-rsp sp tiap 10k
-rsn sn tian 10k
+rsp sp tiap 1k
+rsn sn tian 1k
 ctiap tiap 0 15f
 ctian tian 0 15f
 
@@ -44,7 +47,10 @@ cthn vthn 0 10p
 * codes 1 and 1
 xhi one vdd 0 sg13g2_tiehi
 xlo zero vdd 0 sg13g2_tielo
-xcore vdd 0 tiap tian vthp vthn trk trkb cal clk1 clks
+* bias, running
+xbias vdd 0 zero ibias vocm bias_ok icmp wef_bias
+
+xcore vdd 0 tiap tian vthp vthn trk trkb cal byp clk1 clks icmp
 + one zero zero zero zero zero one zero zero zero zero zero q qb wef_core
 
 * macro output loads

@@ -10,7 +10,7 @@ vsup vdd 0 {vdd}
 * T = z12 (z12 - z21) / (z11 z22 - z12^2) is the return ratio of a break in series with the feedback network.
 
 * differential injection at the inputs
-xba vdd 0 0 iba vocma oka wef_bias
+xba vdd 0 0 iba vocma oka icmpa wef_bias
 xta vdd 0 ina_p ina_n outa_p outa_n vocma iba 0 0 wef_tia
 ipda_p ina_p 0 dc 0.1u ac 1
 ipda_n ina_n 0 dc 0.1u ac 1 180
@@ -20,7 +20,7 @@ cla_p outa_p 0 25f
 cla_n outa_n 0 25f
 
 * differential injection at the outputs
-xbb vdd 0 0 ibb vocmb okb wef_bias
+xbb vdd 0 0 ibb vocmb okb icmpb wef_bias
 xtb vdd 0 inb_p inb_n outb_p outb_n vocmb ibb 0 0 wef_tia
 ipdb_p inb_p 0 0.1u
 ipdb_n inb_n 0 0.1u
@@ -32,7 +32,7 @@ iinjb_p outb_p 0 dc 0 ac 1
 iinjb_n outb_n 0 dc 0 ac 1 180
 
 * common-mode injection at the outputs
-xbc vdd 0 0 ibc vocmc okc wef_bias
+xbc vdd 0 0 ibc vocmc okc icmpc wef_bias
 xtc vdd 0 inc_p inc_n outc_p outc_n vocmc ibc 0 0 wef_tia
 ipdc_p inc_p 0 0.1u
 ipdc_n inc_n 0 0.1u
@@ -44,7 +44,7 @@ iinjc_p outc_p 0 dc 0 ac 0.5
 iinjc_n outc_n 0 dc 0 ac 0.5
 
 * injection at the cmfb sense node
-xbd vdd 0 0 ibd vocmd okd wef_bias
+xbd vdd 0 0 ibd vocmd okd icmpd wef_bias
 xtd vdd 0 ind_p ind_n outd_p outd_n vocmd ibd 0 0 wef_tia
 ipdd_p ind_p 0 0.1u
 ipdd_n ind_n 0 0.1u

@@ -19,9 +19,8 @@ from pathlib import Path
 FIRST_CODE = 1
 LAST_CODE = 62
 CARRY_STEPS = ((1, 2), (31, 32), (61, 62))
-GUESS_LSB_MV = 1.0
-BRACKET_STEPS = 8
-HALVINGS = 3
+WINDOW_MV = 90.0
+HALVINGS = 12
 WORKERS = 2
 
 CELLS = ("wef_core.spice",)
@@ -40,20 +39,6 @@ def code_bits(code):
     if not isinstance(code, int) or not 0 <= code <= 63:
         raise ValueError(f"code {code!r} is not a 6-bit value")
     return [(code >> bit) & 1 for bit in range(6)]
-
-
-def secant_zero(x0, f0, x1, f1):
-    if f1 == f0:
-        raise ValueError("secant through two equal values has no zero")
-    return x1 - f1 * (x1 - x0) / (f1 - f0)
-
-
-def trip_from_points(points):
-    """Zero of the latch split from the last two (input, split) points."""
-    if len(points) < 2:
-        raise ValueError("a trip point needs at least two simulated inputs")
-    (x0, f0), (x1, f1) = points[-2], points[-1]
-    return secant_zero(x0, f0, x1, f1)
 
 
 def trip_from_ramp(inputs, decisions):
@@ -116,11 +101,11 @@ vrst rst_src 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)
 xrst_buf rst rst_src vdd 0 sg13g2_buf_1
 xclock vdd 0 clk rst clk1 clks trk trkb wef_clockgen
 
-* input and threshold through 10 kohm
+* input through 1 kohm, about the closed-loop output of the tia, and threshold through 10 kohm
 vsp sp 0 {{vcm}}
 vsn sn 0 {{vcm}}
-rsp sp tiap 10k
-rsn sn tian 10k
+rsp sp tiap 1k
+rsn sn tian 1k
 vth th 0 {{vcm}}
 rthp th vthp 10k
 rthn th vthn 10k
@@ -128,87 +113,55 @@ rthn th vthn 10k
 * forced codes
 xhigh one vdd 0 sg13g2_tiehi
 xlow zero vdd 0 sg13g2_tielo
-xcore vdd 0 tiap tian vthp vthn trk trkb zero clk1 clks
+xbias vdd 0 zero ibias vocm bias_ok icmp wef_bias
+xcore vdd 0 tiap tian vthp vthn trk trkb zero zero clk1 clks icmp
 + {dp_nets} {dn_nets} q qb wef_core
-xload_q q_load q vdd 0 sg13g2_inv_1
-xload_qb qb_load qb vdd 0 sg13g2_inv_1
+cq q 0 5f
+cqb qb 0 5f
+xload_q q_logic q vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(xcore.lp) v(xcore.ln) v(q)
-let xa = {start_low}
-let xb = {start_high}
+save v(q)
 {declare}
+let xlow = {start_low}
+let xhigh = {start_high}
 {body}
 .endc
 .end
 """
 
-# the split of lp and ln is read when their mean falls to 0.6 vdd; it points
-# close to the trip, but the bank loads act later than that, so the trip
-# itself is bracketed and bisected on q
+# every trip is bisected on q over the whole window, to 0.044 mV, since the load of the
+# last codes makes any estimate from the latch split unreliable
 RUN = """\
-let vp = vcm_cs + {x}/2
-let vn = vcm_cs - {x}/2
+let vp = vcm_cs + xmid/2
+let vn = vcm_cs - xmid/2
 alter vsp dc = $&vp
 alter vsn dc = $&vn
-* q is read near the end of the clk1 phase, since a decision takes about 2 ns at ss_cold
+* q is read near the end of the clk1 phase, well after the slowest decision
 tran 50p 12n
-let common = (v(xcore.lp) + v(xcore.ln))/2
-let split = v(xcore.lp) - v(xcore.ln)
-let level = 0.6*vdd_cs
-meas tran t_level when common=$&level fall=1 td=4n
-meas tran f_run find split at=$&t_level
 meas tran q_run find v(q) at=11.9n
-let {store} = f_run
 let qv = q_run
-echo "{tag} $&{x} $&f_run $&q_run"
+echo "decision $&xmid $&q_run"
 """
 
-PROXY = """\
-let xt = xb - fb*(xb - xa)/(fb - fa + 1e-12)
-let xq = xt
-"""
-
-# step 1 mV at a time away from the estimate until q flips, then halve
-BRACKET = """\
-let q_start = qv gt half
-let direction = 1 - 2*q_start
-let found = 0
-let count = 0
-while count < {steps}
-  if found < 0.5
-    let xnext = xq + direction*1m
-{run_next}    let changed = abs((qv gt half) - q_start)
-    if changed > 0.5
-      let found = 1
-    else
-      let xq = xnext
-    end
-  end
-  let count = count + 1
-end
-let xlow = xq
-let xhigh = xnext
+BISECT = """\
 let count = 0
 while count < {halvings}
   let xmid = (xlow + xhigh)/2
-{run_mid}  let changed = abs((qv gt half) - q_start)
-  if changed > 0.5
+{run}  if qv gt half
     let xhigh = xmid
   else
     let xlow = xmid
   end
   let count = count + 1
 end
-echo "found $&found"
 """
 
 # vectors made after the first tran would belong to that plot alone, so
 # every result is declared in the constant plot first
 DECLARE = "\n".join(f"let {name} = 0" for name in (
-    "fa", "fb", "fc", "xt", "xq", "qv", "xnext", "xlow", "xhigh", "xmid",
-    "q_start", "direction", "found", "count", "changed")) + "\nlet half = vdd_cs/2"
+    "qv", "xmid", "count")) + "\nlet half = vdd_cs/2"
 
 
 def indent(text, spaces):
@@ -216,61 +169,47 @@ def indent(text, spaces):
 
 
 def deck_body():
-    return "".join([
-        RUN.format(x="xa", store="fa", tag="point"),
-        RUN.format(x="xb", store="fb", tag="point"),
-        PROXY,
-        RUN.format(x="xq", store="fc", tag="decision"),
-        BRACKET.format(steps=BRACKET_STEPS, halvings=HALVINGS,
-                       run_next=indent(RUN.format(x="xnext", store="fc", tag="decision"), 4),
-                       run_mid=indent(RUN.format(x="xmid", store="fc", tag="decision"), 2)),
-    ])
+    return BISECT.format(halvings=HALVINGS, run=indent(RUN, 2))
 
 
 def write_deck(folder, dp, dn, header, netlist, root):
     def nets(code):
         return " ".join("one" if bit else "zero" for bit in code_bits(code))
 
-    guess = (dp - dn) * GUESS_LSB_MV * 1e-3
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     text = BENCH.format(
         dp=dp, dn=dn, header=header, netlist=netlist, stdcells=stdcells,
         cells="\n".join(f".include {root / 'spice' / name}" for name in CELLS),
         dp_nets=nets(dp), dn_nets=nets(dn),
-        start_low=f"{guess - 3e-3:.6g}", start_high=f"{guess + 3e-3:.6g}",
+        start_low=f"{-WINDOW_MV * 1e-3:.6g}", start_high=f"{WINDOW_MV * 1e-3:.6g}",
         declare=DECLARE, body=deck_body())
     path = Path(folder) / f"trip_{dp}_{dn}.sp"
     path.write_text(text)
     return path
 
 
-LINE = re.compile(r"^(point|decision)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+LINE = re.compile(r"^decision\s+(\S+)\s+(\S+)\s*$")
 
 
 def parse_log(text):
-    """Proxy points and (input, q) decisions of one trip search."""
-    points, decisions = [], []
+    """(input, q) decisions of one trip search."""
+    decisions = []
     for line in text.splitlines():
         match = LINE.match(line.strip())
         if not match:
             continue
-        tag, x, split, q = match.groups()
         try:
-            values = float(x), float(split), float(q)
+            decisions.append((float(match.group(1)), float(match.group(2))))
         except ValueError:
             raise ValueError(f"garbled result line: {line!r}") from None
-        if tag == "point":
-            points.append(values[:2])
-        else:
-            decisions.append((values[0], values[2]))
     if len(decisions) < 2:
         raise ValueError("simulation log lacks its decisions")
-    return points, decisions
+    return decisions
 
 
 def trip_from_log(text, vdd):
     """Trip from every decision of the search, which must flip exactly once."""
-    _, decisions = parse_log(text)
+    decisions = parse_log(text)
     by_input = {}
     for x, q in decisions:
         by_input.setdefault(x, set()).add(1 if q > vdd / 2 else 0)

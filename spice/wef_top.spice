@@ -1,12 +1,12 @@
 .subckt wef_top vdd vss iinp iinn vthp vthn clk pd q qb ready
-xbias vdd vss pd ibias vocm bias_ok wef_bias
+xbias vdd vss pd ibias vocm bias_ok icmp wef_bias
 
 * internal reset, pd or a low bias_ok
 xrst rst pd bias_ok vdd vss sg13g2_nand2b_1
 
 xtia vdd vss iinp iinn tiap tian vocm ibias rst byp wef_tia
 xclock vdd vss clk rst clk1 clks trk trkb wef_clockgen
-xcore vdd vss tiap tian vthp vthn trk trkb cal clk1 clks
+xcore vdd vss tiap tian vthp vthn trk trkb cal byp clk1 clks icmp
 + dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 q qb wef_core
 xlogic vdd vss trk pd bias_ok q cal ready byp
 + dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 wef_logic

@@ -21,15 +21,6 @@ def test_code_bits_lsb_first():
         trim.code_bits(64)
 
 
-def test_secant_finds_zero_of_a_line():
-    assert trim.secant_zero(0.0, -2.0, 1.0, 2.0) == pytest.approx(0.5)
-    assert trim.trip_from_points([(9.0, 0.0), (-1e-3, -4e-3), (3e-3, 4e-3)]) == pytest.approx(1e-3)
-    with pytest.raises(ValueError):
-        trim.secant_zero(0.0, 1.0, 1.0, 1.0)
-    with pytest.raises(ValueError):
-        trim.trip_from_points([(0.0, 1.0)])
-
-
 def test_ramp_trip_is_halfway_at_the_flip():
     inputs = [0.0, 0.1, 0.2, 0.3, 0.4]
     assert trim.trip_from_ramp(inputs, [0, 0, 0, 1, 1]) == pytest.approx(0.25)
@@ -82,7 +73,7 @@ def test_log_gives_trip_between_decisions():
     text = (CASES / "trim_log_good.txt").read_text()
     assert trim.trip_from_log(text, 1.2) == pytest.approx(0.0687125)
     # a wrong decision amid the search must not pass for a trip point
-    bad = text.replace("decision 0.0684 0.0040 8.09E-08", "decision 0.0684 0.0040 1.2")
+    bad = text.replace("decision 0.0684 8.09E-08", "decision 0.0684 1.2")
     with pytest.raises(ValueError):
         trim.trip_from_log(bad, 1.2)
 
@@ -91,6 +82,6 @@ def test_garbled_or_missing_log_raises():
     with pytest.raises(ValueError):
         trim.parse_log((CASES / "trim_log_garbled.txt").read_text())
     with pytest.raises(ValueError):
-        trim.parse_log("point 0.1 0.2 1.2\n")
+        trim.parse_log("decision 0.1 1.2\n")
     with pytest.raises(ValueError):
-        trim.trip_from_log("decision 0.1 0.0 1.2\ndecision 0.2 0.0 1.2\n", 1.2)
+        trim.trip_from_log("decision 0.1 1.2\ndecision 0.2 1.2\n", 1.2)
