@@ -30,10 +30,13 @@ rsn sn tian 1k
 ctiap tiap 0 15f
 ctian tian 0 15f
 
-* threshold at zero
+* threshold at zero through 10 kohm and 10 pF on each pin, the filtered source of the threshold rows;
+* without the capacitors the threshold hold nodes keep part of the last decision's kick
 vth th 0 {vcm}
 rthp th vthp 10k
 rthn th vthn 10k
+cthp vthp 0 10p
+cthn vthn 0 10p
 
 * codes 1 and 1, cal low
 xhi one vdd 0 sg13g2_tiehi

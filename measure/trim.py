@@ -110,9 +110,12 @@ vth th 0 {{vcm}}
 rthp th vthp 10k
 rthn th vthn 10k
 
-* forced codes
-xhigh one vdd 0 sg13g2_tiehi
+* forced codes, each bank from its own tie cells as each code bit has its own driver in the macro
 xlow zero vdd 0 sg13g2_tielo
+xhigh_p one_p vdd 0 sg13g2_tiehi
+xlow_p zero_p vdd 0 sg13g2_tielo
+xhigh_n one_n vdd 0 sg13g2_tiehi
+xlow_n zero_n vdd 0 sg13g2_tielo
 xbias vdd 0 zero ibias vocm bias_ok icmp wef_bias
 xcore vdd 0 tiap tian vthp vthn trk trkb zero zero clk1 clks icmp
 + {dp_nets} {dn_nets} q qb wef_core
@@ -173,14 +176,14 @@ def deck_body():
 
 
 def write_deck(folder, dp, dn, header, netlist, root):
-    def nets(code):
-        return " ".join("one" if bit else "zero" for bit in code_bits(code))
+    def nets(code, side):
+        return " ".join(f"one_{side}" if bit else f"zero_{side}" for bit in code_bits(code))
 
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     text = BENCH.format(
         dp=dp, dn=dn, header=header, netlist=netlist, stdcells=stdcells,
         cells="\n".join(f".include {root / 'spice' / name}" for name in CELLS),
-        dp_nets=nets(dp), dn_nets=nets(dn),
+        dp_nets=nets(dp, "p"), dn_nets=nets(dn, "n"),
         start_low=f"{-WINDOW_MV * 1e-3:.6g}", start_high=f"{WINDOW_MV * 1e-3:.6g}",
         declare=DECLARE, body=deck_body())
     path = Path(folder) / f"trip_{dp}_{dn}.sp"
