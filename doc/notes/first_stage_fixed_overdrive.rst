@@ -47,3 +47,5 @@ Threshold common mode
 ---------------------
 
 A fixed tail current holds gm over the gate common mode only as far as the tail source's output conductance allows. At these currents the 0.5 um source is near weak inversion, where drain-induced barrier lowering changes the current about 8% over +-50 mV of common mode; lengths of 1 um to 4 um still gave 3.5 to 7% (``first_stage`` with the source redrawn, schematic). A replica-biased tail, whose gate is set by a replica of the pair at the REF hold nodes' own common mode, was considered. At ff_hot the replica's drain would have to sit below its source, so it was not built.
+
+The threshold_cm bench read 12.0 mV at ss_cold (``signoff sim`` of threshold_cm, schematic), against 20.0 mV with the switch tails: 12.0 and 11.8 mV with the common mode 50 mV low, 4.3 and 4.1 mV with it 50 mV high. The larger error on the low side shows that the REF tail runs out of headroom during the integration, beyond the static margin of 35 mV. The row stays open.
