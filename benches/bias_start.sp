@@ -6,7 +6,7 @@ wef_bias start-up from power-down release and from a supply ramp, timed at its i
 * release: pd falls at 200 ns with the supply up
 vsup_r vdd_r 0 {vdd}
 vpd_r pd_r 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
-xbias_r vdd_r 0 pd_r ib_r vocm_r ok_r wef_bias
+xbias_r vdd_r 0 pd_r ib_r vocm_r ok_r icmp_r wef_bias
 xrst_r rst_r pd_r ok_r vdd_r 0 sg13g2_nand2b_1
 vib_r ib_r ib_tia_r 0
 xtia_r vdd_r 0 inp_r inn_r outp_r outn_r vocm_r ib_tia_r rst_r rst_r wef_tia
@@ -18,7 +18,7 @@ cpdn_r inn_r 0 2p
 
 * ramp: the supply rises from 0 to vdd in 1 us with pd low, reaching 90% at 900 ns
 vsup_s vdd_s 0 pwl(0 0 1u {vdd})
-xbias_s vdd_s 0 0 ib_s vocm_s ok_s wef_bias
+xbias_s vdd_s 0 0 ib_s vocm_s ok_s icmp_s wef_bias
 xrst_s rst_s 0 ok_s vdd_s 0 sg13g2_nand2b_1
 vib_s ib_s ib_tia_s 0
 xtia_s vdd_s 0 inp_s inn_s outp_s outn_s vocm_s ib_tia_s rst_s rst_s wef_tia

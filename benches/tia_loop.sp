@@ -9,11 +9,11 @@ vth vth 0 {0.58*vdd}
 
 * one channel: bias, TIA, 2 pF photodiodes and the track-and-hold held in track
 .subckt loop_channel vdd vth in_p in_n out_p out_n hold_p hold_n
-xbias vdd 0 0 ibias vocm ok wef_bias
+xbias vdd 0 0 ibias vocm ok icmp wef_bias
 xtia vdd 0 in_p in_n out_p out_n vocm ibias 0 0 wef_tia
 cpd_p in_p 0 2p
 cpd_n in_n 0 2p
-xhold vdd 0 out_p out_n vth vth vdd 0 0 hold_p hold_n ref_p ref_n wef_trackhold
+xhold vdd 0 out_p out_n vth vth vdd 0 0 0 hold_p hold_n ref_p ref_n wef_trackhold
 .ends
 
 * Both loops close inside the cell, so each is measured with two current injections in separate copies.

@@ -15,7 +15,7 @@ vsup vdd 0 {vdd}
 xpd vdd 0 pd bench_pd
 
 * internal reset and rf bypass as the macro makes them
-xbias vdd 0 pd ibias vocm bias_ok wef_bias
+xbias vdd 0 pd ibias vocm bias_ok icmp wef_bias
 xrst rst pd bias_ok vdd 0 sg13g2_nand2b_1
 edelay rst_in 0 rst 0 1
 tdelay rst_in 0 rst_late 0 z0=1k td={tbyp}
@@ -33,7 +33,7 @@ cpdn iinn 0 2p
 
 * track-and-hold in track, its heaviest load
 vth vth 0 {0.58*vdd}
-xhold vdd 0 tiap tian vth vth vdd 0 0 holdp holdn refp refn wef_trackhold
+xhold vdd 0 tiap tian vth vth vdd 0 0 0 holdp holdn refp refn wef_trackhold
 
 * every node of the tia held at 0 V through the operating point, so the run starts in the dead state
 .ic v(iinp)=0 v(iinn)=0 v(tiap)=0 v(tian)=0
