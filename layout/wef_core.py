@@ -50,23 +50,24 @@ COMPARATOR_QUAD_HALVES = [
     ("xref_p", "nmos", 2.0, 0.5, "xp", "refp", "tail_ref"),
 ]
 
+# the latch devices and everything on lp and ln sit innermost, each side holding its own node's drains
 COMPARATOR_NMOS_PAIRS = [
     (("xout_qn", "nmos", 1.0, 0.13, "q", "latchb", "vss"), ("xout_qbn", "nmos", 1.0, 0.13, "qb", "latch", "vss")),
     (("xnorb_ns", "nmos", 0.5, 0.13, "latchb", "set", "vss"), ("xnor_nr", "nmos", 0.5, 0.13, "latch", "reset", "vss")),
     (("xnorb_nl", "nmos", 0.5, 0.13, "latchb", "latch", "vss"), ("xnor_nl", "nmos", 0.5, 0.13, "latch", "latchb", "vss")),
     (("xclear_set", "nmos", 0.5, 0.13, "set", "clks", "vss"), ("xclear_reset", "nmos", 0.5, 0.13, "reset", "clks", "vss")),
     (("xkeep_set", "nmos", 0.5, 0.13, "set", "reset", "vss"), ("xkeep_reset", "nmos", 0.5, 0.13, "reset", "set", "vss")),
-    (("xlatch_nn", "nmos", 1.0, 0.13, "ln", "lp", "xn"), ("xlatch_np", "nmos", 1.0, 0.13, "lp", "ln", "xp")),
+    (("xlatch_np", "nmos", 1.0, 0.13, "lp", "ln", "xp"), ("xlatch_nn", "nmos", 1.0, 0.13, "ln", "lp", "xn")),
 ]
 
 COMPARATOR_PMOS_PAIRS = [
     (("xout_qp", "pmos", 2.0, 0.13, "q", "latchb", "vdd"), ("xout_qbp", "pmos", 2.0, 0.13, "qb", "latch", "vdd")),
     (("xnorb_ps", "pmos", 1.0, 0.13, "norb_mid", "set", "vdd"), ("xnor_pr", "pmos", 1.0, 0.13, "nor_mid", "reset", "vdd")),
     (("xnorb_pl", "pmos", 1.0, 0.13, "latchb", "latch", "norb_mid"), ("xnor_pl", "pmos", 1.0, 0.13, "latch", "latchb", "nor_mid")),
+    (("xreset_xp", "pmos", 0.5, 0.13, "xp", "clk1", "vdd"), ("xreset_xn", "pmos", 0.5, 0.13, "xn", "clk1", "vdd")),
     (("xstage_set", "pmos", 1.0, 0.13, "set", "ln", "vdd"), ("xstage_reset", "pmos", 1.0, 0.13, "reset", "lp", "vdd")),
-    (("xreset_xn", "pmos", 0.5, 0.13, "xn", "clk1", "vdd"), ("xreset_xp", "pmos", 0.5, 0.13, "xp", "clk1", "vdd")),
-    (("xreset_ln", "pmos", 1.0, 0.13, "ln", "clk1", "vdd"), ("xreset_lp", "pmos", 1.0, 0.13, "lp", "clk1", "vdd")),
-    (("xlatch_pn", "pmos", 1.0, 0.13, "ln", "lp", "vdd"), ("xlatch_pp", "pmos", 1.0, 0.13, "lp", "ln", "vdd")),
+    (("xreset_lp", "pmos", 1.0, 0.13, "lp", "clk1", "vdd"), ("xreset_ln", "pmos", 1.0, 0.13, "ln", "clk1", "vdd")),
+    (("xlatch_pp", "pmos", 1.0, 0.13, "lp", "ln", "vdd"), ("xlatch_pn", "pmos", 1.0, 0.13, "ln", "lp", "vdd")),
 ]
 
 # nets routed as mirror images of each other
@@ -77,7 +78,7 @@ MIRRORED_NETS = [
     *[(f"dp{k}", f"dn{k}") for k in range(6)],
 ]
 
-BANK = {"unit_w": 0.15, "unit_l": 0.13, "bits": 6, "rows": 7, "columns": 9, "pitch": 1.2}
+BANK = {"unit_w": 0.15, "unit_l": 0.13, "bits": 6, "rows": 7, "columns": 9, "pitch": 1.1}
 
 CORE_PORTS = ["vdd", "vss", "tiap", "tian", "vthp", "vthn", "trk", "trkb", "cal", "clk1", "clks",
               "dp0", "dp1", "dp2", "dp3", "dp4", "dp5", "dn0", "dn1", "dn2", "dn3", "dn4", "dn5", "q", "qb"]
@@ -87,7 +88,7 @@ TRACK_PITCH = 0.48
 SPINE_PITCH = 0.6
 CHANNEL_MARGIN = 0.6
 BAND_GAP = 0.6
-SEGMENT_GAP = 3.0
+BANK_GAP = 1.2
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -192,35 +193,42 @@ def mos(model, w, l, tied=False):
     return element
 
 
-def unit(w, l, dummy):
-    """Bank unit: source and drain bridged on top, gate pad left for the row's node line."""
-    key = ("unit", w, l, dummy)
+def unit(w, l, dummy, contact=True):
+    """Bank unit: source and drain bridged on top; the gate has its own contact, or only a neck down to the row's poly line."""
+    key = ("unit", w, l, dummy, contact)
     if key in _elements:
         return _elements[key]
     device = pcell("nmos", w=f"{w}u", l=f"{l}u", ng=1)
-    cell = layout.create_cell(f"bank_unit" + "_dummy" * dummy)
+    cell = layout.create_cell(f"bank_unit" + "_dummy" * dummy + "_lined" * (not contact))
     cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
     left, right = strips(device)[0], strips(device)[-1]
-    centre = gate_contact(cell, shapes_box(device, "gatpoly"))
+    gate = shapes_box(device, "gatpoly")
+    if contact:
+        centre = gate_contact(cell, gate)
+    else:
+        centre = snap(gate.center().x)
+        rect(cell, "gatpoly", gate.left, -0.30, gate.right, gate.bottom + 0.01)
     rect(cell, "metal1", left.left, left.top - 0.04, right.right, left.top + 0.26)
-    via(cell, "via1", centre, left.top + 0.11)
     if dummy:
         tie_gate(cell, left, centre)
-    element = Element(cell, shapes_box(device, "activ"), [("b" if dummy else "sd", centre, snap(left.top + 0.11), "up")], "nmos")
+    else:
+        via(cell, "via1", centre, left.top + 0.11)
+    element = Element(cell, shapes_box(device, "activ"), [("sd", centre, snap(left.top + 0.11), "up")], "nmos")
     _elements[key] = element
     return element
 
 
-def tap(model):
-    if ("tap", model) in _elements:
-        return _elements["tap", model]
+def tap(model, wired=True):
+    if ("tap", model, wired) in _elements:
+        return _elements["tap", model, wired]
     size = 1.0 if model == "ntap1" else 0.78  # an ntap1 narrower than 1 um breaks NBL.a
     device = pcell(model, w=f"{size}u", l=f"{size}u")
-    cell = layout.create_cell(model + "_tie")
+    cell = layout.create_cell(model + "_tie" + "_bare" * (not wired))
     cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
-    via(cell, "via1", size / 2, size / 2)
+    if wired:
+        via(cell, "via1", size / 2, size / 2)
     element = Element(cell, shapes_box(device, "activ"), [("b", size / 2, size / 2, "up")], model)
-    _elements["tap", model] = element
+    _elements["tap", model, wired] = element
     return element
 
 
@@ -347,54 +355,94 @@ def comparator():
 
 
 def bank_pattern(rows, columns, bits):
-    """Bit of each slot: bit 0 in the centre, the other bits in point-symmetric pairs on a ruler sequence."""
+    """Bit of each slot: bit 0 in the centre, the other bits in point-symmetric pairs, most significant rows outermost."""
     slots = [(r, c) for r in range(rows) for c in range(columns)]
     centre = (rows // 2, columns // 2)
     pattern = {centre: 0}
     pairs = [slot for slot in slots if slot < (rows - 1 - slot[0], columns - 1 - slot[1])]
     assert len(pairs) == 2 ** (bits - 1) - 1
-    for index, slot in enumerate(pairs, 1):
-        trailing = (index & -index).bit_length() - 1
-        bit = bits - 1 - trailing
+    order = [bit for bit in range(bits - 1, 0, -1) for _ in range(2 ** (bit - 1))]
+    for slot, bit in zip(pairs, order):
         pattern[slot] = pattern[(rows - 1 - slot[0], columns - 1 - slot[1])] = bit
     return pattern
 
 
 def bank(prefix, node, bit_nets):
-    """Trim bank: unit rows with a dummy ring, one segment for each row, bottom row first."""
+    """Trim bank in one cell, drawn for the left side: bit lines on the outer edge, the node's spine on the inner edge."""
     w, l, pitch = BANK["unit_w"], BANK["unit_l"], BANK["pitch"]
-    rows, columns = BANK["rows"], BANK["columns"]
-    pattern = bank_pattern(rows, columns, BANK["bits"])
-    segments = []
+    rows, columns, bits = BANK["rows"], BANK["columns"], BANK["bits"]
+    pattern = bank_pattern(rows, columns, bits)
+    segment = Segment(prefix)
+    cell = segment.cell
+    ptap = tap("ptap1", wired=False)
+    bit_x = [snap(0.3 + TRACK_PITCH * k) for k in range(bits)]
+    outer = snap(bit_x[-1] + 0.6)
+    first = snap(outer + 0.78 + 0.6)
+    origins = [snap(first + (c + 1) * pitch) for c in range(-1, columns + 1)]
+    inner = snap(origins[-1] + 0.87 + 0.6)
+    spine = snap(inner + 0.78 + 0.45)
+
+    # each row's bits on tracks, the bit of the innermost unit lowest, since the node's Metal2 passes above that stub
+    tracks = []
+    for r in range(rows):
+        present = sorted(set(pattern[r, c] for c in range(columns)), key=lambda bit: (bit != pattern[r, columns - 1], -bit))
+        tracks.append({bit: snap(0.9 + TRACK_PITCH * number) for number, bit in enumerate(present)})
+    highest = max(max(row.values()) for row in tracks)
+    inner_stub = max(row[pattern[r, columns - 1]] for r, row in enumerate(tracks))
+    row_pitch = snap(math.ceil(max(highest + 0.145 + 0.21 - 0.245, inner_stub + 0.145 + 0.21 + 0.55, 1.4) / 0.05) * 0.05)
+    bottom, top = -0.63 - 0.4, (rows + 1) * row_pitch + 1.0
+    reach = {k: bottom for k in range(bits)}
+
     for r in range(-1, rows + 1):
-        segment = Segment(f"{prefix}_row{r + 1}")
-        cell = segment.cell
-        ptap = tap("ptap1")
-        cell.insert(pya.DCellInstArray(ptap.cell.cell_index(), pya.DTrans()))
-        segment.pins.append(("vss", 0.39, 0.39, "up"))
-        first = 0.78 + 0.6
-        centres = []
+        y = (r + 1) * row_pitch
+        real = 0 <= r < rows
+        for x in (outer, inner):
+            cell.insert(pya.DCellInstArray(ptap.cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+        units = {}
         for c in range(-1, columns + 1):
-            dummy = not (0 <= r < rows and 0 <= c < columns)
-            element = unit(w, l, dummy)
-            origin = snap(first + (c + 1) * pitch)
-            cell.insert(pya.DCellInstArray(element.cell.cell_index(), pya.DTrans(pya.DVector(origin, 0))))
-            _, px, py, _ = element.pins[0]
-            net = "vss" if dummy else bit_nets[pattern[r, c]]
-            segment.pins.append((net, snap(origin + px), py, "up"))
+            dummy = not (real and 0 <= c < columns)
+            element = unit(w, l, dummy, contact=dummy or c == columns - 1)
+            cell.insert(pya.DCellInstArray(element.cell.cell_index(), pya.DTrans(pya.DVector(origins[c + 1], y))))
             if not dummy:
-                centres.append(snap(origin + px))
-        end = snap(first + (columns + 2) * pitch - (pitch - 0.87) + 0.6)
-        cell.insert(pya.DCellInstArray(ptap.cell.cell_index(), pya.DTrans(pya.DVector(end, 0))))
-        segment.pins.append(("vss", snap(end + 0.39), 0.39, "up"))
-        if centres:
-            rect(cell, "metal1", centres[0] - 0.13, -0.63, centres[-1] + 0.13, -0.27)
-            middle = snap((centres[len(centres) // 2 - 1] + centres[len(centres) // 2]) / 2)
-            via(cell, "via1", middle, -0.45)
-            segment.pins.append((node, middle, -0.45, "up"))
-        segment.width = end + 0.78
-        segments.append(segment)
-    return segments
+                units[snap(origins[c + 1] + element.pins[0][1])] = pattern[r, c]
+
+        # dummies tied in Metal1 to the row's ties
+        if not real:
+            rect(cell, "metal1", outer + 0.39, y + 0.24, inner + 0.39, y + 0.54)
+            continue
+        rect(cell, "metal1", outer + 0.39, y + 0.24, origins[1] - 0.2, y + 0.54)
+        rect(cell, "metal1", origins[-1] + 0.8, y + 0.24, inner + 0.39, y + 0.54)
+
+        # the gates are joined by a poly line, which has less edge than a Metal1 line with a contact at every gate;
+        # the innermost gate's contact takes the row to the spine on Metal2
+        xs = sorted(units)
+        rect(cell, "gatpoly", xs[0] - l / 2, y - 0.30, xs[-1] + l / 2, y - 0.17)
+        via(cell, "via1", xs[-1], y - 0.45)
+        rect(cell, "metal2", xs[-1] - 0.145, y - 0.55, spine + 0.1, y - 0.35)
+
+        # bit tracks from the outer bit lines to each bit's last unit
+        for bit, offset in tracks[r].items():
+            y_track = y + offset
+            ends = [x for x, b in units.items() if b == bit]
+            rect(cell, "metal3", bit_x[bit] - 0.15, y_track - 0.1, max(ends) + 0.15, y_track + 0.1)
+            via(cell, "via2", bit_x[bit], y_track)
+            reach[bit] = max(reach[bit], y_track)
+            for x in ends:
+                rect(cell, "metal2", x - 0.1, y + 0.245, x + 0.1, y_track + 0.145)
+                via(cell, "via2", x, y_track)
+
+    # vss rails through the ties, bit lines and the node's spine
+    for x in (outer, inner):
+        rect(cell, "metal1", x + 0.24, 0.09, x + 0.54, (rows + 1) * row_pitch + 0.69)
+    for bit, x in enumerate(bit_x):
+        rect(cell, "metal2", x - 0.1, bottom, x + 0.1, reach[bit] + 0.145)
+        segment.pins.append((bit_nets[bit], x, snap(bottom + 0.145), "down"))
+    via(cell, "via1", outer + 0.39, 0.39)
+    segment.pins.append(("vss", snap(outer + 0.39), 0.39, "down"))
+    rect(cell, "metal2", spine - 0.1, row_pitch - 0.55, spine + 0.1, top)
+    segment.pins.append((node, spine, snap(top - 0.145), "up"))
+    segment.width = spine + 0.1
+    return segment
 
 
 class Band:
@@ -551,27 +599,19 @@ def route(bands):
 
 
 def floorplan():
-    """Banks mirrored about the comparator's axis, the comparator and switches between them, capacitors on top."""
+    """Banks side by side below the latch, mirrored about the comparator's axis, then the comparator, switches and capacitors."""
     hold = trackhold()
     compare = comparator()
     bank_p = bank("xbank_p", "lp", [f"dp{k}" for k in range(BANK["bits"])])
     bank_n = bank("xbank_n", "ln", [f"dn{k}" for k in range(BANK["bits"])])
-    centre = {2: compare["pmos"], 3: compare["nmos"], 4: compare["quad"], 5: hold["switch_n"], 6: hold["switch_p"]}
-    half = max(segment.width for segment in [*centre.values(), hold["caps"]]) / 2
-    inner = snap(half + SEGMENT_GAP)
-    bands = []
-    for index, (left, right) in enumerate(zip(bank_p, bank_n)):
-        band = Band()
-        width = left.width
-        band.placed.append((left, pya.DTrans(pya.DVector(-inner - width, 0))))
-        band.placed.append((right, pya.DTrans(2, True, inner + width, 0)))
-        if index in centre:
-            segment = centre[index]
-            band.placed.append((segment, pya.DTrans(pya.DVector(snap(-segment.width / 2), 0))))
-        bands.append(band)
     band = Band()
-    band.placed.append((hold["caps"], pya.DTrans(pya.DVector(snap(-hold["caps"].width / 2), 0))))
-    bands.append(band)
+    band.placed.append((bank_p, pya.DTrans(pya.DVector(-BANK_GAP / 2 - bank_p.width, 0))))
+    band.placed.append((bank_n, pya.DTrans(2, True, BANK_GAP / 2 + bank_n.width, 0)))
+    bands = [band]
+    for segment in (compare["pmos"], compare["nmos"], compare["quad"], hold["switch_n"], hold["switch_p"], hold["caps"]):
+        band = Band()
+        band.placed.append((segment, pya.DTrans(pya.DVector(snap(-segment.width / 2), 0))))
+        bands.append(band)
     return bands
 
 
