@@ -89,6 +89,10 @@ SPINE_PITCH = 0.6
 CHANNEL_MARGIN = 0.6
 BAND_GAP = 0.6
 BANK_GAP = 1.2
+RUN_GAP = 0.3
+# the latch nodes' spines stay this far from the axis, which keeps their coupling to each other small
+LATCH_SPINE_OFFSET = 1.5
+LATCH_NODES = {"lp", "ln"}
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -193,23 +197,20 @@ def mos(model, w, l, tied=False):
     return element
 
 
-def unit(w, l, dummy, contact=True):
-    """Bank unit: source and drain bridged on top; the gate has its own contact, or only a neck down to the row's poly line."""
-    key = ("unit", w, l, dummy, contact)
+def unit(w, l, dummy):
+    """Bank unit: source and drain bridged on top; a dummy's gate is tied to them, a unit's meets the row's poly line."""
+    key = ("unit", w, l, dummy)
     if key in _elements:
         return _elements[key]
     device = pcell("nmos", w=f"{w}u", l=f"{l}u", ng=1)
-    cell = layout.create_cell(f"bank_unit" + "_dummy" * dummy + "_lined" * (not contact))
+    cell = layout.create_cell(f"bank_unit" + "_dummy" * dummy)
     cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
     left, right = strips(device)[0], strips(device)[-1]
     gate = shapes_box(device, "gatpoly")
-    if contact:
-        centre = gate_contact(cell, gate)
-    else:
-        centre = snap(gate.center().x)
-        rect(cell, "gatpoly", gate.left, -0.30, gate.right, gate.bottom + 0.01)
+    centre = snap(gate.center().x)
     rect(cell, "metal1", left.left, left.top - 0.04, right.right, left.top + 0.26)
     if dummy:
+        gate_contact(cell, gate)
         tie_gate(cell, left, centre)
     else:
         via(cell, "via1", centre, left.top + 0.11)
@@ -355,75 +356,130 @@ def comparator():
 
 
 def bank_pattern(rows, columns, bits):
-    """Bit of each slot: bit 0 in the centre, the other bits in point-symmetric pairs, most significant rows outermost."""
+    """Bit of each slot: bit 0 in the centre, the other bits in point-symmetric pairs, grouped so that a row holds few runs."""
     slots = [(r, c) for r in range(rows) for c in range(columns)]
     centre = (rows // 2, columns // 2)
     pattern = {centre: 0}
     pairs = [slot for slot in slots if slot < (rows - 1 - slot[0], columns - 1 - slot[1])]
     assert len(pairs) == 2 ** (bits - 1) - 1
-    order = [bit for bit in range(bits - 1, 0, -1) for _ in range(2 ** (bit - 1))]
+    # the centre row's pairs take one whole bit, so that row is two runs beside bit 0
+    centre_bit = next(bit for bit in range(1, bits) if 2 ** (bit - 1) == columns // 2)
+    order = [bit for bit in range(bits - 1, 0, -1) if bit != centre_bit for _ in range(2 ** (bit - 1))]
+    order += [centre_bit] * 2 ** (centre_bit - 1)
     for slot, bit in zip(pairs, order):
         pattern[slot] = pattern[(rows - 1 - slot[0], columns - 1 - slot[1])] = bit
     return pattern
 
 
+def runs(pattern, row, columns):
+    """Consecutive units of one bit in a row, as (bit, count)."""
+    found = []
+    for c in range(columns):
+        bit = pattern[row, c]
+        if found and found[-1][0] == bit:
+            found[-1][1] += 1
+        else:
+            found.append([bit, 1])
+    return [tuple(run) for run in found]
+
+
+def run_cell(w, l, count):
+    """Units of one bit in a row as the fingers of one device, source and drain strips bridged on top."""
+    key = ("run", w, l, count)
+    if key in _elements:
+        return _elements[key]
+    device = pcell("nmos", w=f"{snap(w * count):g}u", l=f"{l}u", ng=count)
+    cell = layout.create_cell(f"bank_run{count}")
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+    metal = strips(device)
+    rect(cell, "metal1", metal[0].left, metal[0].top - 0.04, metal[-1].right, metal[0].top + 0.26)
+    gates = pya.Region(device.begin_shapes_rec(LAYER["gatpoly"]))
+    gates.merge()
+    centres = sorted(snap(p.bbox().to_dtype(layout.dbu).center().x) for p in gates.each())
+    middle = snap((metal[0].left + metal[-1].right) / 2)
+    via(cell, "via1", middle, metal[0].top + 0.11)
+    element = Element(cell, shapes_box(device, "activ"), [("sd", middle, snap(metal[0].top + 0.11), "up")], "nmos")
+    element.gates = centres
+    _elements[key] = element
+    return element
+
+
 def bank(prefix, node, bit_nets):
-    """Trim bank in one cell, drawn for the left side: bit lines on the outer edge, the node's spine on the inner edge."""
+    """Trim bank in one cell, drawn for the left side: bit lines on the outer edge, the node's spine over the inner dummies."""
     w, l, pitch = BANK["unit_w"], BANK["unit_l"], BANK["pitch"]
     rows, columns, bits = BANK["rows"], BANK["columns"], BANK["bits"]
     pattern = bank_pattern(rows, columns, bits)
     segment = Segment(prefix)
     cell = segment.cell
     ptap = tap("ptap1", wired=False)
+    dummy = unit(w, l, True)
+
+    # rows of runs between one dummy column on each side, each row centred
+    widths = []
+    for r in range(rows):
+        parts = [run_cell(w, l, count).body.width() for _, count in runs(pattern, r, columns)]
+        widths.append(sum(parts) + RUN_GAP * (len(parts) - 1))
     bit_x = [snap(0.3 + TRACK_PITCH * k) for k in range(bits)]
     outer = snap(bit_x[-1] + 0.6)
-    first = snap(outer + 0.78 + 0.6)
-    origins = [snap(first + (c + 1) * pitch) for c in range(-1, columns + 1)]
-    inner = snap(origins[-1] + 0.87 + 0.6)
-    spine = snap(inner + 0.78 + 0.45)
+    outer_dummy = snap(outer + 0.78 + 0.6)
+    middle = snap(outer_dummy + 0.87 + RUN_GAP + max(widths) / 2)
+    inner_dummy = snap(middle + max(widths) / 2 + RUN_GAP)
+    inner_rail = snap(inner_dummy + 0.87 + 0.3)
+    spine = snap(inner_dummy + dummy.pins[0][1])
 
-    # each row's bits on tracks, the bit of the innermost unit lowest, since the node's Metal2 passes above that stub
-    tracks = []
+    # each row's bits on tracks, the innermost run's bit lowest, since the next row's node line passes above its stub
+    layouts = []
     for r in range(rows):
-        present = sorted(set(pattern[r, c] for c in range(columns)), key=lambda bit: (bit != pattern[r, columns - 1], -bit))
-        tracks.append({bit: snap(0.9 + TRACK_PITCH * number) for number, bit in enumerate(present)})
-    highest = max(max(row.values()) for row in tracks)
-    inner_stub = max(row[pattern[r, columns - 1]] for r, row in enumerate(tracks))
-    row_pitch = snap(math.ceil(max(highest + 0.145 + 0.21 - 0.245, inner_stub + 0.145 + 0.21 + 0.55, 1.4) / 0.05) * 0.05)
+        x = snap(middle - widths[r] / 2)
+        placed = []
+        for bit, count in runs(pattern, r, columns):
+            element = run_cell(w, l, count)
+            placed.append((bit, element, x))
+            x = snap(x + element.body.width() + RUN_GAP)
+        present = sorted({bit for bit, *_ in placed}, key=lambda bit: (bit != placed[-1][0], -bit))
+        tracks = {bit: snap(0.9 + TRACK_PITCH * number) for number, bit in enumerate(present)}
+        layouts.append((placed, tracks))
+    highest = max(max(tracks.values()) for _, tracks in layouts)
+    inner_stub = max(tracks[placed[-1][0]] for placed, tracks in layouts)
+    row_pitch = snap(math.ceil(max(highest + 0.145 + 0.21 - 0.245, inner_stub + 0.145 + 0.21 + 0.45, 1.4) / 0.05) * 0.05)
     bottom, top = -0.63 - 0.4, (rows + 1) * row_pitch + 1.0
     reach = {k: bottom for k in range(bits)}
 
     for r in range(-1, rows + 1):
         y = (r + 1) * row_pitch
-        real = 0 <= r < rows
-        for x in (outer, inner):
-            cell.insert(pya.DCellInstArray(ptap.cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
-        units = {}
-        for c in range(-1, columns + 1):
-            dummy = not (real and 0 <= c < columns)
-            element = unit(w, l, dummy, contact=dummy or c == columns - 1)
-            cell.insert(pya.DCellInstArray(element.cell.cell_index(), pya.DTrans(pya.DVector(origins[c + 1], y))))
-            if not dummy:
-                units[snap(origins[c + 1] + element.pins[0][1])] = pattern[r, c]
-
-        # dummies tied in Metal1 to the row's ties
-        if not real:
-            rect(cell, "metal1", outer + 0.39, y + 0.24, inner + 0.39, y + 0.54)
+        cell.insert(pya.DCellInstArray(ptap.cell.cell_index(), pya.DTrans(pya.DVector(outer, y))))
+        if not 0 <= r < rows:
+            count = int((inner_dummy - outer_dummy) / pitch + 0.5)
+            step = (inner_dummy - outer_dummy) / count
+            for k in range(count + 1):
+                cell.insert(pya.DCellInstArray(dummy.cell.cell_index(), pya.DTrans(pya.DVector(snap(outer_dummy + k * step), y))))
+            rect(cell, "metal1", outer + 0.39, y + 0.24, inner_rail + 0.3, y + 0.54)
             continue
-        rect(cell, "metal1", outer + 0.39, y + 0.24, origins[1] - 0.2, y + 0.54)
-        rect(cell, "metal1", origins[-1] + 0.8, y + 0.24, inner + 0.39, y + 0.54)
+        for x in (outer_dummy, inner_dummy):
+            cell.insert(pya.DCellInstArray(dummy.cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+        rect(cell, "metal1", outer + 0.39, y + 0.24, outer_dummy + 0.2, y + 0.54)
+        rect(cell, "metal1", inner_dummy + 0.6, y + 0.24, inner_rail + 0.3, y + 0.54)
+
+        placed, tracks = layouts[r]
+        gates = []
+        for bit, element, x in placed:
+            cell.insert(pya.DCellInstArray(element.cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+            gates += [snap(x + g) for g in element.gates]
 
         # the gates are joined by a poly line, which has less edge than a Metal1 line with a contact at every gate;
-        # the innermost gate's contact takes the row to the spine on Metal2
-        xs = sorted(units)
-        rect(cell, "gatpoly", xs[0] - l / 2, y - 0.30, xs[-1] + l / 2, y - 0.17)
-        via(cell, "via1", xs[-1], y - 0.45)
-        rect(cell, "metal2", xs[-1] - 0.145, y - 0.55, spine + 0.1, y - 0.35)
+        # one contact below the innermost gate takes the row to the spine on Metal2
+        end = gates[-1]
+        rect(cell, "gatpoly", gates[0] - l / 2, y - 0.20, end + 0.15, y - 0.07)
+        rect(cell, "gatpoly", end - 0.15, y - 0.50, end + 0.15, y - 0.20)
+        square(cell, "cont", end, y - 0.35, 0.16)
+        rect(cell, "metal1", end - 0.13, y - 0.53, end + 0.13, y - 0.17)
+        via(cell, "via1", end, y - 0.35)
+        rect(cell, "metal2", end - 0.145, y - 0.45, spine + 0.1, y - 0.25)
 
-        # bit tracks from the outer bit lines to each bit's last unit
-        for bit, offset in tracks[r].items():
-            y_track = y + offset
-            ends = [x for x, b in units.items() if b == bit]
+        # bit tracks from the outer bit lines to each bit's last run
+        for bit, offset in tracks.items():
+            y_track = snap(y + offset)
+            ends = [snap(x + element.pins[0][1]) for b, element, x in placed if b == bit]
             rect(cell, "metal3", bit_x[bit] - 0.15, y_track - 0.1, max(ends) + 0.15, y_track + 0.1)
             via(cell, "via2", bit_x[bit], y_track)
             reach[bit] = max(reach[bit], y_track)
@@ -431,17 +487,17 @@ def bank(prefix, node, bit_nets):
                 rect(cell, "metal2", x - 0.1, y + 0.245, x + 0.1, y_track + 0.145)
                 via(cell, "via2", x, y_track)
 
-    # vss rails through the ties, bit lines and the node's spine
-    for x in (outer, inner):
-        rect(cell, "metal1", x + 0.24, 0.09, x + 0.54, (rows + 1) * row_pitch + 0.69)
+    # vss rails, bit lines and the node's spine
+    rect(cell, "metal1", outer + 0.24, 0.09, outer + 0.54, (rows + 1) * row_pitch + 0.69)
+    rect(cell, "metal1", inner_rail, 0.24, inner_rail + 0.3, (rows + 1) * row_pitch + 0.54)
     for bit, x in enumerate(bit_x):
         rect(cell, "metal2", x - 0.1, bottom, x + 0.1, reach[bit] + 0.145)
         segment.pins.append((bit_nets[bit], x, snap(bottom + 0.145), "down"))
     via(cell, "via1", outer + 0.39, 0.39)
     segment.pins.append(("vss", snap(outer + 0.39), 0.39, "down"))
-    rect(cell, "metal2", spine - 0.1, row_pitch - 0.55, spine + 0.1, top)
+    rect(cell, "metal2", spine - 0.1, row_pitch - 0.45, spine + 0.1, top)
     segment.pins.append((node, spine, snap(top - 0.145), "up"))
-    segment.width = spine + 0.1
+    segment.width = inner_rail + 0.3
     return segment
 
 
@@ -488,6 +544,8 @@ def route(bands):
             # a net without a mirror keeps a column clear of the mirrored spines, so it couples to both alike
             paired = [spines[n] for n in spines if n in partner]
             free = [c for c in free if all(abs(c - p) > 1.5 * SPINE_PITCH for p in paired)]
+        if net in LATCH_NODES:
+            free = [c for c in free if abs(c) >= LATCH_SPINE_OFFSET]
         column = min(free, key=lambda c: abs(c - wanted(net)))
         spines[net] = column
         if net in partner and partner[net] in channels:
