@@ -92,7 +92,7 @@ BANK_GAP = 1.2
 RUN_GAP = 0.3
 # the latch nodes' spines stay this far from the axis, which keeps their coupling to each other small
 LATCH_SPINE_OFFSET = 1.5
-LATCH_NODES = {"lp", "ln"}
+LATCH_NODES = {"lp": -1, "ln": 1}
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -540,19 +540,26 @@ def route(bands):
         if len(channels[net]) < 2 or net in spines:
             continue
         free = [c for c in columns if c not in spines.values() and (net not in partner or -c not in spines.values())]
+        if net in partner:
+            # a mirrored pair's tracks that end at its spines can then share a level
+            free = [c for c in free if abs(c) > SPINE_PITCH]
         if net not in partner:
             # a net without a mirror keeps a column clear of the mirrored spines, so it couples to both alike
             paired = [spines[n] for n in spines if n in partner]
             free = [c for c in free if all(abs(c - p) > 1.5 * SPINE_PITCH for p in paired)]
         if net in LATCH_NODES:
-            free = [c for c in free if abs(c) >= LATCH_SPINE_OFFSET]
-        column = min(free, key=lambda c: abs(c - wanted(net)))
+            # on its own bank's side, so that the bank's and the drains' tracks stay on that side
+            side = LATCH_NODES[net]
+            free = [c for c in free if c * side >= LATCH_SPINE_OFFSET]
+            column = min(free, key=lambda c: abs(c - side * LATCH_SPINE_OFFSET))
+        else:
+            column = min(free, key=lambda c: abs(c - wanted(net)))
         spines[net] = column
         if net in partner and partner[net] in channels:
             spines[partner[net]] = snap(-column)
 
     # tracks by the left-edge rule
-    tracks = {}
+    tracks, shields = {}, {}
     for key in {(index, direction) for _, _, index, _, direction in pins}:
         spans = {}
         for net, x, index, y, direction in pins:
@@ -575,6 +582,19 @@ def route(bands):
         # intervals across the axis first, then each left one with its mirror on the same track
         taken, placed = [], {}
 
+        # latch nodes that both cross the axis take the two outer levels under one vss shield, which is carried
+        # to the vss spine; the order alternates from channel to channel, so both nodes see the shield alike
+        crossing = [net for net in LATCH_NODES if net in spans and spans[net][0] < 0 < spans[net][1]]
+        if len(crossing) == 2:
+            crossing = crossing[::-1] if key[0] % 2 else crossing
+            ground = spines["vss"]
+            shield = (snap(min(min(spans[n][0] for n in crossing) - 0.3, ground - 0.25)),
+                      snap(max(max(spans[n][1] for n in crossing) + 0.3, ground + 0.25)))
+            taken = [[spans[crossing[0]]], [spans[crossing[1]]], [shield]]
+            for number, net in enumerate(crossing):
+                placed[net] = (number, *spans[net])
+            shields[key] = [(2, *shield)]
+
         def fits(number, left, right):
             return all(right + 0.45 <= other_left or other_right + 0.45 <= left for other_left, other_right in taken[number])
 
@@ -592,7 +612,7 @@ def route(bands):
                 continue
             left, right = spans[net]
             mate = partner.get(net)
-            mirrored = mate in spans and mate not in placed and spans[mate] == (snap(-right), snap(-left)) and right < -0.225
+            mirrored = mate in spans and mate not in placed and spans[mate] == (snap(-right), snap(-left)) and right <= -0.15
             wanted_spans = [(left, right)] + ([spans[mate]] if mirrored else [])
             number = first_track(*wanted_spans)
             for name, span in zip([net, mate], wanted_spans):
@@ -639,6 +659,11 @@ def route(bands):
             y_track = track_y[index, direction][number]
             rect(top, "metal3", left, y_track - 0.1, right, y_track + 0.1)
             where.setdefault(net, []).append((y_track, left, right))
+    for (index, direction), levels in shields.items():
+        for number, left, right in levels:
+            y_track = track_y[index, direction][number]
+            rect(top, "metal3", left, y_track - 0.1, right, y_track + 0.1)
+            where["vss"].append((y_track, left, right))
 
     # spines
     for net, x in spines.items():
