@@ -5,7 +5,7 @@ import pya
 
 OUTPUT = os.environ.get("WEF_CORE_GDS", "build/layout/wef_core.gds")
 
-# device tables: name, model, w, l, drain, gate, source (um)
+# device tables: name, model, w, l, drain, gate, source (um), and the number of fingers where more than one
 # rows are mirror images about the comparator's axis: each pair is listed from the row's ends inwards,
 # the left device first, and the right one is drawn mirrored
 
@@ -170,24 +170,26 @@ def tie_gate(cell, left_strip, centre):
     rect(cell, "metal1", left_strip.left, -0.30, left_strip.right, left_strip.bottom + 0.05)
 
 
-def mos(model, w, l, tied=False):
-    key = ("mos", model, w, l, tied)
+def mos(model, w, l, tied=False, fingers=1):
+    key = ("mos", model, w, l, tied, fingers)
     if key in _elements:
         return _elements[key]
-    device = pcell(model, w=f"{w}u", l=f"{l}u", ng=1)
-    cell = layout.create_cell(f"{model}_{w:g}_{l:g}" + "_dummy" * tied)
+    device = pcell(model, w=f"{w}u", l=f"{l}u", ng=fingers)
+    cell = layout.create_cell(f"{model}_{w:g}_{l:g}" + f"_ng{fingers}" * (fingers > 1) + "_dummy" * tied)
     cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
-    left, right = strips(device)[0], strips(device)[-1]
+    metal = strips(device)
     centre = gate_contact(cell, shapes_box(device, "gatpoly"))
     pins = []
-    for role, strip in (("s", left), ("d", right)):
+    # strips alternate between source and drain from the left
+    for number, strip in enumerate(metal):
         x, top = snap(strip.center().x), strip.top
         # a short strip gets a taller pad to reach the Metal1 minimum area
         rect(cell, "metal1", x - 0.105, top - 0.29, x + 0.105, max(top, top - 0.29 + 0.45 * (strip.height() < 0.5)))
         via(cell, "via1", x, top - 0.145)
-        pins.append((role, x, top - 0.145, "up"))
+        pins.append(("sd"[number % 2], x, top - 0.145, "up"))
     if tied:
-        tie_gate(cell, left, centre)
+        assert fingers == 1
+        tie_gate(cell, metal[0], centre)
         pins = [("b", x, y, direction) for _, x, y, direction in pins]
     else:
         via(cell, "via1", centre, -0.45)
@@ -308,7 +310,7 @@ def symmetric_row(name, pairs, centre, tie_model):
 
 
 def device_nets(entry, prefix):
-    name, model, w, l, drain, gate, source = entry
+    name, model, w, l, drain, gate, source, *_ = entry
     local = lambda net: net if net in CORE_PORTS or net in INNER_SHARED else f"{prefix}_{net}"
     return {"d": local(drain), "g": local(gate), "s": local(source), "b": "vss"}
 
@@ -317,14 +319,17 @@ INNER_SHARED = {"inp", "inn", "refp", "refn", "lp", "ln"}
 
 
 def transistor(entry, prefix):
-    name, model, w, l, *_ = entry
+    name, model, w, l, drain, gate, source, *fingers = entry
     tied = name == "dummy"
-    return mos(model, w, l, tied=tied), ({"b": "vss"} if tied else device_nets(entry, prefix))
+    element = mos(model, w, l, tied=tied, fingers=fingers[0] if fingers else 1)
+    return element, ({"b": "vss"} if tied else device_nets(entry, prefix))
 
 
 def halved(entry):
-    name, model, w, l, *nets = entry
-    return (name, model, w / 2, l, *nets)
+    name, model, w, l, drain, gate, source, *fingers = entry
+    fingers = fingers[0] if fingers else 1
+    # a device of one finger is halved in width, one of several keeps its finger width
+    return (name, model, w / 2, l, drain, gate, source, max(1, fingers // 2))
 
 
 def trackhold():
@@ -582,18 +587,35 @@ def route(bands):
         # intervals across the axis first, then each left one with its mirror on the same track
         taken, placed = [], {}
 
-        # latch nodes that both cross the axis take the two outer levels under one vss shield, which is carried
-        # to the vss spine; the order alternates from channel to channel, so both nodes see the shield alike
-        crossing = [net for net in LATCH_NODES if net in spans and spans[net][0] < 0 < spans[net][1]]
-        if len(crossing) == 2:
-            crossing = crossing[::-1] if key[0] % 2 else crossing
-            ground = spines["vss"]
-            shield = (snap(min(min(spans[n][0] for n in crossing) - 0.3, ground - 0.25)),
-                      snap(max(max(spans[n][1] for n in crossing) + 0.3, ground + 0.25)))
-            taken = [[spans[crossing[0]]], [spans[crossing[1]]], [shield]]
-            for number, net in enumerate(crossing):
-                placed[net] = (number, *spans[net])
-            shields[key] = [(2, *shield)]
+        # a mirrored pair whose tracks both cross the axis cannot share a level, so it gets two levels with a vss
+        # shield on the outer side of each, and each net sees the other and one shield; the latch nodes share
+        # one shield and alternate their order from channel to channel instead, which keeps their load lower
+        ground = spines["vss"]
+
+        def shield_over(*nets):
+            return (snap(min(min(spans[n][0] for n in nets) - 0.3, ground - 0.25)),
+                    snap(max(max(spans[n][1] for n in nets) + 0.3, ground + 0.25)))
+
+        crossing = sorted({tuple(sorted((net, partner[net]))) for net in spans
+                           if partner.get(net) in spans and all(spans[n][0] < 0 < spans[n][1] for n in (net, partner[net]))})
+        latch = tuple(sorted(LATCH_NODES))
+        levels = []
+        if latch in crossing:
+            crossing.remove(latch)
+            nodes = list(latch)[::-1] if key[0] % 2 else list(latch)
+            levels = [("net", nodes[0]), ("net", nodes[1]), ("shield", shield_over(*nodes))]
+        for pair in crossing:
+            if not levels or levels[-1][0] != "shield":
+                levels.append(("shield", shield_over(*pair)))
+            levels += [("net", pair[0]), ("net", pair[1]), ("shield", shield_over(*pair))]
+        shields[key] = []
+        for number, (kind, item) in enumerate(levels):
+            if kind == "net":
+                taken.append([spans[item]])
+                placed[item] = (number, *spans[item])
+            else:
+                taken.append([item])
+                shields[key].append((number, *item))
 
         def fits(number, left, right):
             return all(right + 0.45 <= other_left or other_right + 0.45 <= left for other_left, other_right in taken[number])
