@@ -50,6 +50,9 @@ COMPARATOR_QUAD_HALVES = [
     ("xref_p", "nmos", 2.0, 0.5, "xp", "refp", "tail_ref"),
 ]
 
+# every other quad device is drawn mirrored, so a drain strip on xn faces one on xp and the tails face each other
+QUAD_FLIPPED = [number for number, entry in enumerate(COMPARATOR_QUAD_HALVES) if entry[0] in ("xin_n", "xref_p")]
+
 # the latch devices and everything on lp and ln sit innermost, each side holding its own node's drains
 COMPARATOR_NMOS_PAIRS = [
     (("xout_qn", "nmos", 1.0, 0.13, "q", "latchb", "vss"), ("xout_qbn", "nmos", 1.0, 0.13, "qb", "latch", "vss")),
@@ -93,6 +96,8 @@ RUN_GAP = 0.3
 # the latch nodes' spines stay this far from the axis, which keeps their coupling to each other small
 LATCH_SPINE_OFFSET = 1.5
 LATCH_NODES = {"lp": -1, "ln": 1}
+HOLD_PAIRS = [("inp", "inn"), ("refp", "refn")]
+GUARDED_NODES = {"lp", "ln", "inp", "inn", "refp", "refn"}
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -300,11 +305,13 @@ def row(name, entries):
     return segment
 
 
-def symmetric_row(name, pairs, centre, tie_model):
-    """A row that is its own mirror image: ties at both ends, the pairs' left devices, the centre, the right devices mirrored."""
+def symmetric_row(name, pairs, centre, tie_model, flipped=()):
+    """A row that is its own mirror image: ties at both ends, the pairs' left devices, the centre, the right devices mirrored.
+
+    The pairs numbered in flipped have their left device mirrored and their right one not."""
     tie = (tap(tie_model), {"b": "vss" if tie_model == "ptap1" else "vdd"}, False)
-    left = [(element, nets, False) for (element, nets), _ in pairs]
-    right = [(element, nets, True) for _, (element, nets) in reversed(pairs)]
+    left = [(element, nets, number in flipped) for number, ((element, nets), _) in enumerate(pairs)]
+    right = [(element, nets, number not in flipped) for number, (_, (element, nets)) in reversed(list(enumerate(pairs)))]
     middle = [(element, nets, False) for element, nets in centre]
     return row(name, [tie, *left, *middle, *right, tie])
 
@@ -354,7 +361,7 @@ def comparator():
     nmos_pairs = [(transistor(left, "xcompare"), transistor(right, "xcompare")) for left, right in COMPARATOR_NMOS_PAIRS]
     pmos_pairs = [(transistor(left, "xcompare"), transistor(right, "xcompare")) for left, right in COMPARATOR_PMOS_PAIRS]
     return {
-        "quad": symmetric_row("comparator_quad", quad, [(tap("ptap1"), {"b": "vss"})], "ptap1"),
+        "quad": symmetric_row("comparator_quad", quad, [(tap("ptap1"), {"b": "vss"})], "ptap1", flipped=QUAD_FLIPPED),
         "nmos": symmetric_row("comparator_nmos", nmos_pairs, [(tap("ptap1"), {"b": "vss"})], "ptap1"),
         "pmos": symmetric_row("comparator_pmos", pmos_pairs, [], "ntap1"),
     }
@@ -549,9 +556,12 @@ def route(bands):
             # a mirrored pair's tracks that end at its spines can then share a level
             free = [c for c in free if abs(c) > SPINE_PITCH]
         if net not in partner:
-            # a net without a mirror keeps a column clear of the mirrored spines, so it couples to both alike
+            # a net without a mirror keeps a column clear of the mirrored spines, and three of the latch
+            # and hold nodes' spines, so it couples to both nets of a pair alike
             paired = [spines[n] for n in spines if n in partner]
-            free = [c for c in free if all(abs(c - p) > 1.5 * SPINE_PITCH for p in paired)]
+            guarded = [spines[n] for n in spines if n in GUARDED_NODES]
+            free = [c for c in free if all(abs(c - p) > 1.5 * SPINE_PITCH for p in paired)
+                    and all(abs(c - p) > 3.5 * SPINE_PITCH for p in guarded)]
         if net in LATCH_NODES:
             # on its own bank's side, so that the bank's and the drains' tracks stay on that side
             side = LATCH_NODES[net]
@@ -603,16 +613,27 @@ def route(bands):
         if latch in crossing:
             crossing.remove(latch)
             nodes = list(latch)[::-1] if key[0] % 2 else list(latch)
-            levels = [("net", nodes[0]), ("net", nodes[1]), ("shield", shield_over(*nodes))]
+            levels = [("net", [nodes[0]]), ("net", [nodes[1]]), ("shield", shield_over(*nodes))]
         for pair in crossing:
             if not levels or levels[-1][0] != "shield":
                 levels.append(("shield", shield_over(*pair)))
-            levels += [("net", pair[0]), ("net", pair[1]), ("shield", shield_over(*pair))]
+            levels += [("net", [pair[0]]), ("net", [pair[1]]), ("shield", shield_over(*pair))]
+
+        # the hold nodes share a level between two shields even where they do not cross, since a 1 fF
+        # difference to a decode net is a few mV of kick on the hold capacitors
+        for pair in HOLD_PAIRS:
+            if all(net in spans for net in pair) and pair not in crossing and spans[pair[0]][1] <= -0.15:
+                if not levels or levels[-1][0] != "shield":
+                    levels.append(("shield", shield_over(*pair)))
+                levels += [("net", list(pair)), ("shield", shield_over(*pair))]
         shields[key] = []
         for number, (kind, item) in enumerate(levels):
             if kind == "net":
-                taken.append([spans[item]])
-                placed[item] = (number, *spans[item])
+                # the level is kept clear over the whole pair, so no other net runs beside one node only
+                nets = [n for n in item] + [partner[n] for n in item if partner[n] not in item]
+                taken.append([(snap(min(spans[n][0] for n in nets) - 0.3), snap(max(spans[n][1] for n in nets) + 0.3))])
+                for net in item:
+                    placed[net] = (number, *spans[net])
             else:
                 taken.append([item])
                 shields[key].append((number, *item))
