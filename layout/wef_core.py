@@ -548,13 +548,16 @@ def route(bands):
         return sum(points) / len(points)
 
     # mirrored pairs first, on columns mirrored about the axis
-    for net in sorted(channels, key=lambda n: (n not in partner, -len(channels[n]), n)):
+    for net in sorted(channels, key=lambda n: (n not in partner, n not in GUARDED_NODES, -len(channels[n]), n)):
         if len(channels[net]) < 2 or net in spines:
             continue
         free = [c for c in columns if c not in spines.values() and (net not in partner or -c not in spines.values())]
         if net in partner:
-            # a mirrored pair's tracks that end at its spines can then share a level
-            free = [c for c in free if abs(c) > SPINE_PITCH]
+            # a mirrored pair's tracks that end at its spines can then share a level, and no other pair's
+            # spine runs next to a latch or hold node's
+            guarded = [spines[n] for n in spines if n in GUARDED_NODES]
+            free = [c for c in free if abs(c) > SPINE_PITCH
+                    and (net in GUARDED_NODES or all(abs(c - p) > 1.5 * SPINE_PITCH for p in guarded))]
         if net not in partner:
             # a net without a mirror keeps a column clear of the mirrored spines, and three of the latch
             # and hold nodes' spines, so it couples to both nets of a pair alike
