@@ -1,4 +1,5 @@
 decision time of the comparator core at 1 mV past its own trip point
+.include ../spice/wef_bias.spice
 .include ../spice/wef_trackhold.spice
 .include ../spice/wef_comparator.spice
 .include ../spice/wef_bank.spice
@@ -20,11 +21,12 @@ vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 xrst_buf rst rst_src vdd 0 sg13g2_buf_1
 xclock vdd 0 clk rst clk1 clks trk trkb wef_clockgen
 
-* tia stand-in of 10 kohm, the input steps while the previous decision runs
+* tia stand-in of 1 kohm, about the closed-loop output of the tia near 100 MHz;
+* the input steps while the previous decision runs
 vsp sp 0 pwl(0 {vcm+vid_pre/2} 23n {vcm+vid_pre/2} 23.1n {vcm+vid_fin/2})
 vsn sn 0 pwl(0 {vcm-vid_pre/2} 23n {vcm-vid_pre/2} 23.1n {vcm-vid_fin/2})
-rsp sp tiap 10k
-rsn sn tian 10k
+rsp sp tiap 1k
+rsn sn tian 1k
 ctiap tiap 0 15f
 ctian tian 0 15f
 
@@ -36,12 +38,16 @@ rthn th vthn 10k
 * codes 1 and 1, cal low
 xhi one vdd 0 sg13g2_tiehi
 xlo zero vdd 0 sg13g2_tielo
-xcore vdd 0 tiap tian vthp vthn trk trkb zero clk1 clks
+* bias, running
+xbias vdd 0 zero ibias vocm bias_ok icmp wef_bias
+
+xcore vdd 0 tiap tian vthp vthn trk trkb zero zero clk1 clks icmp
 + one zero zero zero zero zero one zero zero zero zero zero q qb wef_core
 
-* macro output loads
-xload_q q_load q vdd 0 sg13g2_inv_1
-xload_qb qb_load qb vdd 0 sg13g2_inv_1
+* macro output loads: each pin with 5 fF, and q into the logic's input buffer
+cq q 0 5f
+cqb qb 0 5f
+xload_q q_logic q vdd 0 sg13g2_buf_1
 
 .control
 save v(q) v(clk1) v(clk)

@@ -1,4 +1,4 @@
-.subckt wef_bias vdd vss pd ibias vocm bias_ok
+.subckt wef_bias vdd vss pd ibias vocm bias_ok icmp
 
 * power-down complement
 xpdi_p pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -45,10 +45,30 @@ xvd_sw vtop pd vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8
 xvd_top vtop vocm vss rhigh w=1u l=35u
 xvd_bot vocm vss vss rhigh w=1u l=49u
 
+* comparator tail reference, a replica of the input device held at a fixed overdrive
+* xfo_a runs at twice the divider tap in overdrive, since xfo_b is four times wider at the same current
+xfo_swd fo_top pd vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfo_rtop fo_top fo_s vss rhigh w=1u l=60u ; the tap's own resistance lifts the overdrive at cold, where the pair's I/gm would fall
+xfo_rbot fo_s vss vss rhigh w=1u l=6u
+xfo_swa fo_sa pd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfo_pa fo_p fo_p fo_sa vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfo_a fo_p fo_g vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xfo_swb fo_sb pd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfo_pb fo_g fo_p fo_sb vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfo_b1 fo_g fo_g fo_s vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xfo_b2 fo_g fo_g fo_s vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xfo_b3 fo_g fo_g fo_s vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xfo_b4 fo_g fo_g fo_s vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xfo_pd fo_g pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfo_swc fo_sc pd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfo_out icmp fo_p fo_sc vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * estimated wire loads
 cw_pbias pbias vss 5f
 cw_nbias nbias vss 5f
 cw_ibias ibias vss 10f
 cw_vocm vocm vss 10f
 cw_bias_ok bias_ok vss 3f
+cw_fo_g fo_g vss 2f
+cw_icmp icmp vss 5f
 .ends wef_bias
