@@ -8,47 +8,63 @@ OUTPUT = os.environ.get("WEF_CORE_GDS", "build/layout/wef_core.gds")
 # device tables: name, model, w, l, drain, gate, source (um), and the number of fingers where more than one
 # rows are mirror images about the comparator's axis: each pair is listed from the row's ends inwards,
 # the left device first, and the right one is drawn mirrored
+# every pmos keeps its fingers at 2 um or less, so its row's NWell stays too narrow to generate a buried layer (NBL.a)
 
 TRACKHOLD_NMOS_PAIRS = [
-    (("xgate_inp_n", "nmos", 1.5, 0.5, "tiap", "trk", "inp"), ("xgate_inn_n", "nmos", 1.5, 0.5, "tian", "trk", "inn")),
-    (("xgate_refp_n", "nmos", 1.5, 0.5, "vthp", "trk", "refp"), ("xgate_refn_n", "nmos", 1.5, 0.5, "vthn", "trk", "refn")),
+    (("xgate_inp_n", "nmos", 6.0, 0.5, "tiap", "trk", "inp", 4), ("xgate_inn_n", "nmos", 6.0, 0.5, "tian", "trk", "inn", 4)),
+    (("xgate_refp_n", "nmos", 6.0, 0.5, "vthp", "trk_ref", "refp", 4), ("xgate_refn_n", "nmos", 6.0, 0.5, "vthn", "trk_ref", "refn", 4)),
 ]
 TRACKHOLD_NMOS_CENTRE = [
+    ("xtrk_ref_n", "nmos", 1.0, 0.13, "trk_ref", "trk_refb", "vss"),
+    ("xtrk_refb_ns", "nmos", 1.0, 0.13, "trk_ref_mid", "shortb", "vss"),
+    ("xtrk_refb_nt", "nmos", 1.0, 0.13, "trk_refb", "trk", "trk_ref_mid"),
     ("xgate_cal_n", "nmos", 1.5, 0.5, "refp", "short", "refn"),
-    ("xcalb_n", "nmos", 0.3, 0.13, "calb", "cal", "vss"),
-    ("xshort_nc", "nmos", 0.3, 0.13, "short", "calb", "vss"),
-    ("xshort_nt", "nmos", 0.3, 0.13, "short", "trk", "vss"),
-    ("xshortb_n", "nmos", 0.3, 0.13, "shortb", "short", "vss"),
+    ("xshort_n", "nmos", 0.3, 0.13, "short", "shortb", "vss"),
+    ("xshortb_nc", "nmos", 0.6, 0.13, "shortb", "cal", "shortb_mid"),
+    ("xshortb_nb", "nmos", 0.6, 0.13, "shortb_mid", "bypb", "vss"),
+    ("xbypb_n", "nmos", 0.3, 0.13, "bypb", "byp", "vss"),
 ]
 
 TRACKHOLD_PMOS_PAIRS = [
-    (("xgate_inp_p", "pmos", 1.5, 0.5, "tiap", "trkb", "inp"), ("xgate_inn_p", "pmos", 1.5, 0.5, "tian", "trkb", "inn")),
-    (("xgate_refp_p", "pmos", 1.5, 0.5, "vthp", "trkb", "refp"), ("xgate_refn_p", "pmos", 1.5, 0.5, "vthn", "trkb", "refn")),
+    (("xgate_inp_p", "pmos", 6.0, 0.5, "tiap", "trkb", "inp", 4), ("xgate_inn_p", "pmos", 6.0, 0.5, "tian", "trkb", "inn", 4)),
+    (("xgate_refp_p", "pmos", 6.0, 0.5, "vthp", "trk_refb", "refp", 4), ("xgate_refn_p", "pmos", 6.0, 0.5, "vthn", "trk_refb", "refn", 4)),
 ]
 TRACKHOLD_PMOS_CENTRE = [
+    ("xtrk_ref_p", "pmos", 2.0, 0.13, "trk_ref", "trk_refb", "vdd"),
+    ("xtrk_refb_ps", "pmos", 1.0, 0.13, "trk_refb", "shortb", "vdd"),
+    ("xtrk_refb_pt", "pmos", 1.0, 0.13, "trk_refb", "trk", "vdd"),
     ("xgate_cal_p", "pmos", 1.5, 0.5, "refp", "shortb", "refn"),
-    ("xcalb_p", "pmos", 0.6, 0.13, "calb", "cal", "vdd"),
-    ("xshort_pc", "pmos", 0.6, 0.13, "short_mid", "calb", "vdd"),
-    ("xshort_pt", "pmos", 0.6, 0.13, "short", "trk", "short_mid"),
-    ("xshortb_p", "pmos", 0.6, 0.13, "shortb", "short", "vdd"),
+    ("xshort_p", "pmos", 0.6, 0.13, "short", "shortb", "vdd"),
+    ("xshortb_pc", "pmos", 0.6, 0.13, "shortb", "cal", "vdd"),
+    ("xshortb_pb", "pmos", 0.6, 0.13, "shortb", "bypb", "vdd"),
+    ("xbypb_p", "pmos", 0.6, 0.13, "bypb", "byp", "vdd"),
 ]
 
-# name, w, l, top plate, bottom plate
+# name, w, l, top plate, bottom plate; each pair is one row, drawn mirrored about the axis
 TRACKHOLD_CAP_PAIRS = [
-    (("xcap_inp", 3.5, 3.5, "inp", "vss"), ("xcap_inn", 3.5, 3.5, "inn", "vss")),
-    (("xcap_refp", 3.5, 3.5, "refp", "vss"), ("xcap_refn", 3.5, 3.5, "refn", "vss")),
+    (("xcap_refp", 14.0, 14.0, "refp", "vss"), ("xcap_refn", 14.0, 14.0, "refn", "vss")),
+    (("xcap_inp", 14.0, 14.0, "inp", "vss"), ("xcap_inn", 14.0, 14.0, "inn", "vss")),
 ]
 
-# the quad and its tails are drawn as halves, so each device of the quad has its centroid on the axis
+# the quad, its tails and their current sources are drawn as halves, so each has its centroid on the axis;
+# the switched tails sit between their sources and the icmp diode
 COMPARATOR_QUAD_HALVES = [
-    ("xtail_in", "nmos", 2.0, 0.13, "tail_in", "clk1", "vss"),
-    ("xtail_ref", "nmos", 2.0, 0.13, "tail_ref", "clk1", "vss"),
-    ("dummy", "nmos", 2.0, 0.5, "vss", "vss", "vss"),
-    ("xin_p", "nmos", 2.0, 0.5, "xn", "inp", "tail_in"),
-    ("xin_n", "nmos", 2.0, 0.5, "xp", "inn", "tail_in"),
-    ("xref_n", "nmos", 2.0, 0.5, "xn", "refn", "tail_ref"),
-    ("xref_p", "nmos", 2.0, 0.5, "xp", "refp", "tail_ref"),
+    ("dummy", "nmos", 20.0, 1.0, "vss", "vss", "vss", 2),
+    ("xin_p", "nmos", 20.0, 1.0, "xn", "inp", "tail_in", 2),
+    ("xin_n", "nmos", 20.0, 1.0, "xp", "inn", "tail_in", 2),
+    ("xref_n", "nmos", 20.0, 1.0, "xn", "refn", "tail_ref", 2),
+    ("xref_p", "nmos", 20.0, 1.0, "xp", "refp", "tail_ref", 2),
 ]
+COMPARATOR_TAIL_HALVES = [
+    ("xsrc_in", "nmos", 80.0, 0.5, "src_in", "icmp", "vss", 8),
+    ("xsrc_ref", "nmos", 80.0, 0.5, "src_ref", "icmp", "vss", 8),
+    ("xtail_in", "nmos", 16.0, 0.13, "tail_in", "clk1", "src_in", 2),
+    ("xtail_ref", "nmos", 16.0, 0.13, "tail_ref", "clk1", "src_ref", 2),
+]
+COMPARATOR_TAIL_CENTRE = [
+    ("xtail_bias", "nmos", 4.0, 0.5, "icmp", "icmp", "vss"),
+]
+COMPARATOR_ICMP_CAP = ("xcap_icmp", 6.0, 6.0, "icmp", "vss")
 
 # every other quad device is drawn mirrored, so a drain strip on xn faces one on xp and the tails face each other
 QUAD_FLIPPED = [number for number, entry in enumerate(COMPARATOR_QUAD_HALVES) if entry[0] in ("xin_n", "xref_p")]
@@ -56,21 +72,21 @@ QUAD_FLIPPED = [number for number, entry in enumerate(COMPARATOR_QUAD_HALVES) if
 # the latch devices and everything on lp and ln sit innermost, each side holding its own node's drains
 COMPARATOR_NMOS_PAIRS = [
     (("xout_qn", "nmos", 1.0, 0.13, "q", "latchb", "vss"), ("xout_qbn", "nmos", 1.0, 0.13, "qb", "latch", "vss")),
-    (("xnorb_ns", "nmos", 0.5, 0.13, "latchb", "set", "vss"), ("xnor_nr", "nmos", 0.5, 0.13, "latch", "reset", "vss")),
-    (("xnorb_nl", "nmos", 0.5, 0.13, "latchb", "latch", "vss"), ("xnor_nl", "nmos", 0.5, 0.13, "latch", "latchb", "vss")),
+    (("xnorb_ns", "nmos", 1.0, 0.13, "latchb", "set", "vss"), ("xnor_nr", "nmos", 1.0, 0.13, "latch", "reset", "vss")),
+    (("xnorb_nl", "nmos", 1.0, 0.13, "latchb", "latch", "vss"), ("xnor_nl", "nmos", 1.0, 0.13, "latch", "latchb", "vss")),
     (("xclear_set", "nmos", 0.5, 0.13, "set", "clks", "vss"), ("xclear_reset", "nmos", 0.5, 0.13, "reset", "clks", "vss")),
     (("xkeep_set", "nmos", 0.5, 0.13, "set", "reset", "vss"), ("xkeep_reset", "nmos", 0.5, 0.13, "reset", "set", "vss")),
-    (("xlatch_np", "nmos", 1.0, 0.13, "lp", "ln", "xp"), ("xlatch_nn", "nmos", 1.0, 0.13, "ln", "lp", "xn")),
+    (("xlatch_np", "nmos", 3.0, 0.3, "lp", "ln", "xp"), ("xlatch_nn", "nmos", 3.0, 0.3, "ln", "lp", "xn")),
 ]
 
 COMPARATOR_PMOS_PAIRS = [
     (("xout_qp", "pmos", 2.0, 0.13, "q", "latchb", "vdd"), ("xout_qbp", "pmos", 2.0, 0.13, "qb", "latch", "vdd")),
-    (("xnorb_ps", "pmos", 1.0, 0.13, "norb_mid", "set", "vdd"), ("xnor_pr", "pmos", 1.0, 0.13, "nor_mid", "reset", "vdd")),
-    (("xnorb_pl", "pmos", 1.0, 0.13, "latchb", "latch", "norb_mid"), ("xnor_pl", "pmos", 1.0, 0.13, "latch", "latchb", "nor_mid")),
+    (("xnorb_ps", "pmos", 2.0, 0.13, "norb_mid", "set", "vdd"), ("xnor_pr", "pmos", 2.0, 0.13, "nor_mid", "reset", "vdd")),
+    (("xnorb_pl", "pmos", 2.0, 0.13, "latchb", "latch", "norb_mid"), ("xnor_pl", "pmos", 2.0, 0.13, "latch", "latchb", "nor_mid")),
     (("xreset_xp", "pmos", 0.5, 0.13, "xp", "clk1", "vdd"), ("xreset_xn", "pmos", 0.5, 0.13, "xn", "clk1", "vdd")),
-    (("xstage_set", "pmos", 1.0, 0.13, "set", "ln", "vdd"), ("xstage_reset", "pmos", 1.0, 0.13, "reset", "lp", "vdd")),
+    (("xstage_set", "pmos", 4.0, 0.2, "set", "ln", "vdd", 2), ("xstage_reset", "pmos", 4.0, 0.2, "reset", "lp", "vdd", 2)),
     (("xreset_lp", "pmos", 1.0, 0.13, "lp", "clk1", "vdd"), ("xreset_ln", "pmos", 1.0, 0.13, "ln", "clk1", "vdd")),
-    (("xlatch_pp", "pmos", 1.0, 0.13, "lp", "ln", "vdd"), ("xlatch_pn", "pmos", 1.0, 0.13, "ln", "lp", "vdd")),
+    (("xlatch_pp", "pmos", 3.0, 0.3, "lp", "ln", "vdd", 2), ("xlatch_pn", "pmos", 3.0, 0.3, "ln", "lp", "vdd", 2)),
 ]
 
 # nets routed as mirror images of each other
@@ -83,7 +99,7 @@ MIRRORED_NETS = [
 
 BANK = {"unit_w": 0.15, "unit_l": 0.13, "bits": 6, "rows": 7, "columns": 9, "pitch": 1.1}
 
-CORE_PORTS = ["vdd", "vss", "tiap", "tian", "vthp", "vthn", "trk", "trkb", "cal", "clk1", "clks",
+CORE_PORTS = ["vdd", "vss", "tiap", "tian", "vthp", "vthn", "trk", "trkb", "cal", "byp", "clk1", "clks", "icmp",
               "dp0", "dp1", "dp2", "dp3", "dp4", "dp5", "dn0", "dn1", "dn2", "dn3", "dn4", "dn5", "q", "qb"]
 
 # routing grid
@@ -343,27 +359,33 @@ def trackhold():
     """Track-and-hold: switch rows with the inp/inn and refp/refn gates paired about the axis, hold capacitors on top."""
     nmos_pairs = [(transistor(left, "xhold"), transistor(right, "xhold")) for left, right in TRACKHOLD_NMOS_PAIRS]
     nmos_centre = [transistor(entry, "xhold") for entry in TRACKHOLD_NMOS_CENTRE]
-    nmos_centre.insert(1, (tap("ptap1"), {"b": "vss"}))
+    nmos_centre.insert(len(nmos_centre) // 2, (tap("ptap1"), {"b": "vss"}))
     pmos_pairs = [(transistor(left, "xhold"), transistor(right, "xhold")) for left, right in TRACKHOLD_PMOS_PAIRS]
     pmos_centre = [transistor(entry, "xhold") for entry in TRACKHOLD_PMOS_CENTRE]
-    cap_pairs = [tuple((capacitor(w, l), {"a": top, "b": bottom}) for _, w, l, top, bottom in pair) for pair in TRACKHOLD_CAP_PAIRS]
-    caps = [(element, nets, False) for (element, nets), _ in cap_pairs] + [(element, nets, True) for _, (element, nets) in reversed(cap_pairs)]
-    return {
+    rows = {
         "switch_n": symmetric_row("trackhold_nmos", nmos_pairs, nmos_centre, "ptap1"),
         "switch_p": symmetric_row("trackhold_pmos", pmos_pairs, pmos_centre, "ntap1"),
-        "caps": row("trackhold_caps", caps),
     }
+    for number, pair in enumerate(TRACKHOLD_CAP_PAIRS):
+        (left, right) = [(capacitor(w, l), {"a": top, "b": bottom}) for _, w, l, top, bottom in pair]
+        rows[f"caps{number}"] = row(f"trackhold_caps{number}", [(*left, False), (*right, True)])
+    return rows
 
 
 def comparator():
-    """Comparator: the common-centroid quad between its tails and dummies, then the n and p rows."""
+    """Comparator: the common-centroid quad between its dummies, the tails with their sources, then the n and p rows."""
     quad = [(transistor(halved(entry), "xcompare"),) * 2 for entry in COMPARATOR_QUAD_HALVES]
+    tails = [(transistor(halved(entry), "xcompare"),) * 2 for entry in COMPARATOR_TAIL_HALVES]
+    bias = [transistor(entry, "xcompare") for entry in COMPARATOR_TAIL_CENTRE]
     nmos_pairs = [(transistor(left, "xcompare"), transistor(right, "xcompare")) for left, right in COMPARATOR_NMOS_PAIRS]
     pmos_pairs = [(transistor(left, "xcompare"), transistor(right, "xcompare")) for left, right in COMPARATOR_PMOS_PAIRS]
+    name, w, l, top, bottom = COMPARATOR_ICMP_CAP
     return {
         "quad": symmetric_row("comparator_quad", quad, [(tap("ptap1"), {"b": "vss"})], "ptap1", flipped=QUAD_FLIPPED),
+        "tails": symmetric_row("comparator_tails", tails, bias, "ptap1"),
         "nmos": symmetric_row("comparator_nmos", nmos_pairs, [(tap("ptap1"), {"b": "vss"})], "ptap1"),
         "pmos": symmetric_row("comparator_pmos", pmos_pairs, [], "ntap1"),
+        "cap": row("comparator_cap", [(capacitor(w, l), {"a": top, "b": bottom}, False)]),
     }
 
 
@@ -737,7 +759,8 @@ def floorplan():
     band.placed.append((bank_p, pya.DTrans(pya.DVector(-BANK_GAP / 2 - bank_p.width, 0))))
     band.placed.append((bank_n, pya.DTrans(2, True, BANK_GAP / 2 + bank_n.width, 0)))
     bands = [band]
-    for segment in (compare["pmos"], compare["nmos"], compare["quad"], hold["switch_n"], hold["switch_p"], hold["caps"]):
+    for segment in (compare["pmos"], compare["nmos"], compare["quad"], compare["tails"], compare["cap"],
+                    hold["switch_n"], hold["switch_p"], hold["caps0"], hold["caps1"]):
         band = Band()
         band.placed.append((segment, pya.DTrans(pya.DVector(snap(-segment.width / 2), 0))))
         bands.append(band)
