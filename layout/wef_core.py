@@ -114,6 +114,7 @@ LATCH_SPINE_OFFSET = 1.5
 LATCH_NODES = {"lp": -1, "ln": 1}
 HOLD_PAIRS = [("inp", "inn"), ("refp", "refn")]
 GUARDED_NODES = {"lp", "ln", "inp", "inn", "refp", "refn"}
+SHIELDED_NODES = GUARDED_NODES | {"xcompare_xn", "xcompare_xp"}
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -622,8 +623,10 @@ def route(bands):
         # intervals across the axis first, then each left one with its mirror on the same track
         taken, placed = [], {}
 
-        # a mirrored pair whose tracks both cross the axis cannot share a level, so it gets two levels with a vss
-        # shield on the outer side of each, and each net sees the other and one shield; the latch nodes share
+        # a mirrored pair whose tracks both cross the axis cannot share a level, so a pair of the first stage or
+        # the hold nodes gets two levels with a vss shield on the outer side of each, and each net sees the other
+        # and one shield; the second stage's pairs go without, since a shield slows them more than their own
+        # imbalance shifts the trip point; the latch nodes share
         # one shield and alternate their order from channel to channel instead, which keeps their load lower
         ground = spines["vss"]
 
@@ -631,8 +634,8 @@ def route(bands):
             return (snap(min(min(spans[n][0] for n in nets) - 0.3, ground - 0.25)),
                     snap(max(max(spans[n][1] for n in nets) + 0.3, ground + 0.25)))
 
-        crossing = sorted({tuple(sorted((net, partner[net]))) for net in spans
-                           if partner.get(net) in spans and all(spans[n][0] < 0 < spans[n][1] for n in (net, partner[net]))})
+        crossing = sorted({tuple(sorted((net, partner[net]))) for net in spans if net in SHIELDED_NODES
+                           and partner.get(net) in spans and all(spans[n][0] < 0 < spans[n][1] for n in (net, partner[net]))})
         latch = tuple(sorted(LATCH_NODES))
         levels = []
         if latch in crossing:
