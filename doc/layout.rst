@@ -4,55 +4,74 @@ Core layout
 wef_core (track-and-hold, comparator and both trim banks) is the one drawn cell of the macro. It is drawn by layout/wef_core.py, a klayout.db script that places the kit's PCells from SG13_dev one at a time and wires them with plain shapes. `make layout` writes build/layout/wef_core.gds, and the image below is made by `make layout-image`.
 
 .. image:: layout_wef_core.png
-   :width: 60%
+   :width: 40%
 
 Floorplan
 ---------
 
-The core is built from horizontal bands. The two banks fill the outer columns of the bands, bank_p on the left and bank_n on the right as its mirror image. The comparator and the track-and-hold switches sit between them, and the four hold capacitors form the top band. Every row of the centre column is its own mirror image about the comparator's axis, and the right-hand device of each matched pair is drawn mirrored.
+The core is a stack of horizontal bands. Every band is its own mirror image about the comparator's axis, and the right-hand device of each matched pair is drawn mirrored. The two banks share the bottom band, bank_p on the left and bank_n on the right, with their node spines at the inner edges just below the latch devices.
 
 .. list-table::
    :header-rows: 1
 
    * - Band
-     - Centre
-     - Sides
-   * - 0, 8
-     - none
-     - bank dummy rows
+     - Contents
+   * - 0
+     - bank_p and bank_n
    * - 1
-     - none
-     - bank row 1
-   * - 2
      - comparator pmos (latch, resets, second stage, NOR latch, output buffers)
-     - bank row 2
-   * - 3
+   * - 2
      - comparator nmos
-     - bank row 3
+   * - 3
+     - input quad with dummies
    * - 4
-     - input quad and tails
-     - bank row 4
+     - switched tails, their current sources and the icmp diode
    * - 5
-     - track-and-hold nmos switches and cal decode
-     - bank row 5
+     - icmp capacitor
    * - 6
-     - track-and-hold pmos switches and cal decode
-     - bank row 6
+     - track-and-hold nmos gates and decode
    * - 7
-     - none
-     - bank row 7
+     - track-and-hold pmos gates and decode
+   * - 8
+     - hold capacitors of refp and refn
    * - 9
-     - hold capacitors
-     - none
+     - hold capacitors of inp and inn
 
-The input quad is drawn as halves in the order tail_in, tail_ref, dummy, in_p, in_n, ref_n, ref_p and back, so every quad device has its centroid on the axis. The dummies have gate, source and drain on vss, and LVS drops them as shorted dummies. The track gates and hold capacitors of inp and inn, and of refp and refn, are placed as mirrored pairs.
+The devices on lp and ln sit innermost in bands 1 and 2, and each side holds the drains of its own node (lp on the left), so only the cross-coupled gates take lp and ln across the axis. The quad, the tails and the current sources are drawn as halves in the order dummy, in_p, in_n, ref_n, ref_p and back, so every device has its centroid on the axis. Every other quad half is mirrored, so a drain strip on xn always faces one on xp. The dummies have gate, source and drain on vss, and LVS drops them as shorted dummies. The track gates and hold capacitors of inp and inn, and of refp and refn, are mirrored pairs.
 
-Each bank is an array of 7 rows of 9 units with a ring of dummy units. Bit 0 takes the centre unit, and the other bits take point-symmetric pairs of units in a ruler sequence, so every bit has its centroid at the centre of the array. The gates of a row are joined by a Metal1 line, which is the bank node.
+Every pmos is drawn with fingers of 2 um or less. A taller NWell makes the kit's deck generate an nBuLay beside the row-end ties, which fails NBL.a.
+
+Banks
+-----
+
+Each bank is one cell of 7 rows of 9 units inside a ring of dummy units, drawn for the left side and mirrored for the right. The units of one bit that are neighbours in a row are the fingers of one device. Bit 0 takes the centre slot and the other bits take point-symmetric pairs of slots, grouped by row so that a row holds at most three bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bits from the outer edge inwards
+   * - 1, 7
+     - 5 (nine units)
+   * - 2
+     - 5 (seven), 4 (two)
+   * - 3
+     - 4 (six), 2 (two), 1
+   * - 4
+     - 3 (four), 0, 3 (four)
+   * - 5
+     - 1, 2 (two), 4 (six)
+   * - 6
+     - 4 (two), 5 (seven)
+
+The gates of a row are joined by a poly line below the diffusion, with one contact under the innermost gate. A Metal2 line takes each row to the node spine, which runs on Metal2 over the inner dummy column and leaves the bank at its top edge. The bit lines run on Metal2 along the outer edge, with one Metal3 track a bit in each row, and the dummies are tied to Metal1 rails through the row-end ties.
 
 Routing
 -------
 
-Every terminal is brought to Metal2 by a via on the device. Source and drain go up and gates go down, each as a Metal2 stub to a channel of horizontal Metal3 tracks above or below its band. A net that appears in more than one channel gets a vertical Metal4 spine. Tracks share a level where their spans do not overlap. Mirrored nets (lp and ln, xn and xp, the bank bits and the other differential pairs) are routed on mirrored spines with tracks of equal span.
+Every terminal outside the banks is brought to Metal2 by a via on the device. Source and drain go up and gates go down, each as a Metal2 stub to a channel of horizontal Metal3 tracks above or below its band. A net that appears in more than one channel gets a vertical Metal4 spine. Mirrored nets (lp and ln, xn and xp, the hold nodes and the other differential pairs) are routed on mirrored spines with tracks of equal span, and two mirrored tracks share a level where they do not cross the axis.
+
+Where both nets of a first-stage pair (lp and ln, xn and xp) cross the axis they take two adjacent levels with a vss shield track outside each, so each net sees the other and one shield. lp and ln cross in two channels and share one shield, with their order swapped from one channel to the other. The hold nodes lie between two shields in every channel. The second stage's pairs (set and reset, latch and latchb) get no shield, since the extra load slowed the NOR latch at ss_cold more than their imbalance moves the trip point. A shielded level is kept clear over the whole span of its pair, and every shield runs to the vss spine. The spines of lp and ln are 1.5 um from the axis on their own bank's side, and other spines keep one free column from a latch or hold node's spine, three for a net without a mirror.
 
 Ports are labelled on their Metal3 tracks with the schematic's names, in the top cell.
 
@@ -67,14 +86,14 @@ The layout is compared with build/layout/wef_core_schematic.spice, which is the 
    * - Rule
      - Measured
    * - LU.b, every part of an N+ diffusion outside an NWell within 20 um of a substrate tie
-     - farthest part 7.07 um from a tie
+     - farthest part 13.8 um from a tie
    * - M1.e, M1.f, M2.e to M5.e, M2.f to M5.f, TM2.bR (space to a wide line over a long parallel run)
      - no violation
 
 Results
 -------
 
-Figures from one `signoff run signoff/core.toml` of the drawn core.
+Figures from `signoff run signoff/core.toml --only drc,lvs,pex`, `signoff extract signoff/core.toml wef_core` and `signoff sim signoff/core.toml decision` at each corner, all on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -84,12 +103,20 @@ Figures from one `signoff run signoff/core.toml` of the drawn core.
    * - DRC, the kit's KLayout deck
      - no violation
    * - LVS
-     - 180 devices and 25 ports match
+     - 190 devices and 27 ports match
    * - Area
-     - 5082 um2 (64.7 um by 78.6 um)
+     - 5436 um2 (34.7 um by 156.7 um)
    * - Extracted wiring capacitance (wef_core.wiring_fF)
-     - 418 fF, of which about 54 fF on each of lp and ln
+     - 488 fF
+   * - Wiring on lp and ln
+     - 18.1 fF and 18.3 fF
+   * - Wiring on xn and xp
+     - 17.4 fF and 17.6 fF
+   * - Coupling of clk1 to lp and to ln
+     - 0.38 fF each
    * - decision.time_ns at tt, ss_cold, ff_hot
-     - 2.45 ns, 6.84 ns, not measured (trip point beyond -20 mV)
+     - 1.58 ns, 1.77 ns, 1.48 ns
+   * - decision.trip_mv at tt, ss_cold, ff_hot
+     - +0.2 mV, -2.6 mV, +0.7 mV
 
-The decision time misses its 1.5 ns limit on the extracted core. The bank nodes carry about ten times the estimated wire load, mostly Metal3 tracks from each bank row to a spine between the bank and the comparator, and clk1 couples unequally to lp and ln, which moves the trip point with the corner.
+By the extraction's area and edge coefficients, the bank's own gate wiring (poly lines, gate ends beyond the diffusion, contacts and the Metal2 spine) makes up roughly half of each latch node's wiring. The rest is the shield, the tracks and spine to the latch devices, and the strips of the drawn devices on the node, where the latch pairs' drain, source and gate lie side by side. The aim of 15 fF is not reached. The decision time misses its 1.5 ns limit at tt and at ss_cold. The NOR latch nodes carry about 20 fF of wiring each against the 1 fF estimated, most of it on tracks that cross the axis over the whole width of the comparator's rows.
