@@ -37,7 +37,7 @@ The core is a stack of horizontal bands. Every band is its own mirror image abou
    * - 9
      - hold capacitors of inp and inn
 
-The devices on lp and ln sit innermost in bands 1 and 2, and each side holds the drains of its own node (lp on the left), so only the cross-coupled gates take lp and ln across the axis. The quad, the tails and the current sources are drawn as halves in the order dummy, in_p, in_n, ref_n, ref_p and back, so every device has its centroid on the axis. Every other quad half is mirrored, so a drain strip on xn always faces one on xp. The dummies have gate, source and drain on vss, and LVS drops them as shorted dummies. The track gates and hold capacitors of inp and inn, and of refp and refn, are mirrored pairs.
+The devices on lp and ln sit innermost in bands 1 and 2, and each side holds the drains of its own node (lp on the left), so only the cross-coupled gates take lp and ln across the axis. The quad is drawn as halves in the order dummy, in_p, in_n, ref_n, ref_p and back, and the tails with their current sources as halves in the order src_in, src_ref, tail_in, tail_ref and back, so every device has its centroid on the axis. Every other quad half is mirrored, so a drain strip on xn always faces one on xp. The dummies have gate, source and drain on vss, and LVS drops them as shorted dummies. The track gates and hold capacitors of inp and inn, and of refp and refn, are mirrored pairs.
 
 Every pmos is drawn with fingers of 2 um or less. A taller NWell makes the kit's deck generate an nBuLay beside the row-end ties, which fails NBL.a.
 
