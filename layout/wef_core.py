@@ -5,68 +5,88 @@ import pya
 
 OUTPUT = os.environ.get("WEF_CORE_GDS", "build/layout/wef_core.gds")
 
-# device tables: name, model, w, l, drain, gate, source (um)
+# device tables: name, model, w, l, drain, gate, source (um), and the number of fingers where more than one
 # rows are mirror images about the comparator's axis: each pair is listed from the row's ends inwards,
 # the left device first, and the right one is drawn mirrored
+# every pmos keeps its fingers at 2 um or less, so its row's NWell stays too narrow to generate a buried layer (NBL.a)
 
 TRACKHOLD_NMOS_PAIRS = [
-    (("xgate_inp_n", "nmos", 1.5, 0.5, "tiap", "trk", "inp"), ("xgate_inn_n", "nmos", 1.5, 0.5, "tian", "trk", "inn")),
-    (("xgate_refp_n", "nmos", 1.5, 0.5, "vthp", "trk", "refp"), ("xgate_refn_n", "nmos", 1.5, 0.5, "vthn", "trk", "refn")),
+    (("xgate_inp_n", "nmos", 6.0, 0.5, "tiap", "trk", "inp", 4), ("xgate_inn_n", "nmos", 6.0, 0.5, "tian", "trk", "inn", 4)),
+    (("xgate_refp_n", "nmos", 6.0, 0.5, "vthp", "trk_ref", "refp", 4), ("xgate_refn_n", "nmos", 6.0, 0.5, "vthn", "trk_ref", "refn", 4)),
 ]
 TRACKHOLD_NMOS_CENTRE = [
+    ("xtrk_ref_n", "nmos", 1.0, 0.13, "trk_ref", "trk_refb", "vss"),
+    ("xtrk_refb_ns", "nmos", 1.0, 0.13, "trk_ref_mid", "shortb", "vss"),
+    ("xtrk_refb_nt", "nmos", 1.0, 0.13, "trk_refb", "trk", "trk_ref_mid"),
     ("xgate_cal_n", "nmos", 1.5, 0.5, "refp", "short", "refn"),
-    ("xcalb_n", "nmos", 0.3, 0.13, "calb", "cal", "vss"),
-    ("xshort_nc", "nmos", 0.3, 0.13, "short", "calb", "vss"),
-    ("xshort_nt", "nmos", 0.3, 0.13, "short", "trk", "vss"),
-    ("xshortb_n", "nmos", 0.3, 0.13, "shortb", "short", "vss"),
+    ("xshort_n", "nmos", 0.3, 0.13, "short", "shortb", "vss"),
+    ("xshortb_nc", "nmos", 0.6, 0.13, "shortb", "cal", "shortb_mid"),
+    ("xshortb_nb", "nmos", 0.6, 0.13, "shortb_mid", "bypb", "vss"),
+    ("xbypb_n", "nmos", 0.3, 0.13, "bypb", "byp", "vss"),
 ]
 
 TRACKHOLD_PMOS_PAIRS = [
-    (("xgate_inp_p", "pmos", 1.5, 0.5, "tiap", "trkb", "inp"), ("xgate_inn_p", "pmos", 1.5, 0.5, "tian", "trkb", "inn")),
-    (("xgate_refp_p", "pmos", 1.5, 0.5, "vthp", "trkb", "refp"), ("xgate_refn_p", "pmos", 1.5, 0.5, "vthn", "trkb", "refn")),
+    (("xgate_inp_p", "pmos", 6.0, 0.5, "tiap", "trkb", "inp", 4), ("xgate_inn_p", "pmos", 6.0, 0.5, "tian", "trkb", "inn", 4)),
+    (("xgate_refp_p", "pmos", 6.0, 0.5, "vthp", "trk_refb", "refp", 4), ("xgate_refn_p", "pmos", 6.0, 0.5, "vthn", "trk_refb", "refn", 4)),
 ]
 TRACKHOLD_PMOS_CENTRE = [
+    ("xtrk_ref_p", "pmos", 2.0, 0.13, "trk_ref", "trk_refb", "vdd"),
+    ("xtrk_refb_ps", "pmos", 1.0, 0.13, "trk_refb", "shortb", "vdd"),
+    ("xtrk_refb_pt", "pmos", 1.0, 0.13, "trk_refb", "trk", "vdd"),
     ("xgate_cal_p", "pmos", 1.5, 0.5, "refp", "shortb", "refn"),
-    ("xcalb_p", "pmos", 0.6, 0.13, "calb", "cal", "vdd"),
-    ("xshort_pc", "pmos", 0.6, 0.13, "short_mid", "calb", "vdd"),
-    ("xshort_pt", "pmos", 0.6, 0.13, "short", "trk", "short_mid"),
-    ("xshortb_p", "pmos", 0.6, 0.13, "shortb", "short", "vdd"),
+    ("xshort_p", "pmos", 0.6, 0.13, "short", "shortb", "vdd"),
+    ("xshortb_pc", "pmos", 0.6, 0.13, "shortb", "cal", "vdd"),
+    ("xshortb_pb", "pmos", 0.6, 0.13, "shortb", "bypb", "vdd"),
+    ("xbypb_p", "pmos", 0.6, 0.13, "bypb", "byp", "vdd"),
 ]
 
-# name, w, l, top plate, bottom plate
+# name, w, l, top plate, bottom plate; each pair is one row, drawn mirrored about the axis
 TRACKHOLD_CAP_PAIRS = [
-    (("xcap_inp", 3.5, 3.5, "inp", "vss"), ("xcap_inn", 3.5, 3.5, "inn", "vss")),
-    (("xcap_refp", 3.5, 3.5, "refp", "vss"), ("xcap_refn", 3.5, 3.5, "refn", "vss")),
+    (("xcap_refp", 14.0, 14.0, "refp", "vss"), ("xcap_refn", 14.0, 14.0, "refn", "vss")),
+    (("xcap_inp", 14.0, 14.0, "inp", "vss"), ("xcap_inn", 14.0, 14.0, "inn", "vss")),
 ]
 
-# the quad and its tails are drawn as halves, so each device of the quad has its centroid on the axis
+# the quad, its tails and their current sources are drawn as halves, so each has its centroid on the axis;
+# the switched tails sit between their sources and the icmp diode
 COMPARATOR_QUAD_HALVES = [
-    ("xtail_in", "nmos", 2.0, 0.13, "tail_in", "clk1", "vss"),
-    ("xtail_ref", "nmos", 2.0, 0.13, "tail_ref", "clk1", "vss"),
-    ("dummy", "nmos", 2.0, 0.5, "vss", "vss", "vss"),
-    ("xin_p", "nmos", 2.0, 0.5, "xn", "inp", "tail_in"),
-    ("xin_n", "nmos", 2.0, 0.5, "xp", "inn", "tail_in"),
-    ("xref_n", "nmos", 2.0, 0.5, "xn", "refn", "tail_ref"),
-    ("xref_p", "nmos", 2.0, 0.5, "xp", "refp", "tail_ref"),
+    ("dummy", "nmos", 20.0, 1.0, "vss", "vss", "vss", 2),
+    ("xin_p", "nmos", 20.0, 1.0, "xn", "inp", "tail_in", 2),
+    ("xin_n", "nmos", 20.0, 1.0, "xp", "inn", "tail_in", 2),
+    ("xref_n", "nmos", 20.0, 1.0, "xn", "refn", "tail_ref", 2),
+    ("xref_p", "nmos", 20.0, 1.0, "xp", "refp", "tail_ref", 2),
 ]
+COMPARATOR_TAIL_HALVES = [
+    ("xsrc_in", "nmos", 80.0, 0.5, "src_in", "icmp", "vss", 8),
+    ("xsrc_ref", "nmos", 80.0, 0.5, "src_ref", "icmp", "vss", 8),
+    ("xtail_in", "nmos", 16.0, 0.13, "tail_in", "clk1", "src_in", 2),
+    ("xtail_ref", "nmos", 16.0, 0.13, "tail_ref", "clk1", "src_ref", 2),
+]
+COMPARATOR_TAIL_CENTRE = [
+    ("xtail_bias", "nmos", 4.0, 0.5, "icmp", "icmp", "vss"),
+]
+COMPARATOR_ICMP_CAP = ("xcap_icmp", 6.0, 6.0, "icmp", "vss")
 
+# every other quad device is drawn mirrored, so a drain strip on xn faces one on xp and the tails face each other
+QUAD_FLIPPED = [number for number, entry in enumerate(COMPARATOR_QUAD_HALVES) if entry[0] in ("xin_n", "xref_p")]
+
+# the latch devices and everything on lp and ln sit innermost, each side holding its own node's drains
 COMPARATOR_NMOS_PAIRS = [
     (("xout_qn", "nmos", 1.0, 0.13, "q", "latchb", "vss"), ("xout_qbn", "nmos", 1.0, 0.13, "qb", "latch", "vss")),
-    (("xnorb_ns", "nmos", 0.5, 0.13, "latchb", "set", "vss"), ("xnor_nr", "nmos", 0.5, 0.13, "latch", "reset", "vss")),
-    (("xnorb_nl", "nmos", 0.5, 0.13, "latchb", "latch", "vss"), ("xnor_nl", "nmos", 0.5, 0.13, "latch", "latchb", "vss")),
+    (("xnorb_ns", "nmos", 1.0, 0.13, "latchb", "set", "vss"), ("xnor_nr", "nmos", 1.0, 0.13, "latch", "reset", "vss")),
+    (("xnorb_nl", "nmos", 1.0, 0.13, "latchb", "latch", "vss"), ("xnor_nl", "nmos", 1.0, 0.13, "latch", "latchb", "vss")),
     (("xclear_set", "nmos", 0.5, 0.13, "set", "clks", "vss"), ("xclear_reset", "nmos", 0.5, 0.13, "reset", "clks", "vss")),
     (("xkeep_set", "nmos", 0.5, 0.13, "set", "reset", "vss"), ("xkeep_reset", "nmos", 0.5, 0.13, "reset", "set", "vss")),
-    (("xlatch_nn", "nmos", 1.0, 0.13, "ln", "lp", "xn"), ("xlatch_np", "nmos", 1.0, 0.13, "lp", "ln", "xp")),
+    (("xlatch_np", "nmos", 3.0, 0.3, "lp", "ln", "xp"), ("xlatch_nn", "nmos", 3.0, 0.3, "ln", "lp", "xn")),
 ]
 
 COMPARATOR_PMOS_PAIRS = [
     (("xout_qp", "pmos", 2.0, 0.13, "q", "latchb", "vdd"), ("xout_qbp", "pmos", 2.0, 0.13, "qb", "latch", "vdd")),
-    (("xnorb_ps", "pmos", 1.0, 0.13, "norb_mid", "set", "vdd"), ("xnor_pr", "pmos", 1.0, 0.13, "nor_mid", "reset", "vdd")),
-    (("xnorb_pl", "pmos", 1.0, 0.13, "latchb", "latch", "norb_mid"), ("xnor_pl", "pmos", 1.0, 0.13, "latch", "latchb", "nor_mid")),
-    (("xstage_set", "pmos", 1.0, 0.13, "set", "ln", "vdd"), ("xstage_reset", "pmos", 1.0, 0.13, "reset", "lp", "vdd")),
-    (("xreset_xn", "pmos", 0.5, 0.13, "xn", "clk1", "vdd"), ("xreset_xp", "pmos", 0.5, 0.13, "xp", "clk1", "vdd")),
-    (("xreset_ln", "pmos", 1.0, 0.13, "ln", "clk1", "vdd"), ("xreset_lp", "pmos", 1.0, 0.13, "lp", "clk1", "vdd")),
-    (("xlatch_pn", "pmos", 1.0, 0.13, "ln", "lp", "vdd"), ("xlatch_pp", "pmos", 1.0, 0.13, "lp", "ln", "vdd")),
+    (("xnorb_ps", "pmos", 2.0, 0.13, "norb_mid", "set", "vdd"), ("xnor_pr", "pmos", 2.0, 0.13, "nor_mid", "reset", "vdd")),
+    (("xnorb_pl", "pmos", 2.0, 0.13, "latchb", "latch", "norb_mid"), ("xnor_pl", "pmos", 2.0, 0.13, "latch", "latchb", "nor_mid")),
+    (("xreset_xp", "pmos", 0.5, 0.13, "xp", "clk1", "vdd"), ("xreset_xn", "pmos", 0.5, 0.13, "xn", "clk1", "vdd")),
+    (("xstage_set", "pmos", 4.0, 0.2, "set", "ln", "vdd", 2), ("xstage_reset", "pmos", 4.0, 0.2, "reset", "lp", "vdd", 2)),
+    (("xreset_lp", "pmos", 1.0, 0.13, "lp", "clk1", "vdd"), ("xreset_ln", "pmos", 1.0, 0.13, "ln", "clk1", "vdd")),
+    (("xlatch_pp", "pmos", 3.0, 0.3, "lp", "ln", "vdd", 2), ("xlatch_pn", "pmos", 3.0, 0.3, "ln", "lp", "vdd", 2)),
 ]
 
 # nets routed as mirror images of each other
@@ -77,9 +97,9 @@ MIRRORED_NETS = [
     *[(f"dp{k}", f"dn{k}") for k in range(6)],
 ]
 
-BANK = {"unit_w": 0.15, "unit_l": 0.13, "bits": 6, "rows": 7, "columns": 9, "pitch": 1.2}
+BANK = {"unit_w": 0.15, "unit_l": 0.13, "bits": 6, "rows": 7, "columns": 9, "pitch": 1.1}
 
-CORE_PORTS = ["vdd", "vss", "tiap", "tian", "vthp", "vthn", "trk", "trkb", "cal", "clk1", "clks",
+CORE_PORTS = ["vdd", "vss", "tiap", "tian", "vthp", "vthn", "trk", "trkb", "cal", "byp", "clk1", "clks", "icmp",
               "dp0", "dp1", "dp2", "dp3", "dp4", "dp5", "dn0", "dn1", "dn2", "dn3", "dn4", "dn5", "q", "qb"]
 
 # routing grid
@@ -87,7 +107,14 @@ TRACK_PITCH = 0.48
 SPINE_PITCH = 0.6
 CHANNEL_MARGIN = 0.6
 BAND_GAP = 0.6
-SEGMENT_GAP = 3.0
+BANK_GAP = 1.2
+RUN_GAP = 0.3
+# the latch nodes' spines stay this far from the axis, which keeps their coupling to each other small
+LATCH_SPINE_OFFSET = 1.5
+LATCH_NODES = {"lp": -1, "ln": 1}
+HOLD_PAIRS = [("inp", "inn"), ("refp", "refn")]
+GUARDED_NODES = {"lp", "ln", "inp", "inn", "refp", "refn"}
+SHIELDED_NODES = GUARDED_NODES | {"xcompare_xn", "xcompare_xp"}
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -165,24 +192,26 @@ def tie_gate(cell, left_strip, centre):
     rect(cell, "metal1", left_strip.left, -0.30, left_strip.right, left_strip.bottom + 0.05)
 
 
-def mos(model, w, l, tied=False):
-    key = ("mos", model, w, l, tied)
+def mos(model, w, l, tied=False, fingers=1):
+    key = ("mos", model, w, l, tied, fingers)
     if key in _elements:
         return _elements[key]
-    device = pcell(model, w=f"{w}u", l=f"{l}u", ng=1)
-    cell = layout.create_cell(f"{model}_{w:g}_{l:g}" + "_dummy" * tied)
+    device = pcell(model, w=f"{w}u", l=f"{l}u", ng=fingers)
+    cell = layout.create_cell(f"{model}_{w:g}_{l:g}" + f"_ng{fingers}" * (fingers > 1) + "_dummy" * tied)
     cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
-    left, right = strips(device)[0], strips(device)[-1]
+    metal = strips(device)
     centre = gate_contact(cell, shapes_box(device, "gatpoly"))
     pins = []
-    for role, strip in (("s", left), ("d", right)):
+    # strips alternate between source and drain from the left
+    for number, strip in enumerate(metal):
         x, top = snap(strip.center().x), strip.top
         # a short strip gets a taller pad to reach the Metal1 minimum area
         rect(cell, "metal1", x - 0.105, top - 0.29, x + 0.105, max(top, top - 0.29 + 0.45 * (strip.height() < 0.5)))
         via(cell, "via1", x, top - 0.145)
-        pins.append((role, x, top - 0.145, "up"))
+        pins.append(("sd"[number % 2], x, top - 0.145, "up"))
     if tied:
-        tie_gate(cell, left, centre)
+        assert fingers == 1
+        tie_gate(cell, metal[0], centre)
         pins = [("b", x, y, direction) for _, x, y, direction in pins]
     else:
         via(cell, "via1", centre, -0.45)
@@ -193,7 +222,7 @@ def mos(model, w, l, tied=False):
 
 
 def unit(w, l, dummy):
-    """Bank unit: source and drain bridged on top, gate pad left for the row's node line."""
+    """Bank unit: source and drain bridged on top; a dummy's gate is tied to them, a unit's meets the row's poly line."""
     key = ("unit", w, l, dummy)
     if key in _elements:
         return _elements[key]
@@ -201,26 +230,30 @@ def unit(w, l, dummy):
     cell = layout.create_cell(f"bank_unit" + "_dummy" * dummy)
     cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
     left, right = strips(device)[0], strips(device)[-1]
-    centre = gate_contact(cell, shapes_box(device, "gatpoly"))
+    gate = shapes_box(device, "gatpoly")
+    centre = snap(gate.center().x)
     rect(cell, "metal1", left.left, left.top - 0.04, right.right, left.top + 0.26)
-    via(cell, "via1", centre, left.top + 0.11)
     if dummy:
+        gate_contact(cell, gate)
         tie_gate(cell, left, centre)
-    element = Element(cell, shapes_box(device, "activ"), [("b" if dummy else "sd", centre, snap(left.top + 0.11), "up")], "nmos")
+    else:
+        via(cell, "via1", centre, left.top + 0.11)
+    element = Element(cell, shapes_box(device, "activ"), [("sd", centre, snap(left.top + 0.11), "up")], "nmos")
     _elements[key] = element
     return element
 
 
-def tap(model):
-    if ("tap", model) in _elements:
-        return _elements["tap", model]
+def tap(model, wired=True):
+    if ("tap", model, wired) in _elements:
+        return _elements["tap", model, wired]
     size = 1.0 if model == "ntap1" else 0.78  # an ntap1 narrower than 1 um breaks NBL.a
     device = pcell(model, w=f"{size}u", l=f"{size}u")
-    cell = layout.create_cell(model + "_tie")
+    cell = layout.create_cell(model + "_tie" + "_bare" * (not wired))
     cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
-    via(cell, "via1", size / 2, size / 2)
+    if wired:
+        via(cell, "via1", size / 2, size / 2)
     element = Element(cell, shapes_box(device, "activ"), [("b", size / 2, size / 2, "up")], model)
-    _elements["tap", model] = element
+    _elements["tap", model, wired] = element
     return element
 
 
@@ -289,17 +322,19 @@ def row(name, entries):
     return segment
 
 
-def symmetric_row(name, pairs, centre, tie_model):
-    """A row that is its own mirror image: ties at both ends, the pairs' left devices, the centre, the right devices mirrored."""
+def symmetric_row(name, pairs, centre, tie_model, flipped=()):
+    """A row that is its own mirror image: ties at both ends, the pairs' left devices, the centre, the right devices mirrored.
+
+    The pairs numbered in flipped have their left device mirrored and their right one not."""
     tie = (tap(tie_model), {"b": "vss" if tie_model == "ptap1" else "vdd"}, False)
-    left = [(element, nets, False) for (element, nets), _ in pairs]
-    right = [(element, nets, True) for _, (element, nets) in reversed(pairs)]
+    left = [(element, nets, number in flipped) for number, ((element, nets), _) in enumerate(pairs)]
+    right = [(element, nets, number not in flipped) for number, (_, (element, nets)) in reversed(list(enumerate(pairs)))]
     middle = [(element, nets, False) for element, nets in centre]
     return row(name, [tie, *left, *middle, *right, tie])
 
 
 def device_nets(entry, prefix):
-    name, model, w, l, drain, gate, source = entry
+    name, model, w, l, drain, gate, source, *_ = entry
     local = lambda net: net if net in CORE_PORTS or net in INNER_SHARED else f"{prefix}_{net}"
     return {"d": local(drain), "g": local(gate), "s": local(source), "b": "vss"}
 
@@ -308,93 +343,197 @@ INNER_SHARED = {"inp", "inn", "refp", "refn", "lp", "ln"}
 
 
 def transistor(entry, prefix):
-    name, model, w, l, *_ = entry
+    name, model, w, l, drain, gate, source, *fingers = entry
     tied = name == "dummy"
-    return mos(model, w, l, tied=tied), ({"b": "vss"} if tied else device_nets(entry, prefix))
+    element = mos(model, w, l, tied=tied, fingers=fingers[0] if fingers else 1)
+    return element, ({"b": "vss"} if tied else device_nets(entry, prefix))
 
 
 def halved(entry):
-    name, model, w, l, *nets = entry
-    return (name, model, w / 2, l, *nets)
+    name, model, w, l, drain, gate, source, *fingers = entry
+    fingers = fingers[0] if fingers else 1
+    # a device of one finger is halved in width, one of several keeps its finger width
+    return (name, model, w / 2, l, drain, gate, source, max(1, fingers // 2))
 
 
 def trackhold():
     """Track-and-hold: switch rows with the inp/inn and refp/refn gates paired about the axis, hold capacitors on top."""
     nmos_pairs = [(transistor(left, "xhold"), transistor(right, "xhold")) for left, right in TRACKHOLD_NMOS_PAIRS]
     nmos_centre = [transistor(entry, "xhold") for entry in TRACKHOLD_NMOS_CENTRE]
-    nmos_centre.insert(1, (tap("ptap1"), {"b": "vss"}))
+    nmos_centre.insert(len(nmos_centre) // 2, (tap("ptap1"), {"b": "vss"}))
     pmos_pairs = [(transistor(left, "xhold"), transistor(right, "xhold")) for left, right in TRACKHOLD_PMOS_PAIRS]
     pmos_centre = [transistor(entry, "xhold") for entry in TRACKHOLD_PMOS_CENTRE]
-    cap_pairs = [tuple((capacitor(w, l), {"a": top, "b": bottom}) for _, w, l, top, bottom in pair) for pair in TRACKHOLD_CAP_PAIRS]
-    caps = [(element, nets, False) for (element, nets), _ in cap_pairs] + [(element, nets, True) for _, (element, nets) in reversed(cap_pairs)]
-    return {
+    rows = {
         "switch_n": symmetric_row("trackhold_nmos", nmos_pairs, nmos_centre, "ptap1"),
         "switch_p": symmetric_row("trackhold_pmos", pmos_pairs, pmos_centre, "ntap1"),
-        "caps": row("trackhold_caps", caps),
     }
+    for number, pair in enumerate(TRACKHOLD_CAP_PAIRS):
+        (left, right) = [(capacitor(w, l), {"a": top, "b": bottom}) for _, w, l, top, bottom in pair]
+        rows[f"caps{number}"] = row(f"trackhold_caps{number}", [(*left, False), (*right, True)])
+    return rows
 
 
 def comparator():
-    """Comparator: the common-centroid quad between its tails and dummies, then the n and p rows."""
+    """Comparator: the common-centroid quad between its dummies, the tails with their sources, then the n and p rows."""
     quad = [(transistor(halved(entry), "xcompare"),) * 2 for entry in COMPARATOR_QUAD_HALVES]
+    tails = [(transistor(halved(entry), "xcompare"),) * 2 for entry in COMPARATOR_TAIL_HALVES]
+    bias = [transistor(entry, "xcompare") for entry in COMPARATOR_TAIL_CENTRE]
     nmos_pairs = [(transistor(left, "xcompare"), transistor(right, "xcompare")) for left, right in COMPARATOR_NMOS_PAIRS]
     pmos_pairs = [(transistor(left, "xcompare"), transistor(right, "xcompare")) for left, right in COMPARATOR_PMOS_PAIRS]
+    name, w, l, top, bottom = COMPARATOR_ICMP_CAP
     return {
-        "quad": symmetric_row("comparator_quad", quad, [(tap("ptap1"), {"b": "vss"})], "ptap1"),
+        "quad": symmetric_row("comparator_quad", quad, [(tap("ptap1"), {"b": "vss"})], "ptap1", flipped=QUAD_FLIPPED),
+        "tails": symmetric_row("comparator_tails", tails, bias, "ptap1"),
         "nmos": symmetric_row("comparator_nmos", nmos_pairs, [(tap("ptap1"), {"b": "vss"})], "ptap1"),
         "pmos": symmetric_row("comparator_pmos", pmos_pairs, [], "ntap1"),
+        "cap": row("comparator_cap", [(capacitor(w, l), {"a": top, "b": bottom}, False)]),
     }
 
 
 def bank_pattern(rows, columns, bits):
-    """Bit of each slot: bit 0 in the centre, the other bits in point-symmetric pairs on a ruler sequence."""
+    """Bit of each slot: bit 0 in the centre, the other bits in point-symmetric pairs, grouped so that a row holds few runs."""
     slots = [(r, c) for r in range(rows) for c in range(columns)]
     centre = (rows // 2, columns // 2)
     pattern = {centre: 0}
     pairs = [slot for slot in slots if slot < (rows - 1 - slot[0], columns - 1 - slot[1])]
     assert len(pairs) == 2 ** (bits - 1) - 1
-    for index, slot in enumerate(pairs, 1):
-        trailing = (index & -index).bit_length() - 1
-        bit = bits - 1 - trailing
+    # the centre row's pairs take one whole bit, so that row is two runs beside bit 0
+    centre_bit = next(bit for bit in range(1, bits) if 2 ** (bit - 1) == columns // 2)
+    order = [bit for bit in range(bits - 1, 0, -1) if bit != centre_bit for _ in range(2 ** (bit - 1))]
+    order += [centre_bit] * 2 ** (centre_bit - 1)
+    for slot, bit in zip(pairs, order):
         pattern[slot] = pattern[(rows - 1 - slot[0], columns - 1 - slot[1])] = bit
     return pattern
 
 
+def runs(pattern, row, columns):
+    """Consecutive units of one bit in a row, as (bit, count)."""
+    found = []
+    for c in range(columns):
+        bit = pattern[row, c]
+        if found and found[-1][0] == bit:
+            found[-1][1] += 1
+        else:
+            found.append([bit, 1])
+    return [tuple(run) for run in found]
+
+
+def run_cell(w, l, count):
+    """Units of one bit in a row as the fingers of one device, source and drain strips bridged on top."""
+    key = ("run", w, l, count)
+    if key in _elements:
+        return _elements[key]
+    device = pcell("nmos", w=f"{snap(w * count):g}u", l=f"{l}u", ng=count)
+    cell = layout.create_cell(f"bank_run{count}")
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+    metal = strips(device)
+    rect(cell, "metal1", metal[0].left, metal[0].top - 0.04, metal[-1].right, metal[0].top + 0.26)
+    gates = pya.Region(device.begin_shapes_rec(LAYER["gatpoly"]))
+    gates.merge()
+    centres = sorted(snap(p.bbox().to_dtype(layout.dbu).center().x) for p in gates.each())
+    middle = snap((metal[0].left + metal[-1].right) / 2)
+    via(cell, "via1", middle, metal[0].top + 0.11)
+    element = Element(cell, shapes_box(device, "activ"), [("sd", middle, snap(metal[0].top + 0.11), "up")], "nmos")
+    element.gates = centres
+    _elements[key] = element
+    return element
+
+
 def bank(prefix, node, bit_nets):
-    """Trim bank: unit rows with a dummy ring, one segment for each row, bottom row first."""
+    """Trim bank in one cell, drawn for the left side: bit lines on the outer edge, the node's spine over the inner dummies."""
     w, l, pitch = BANK["unit_w"], BANK["unit_l"], BANK["pitch"]
-    rows, columns = BANK["rows"], BANK["columns"]
-    pattern = bank_pattern(rows, columns, BANK["bits"])
-    segments = []
+    rows, columns, bits = BANK["rows"], BANK["columns"], BANK["bits"]
+    pattern = bank_pattern(rows, columns, bits)
+    segment = Segment(prefix)
+    cell = segment.cell
+    ptap = tap("ptap1", wired=False)
+    dummy = unit(w, l, True)
+
+    # rows of runs between one dummy column on each side, each row centred
+    widths = []
+    for r in range(rows):
+        parts = [run_cell(w, l, count).body.width() for _, count in runs(pattern, r, columns)]
+        widths.append(sum(parts) + RUN_GAP * (len(parts) - 1))
+    bit_x = [snap(0.3 + TRACK_PITCH * k) for k in range(bits)]
+    outer = snap(bit_x[-1] + 0.6)
+    outer_dummy = snap(outer + 0.78 + 0.6)
+    middle = snap(outer_dummy + 0.87 + RUN_GAP + max(widths) / 2)
+    inner_dummy = snap(middle + max(widths) / 2 + RUN_GAP)
+    inner_rail = snap(inner_dummy + 0.87 + 0.3)
+    spine = snap(inner_dummy + dummy.pins[0][1])
+
+    # each row's bits on tracks, the innermost run's bit lowest, since the next row's node line passes above its stub
+    layouts = []
+    for r in range(rows):
+        x = snap(middle - widths[r] / 2)
+        placed = []
+        for bit, count in runs(pattern, r, columns):
+            element = run_cell(w, l, count)
+            placed.append((bit, element, x))
+            x = snap(x + element.body.width() + RUN_GAP)
+        present = sorted({bit for bit, *_ in placed}, key=lambda bit: (bit != placed[-1][0], -bit))
+        tracks = {bit: snap(0.9 + TRACK_PITCH * number) for number, bit in enumerate(present)}
+        layouts.append((placed, tracks))
+    highest = max(max(tracks.values()) for _, tracks in layouts)
+    inner_stub = max(tracks[placed[-1][0]] for placed, tracks in layouts)
+    row_pitch = snap(math.ceil(max(highest + 0.145 + 0.21 - 0.245, inner_stub + 0.145 + 0.21 + 0.45, 1.4) / 0.05) * 0.05)
+    bottom, top = -0.63 - 0.4, (rows + 1) * row_pitch + 1.0
+    reach = {k: bottom for k in range(bits)}
+
     for r in range(-1, rows + 1):
-        segment = Segment(f"{prefix}_row{r + 1}")
-        cell = segment.cell
-        ptap = tap("ptap1")
-        cell.insert(pya.DCellInstArray(ptap.cell.cell_index(), pya.DTrans()))
-        segment.pins.append(("vss", 0.39, 0.39, "up"))
-        first = 0.78 + 0.6
-        centres = []
-        for c in range(-1, columns + 1):
-            dummy = not (0 <= r < rows and 0 <= c < columns)
-            element = unit(w, l, dummy)
-            origin = snap(first + (c + 1) * pitch)
-            cell.insert(pya.DCellInstArray(element.cell.cell_index(), pya.DTrans(pya.DVector(origin, 0))))
-            _, px, py, _ = element.pins[0]
-            net = "vss" if dummy else bit_nets[pattern[r, c]]
-            segment.pins.append((net, snap(origin + px), py, "up"))
-            if not dummy:
-                centres.append(snap(origin + px))
-        end = snap(first + (columns + 2) * pitch - (pitch - 0.87) + 0.6)
-        cell.insert(pya.DCellInstArray(ptap.cell.cell_index(), pya.DTrans(pya.DVector(end, 0))))
-        segment.pins.append(("vss", snap(end + 0.39), 0.39, "up"))
-        if centres:
-            rect(cell, "metal1", centres[0] - 0.13, -0.63, centres[-1] + 0.13, -0.27)
-            middle = snap((centres[len(centres) // 2 - 1] + centres[len(centres) // 2]) / 2)
-            via(cell, "via1", middle, -0.45)
-            segment.pins.append((node, middle, -0.45, "up"))
-        segment.width = end + 0.78
-        segments.append(segment)
-    return segments
+        y = (r + 1) * row_pitch
+        cell.insert(pya.DCellInstArray(ptap.cell.cell_index(), pya.DTrans(pya.DVector(outer, y))))
+        if not 0 <= r < rows:
+            count = int((inner_dummy - outer_dummy) / pitch + 0.5)
+            step = (inner_dummy - outer_dummy) / count
+            for k in range(count + 1):
+                cell.insert(pya.DCellInstArray(dummy.cell.cell_index(), pya.DTrans(pya.DVector(snap(outer_dummy + k * step), y))))
+            rect(cell, "metal1", outer + 0.39, y + 0.24, inner_rail + 0.3, y + 0.54)
+            continue
+        for x in (outer_dummy, inner_dummy):
+            cell.insert(pya.DCellInstArray(dummy.cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+        rect(cell, "metal1", outer + 0.39, y + 0.24, outer_dummy + 0.2, y + 0.54)
+        rect(cell, "metal1", inner_dummy + 0.6, y + 0.24, inner_rail + 0.3, y + 0.54)
+
+        placed, tracks = layouts[r]
+        gates = []
+        for bit, element, x in placed:
+            cell.insert(pya.DCellInstArray(element.cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+            gates += [snap(x + g) for g in element.gates]
+
+        # the gates are joined by a poly line, which has less edge than a Metal1 line with a contact at every gate;
+        # one contact below the innermost gate takes the row to the spine on Metal2
+        end = gates[-1]
+        rect(cell, "gatpoly", gates[0] - l / 2, y - 0.20, end + 0.15, y - 0.07)
+        rect(cell, "gatpoly", end - 0.15, y - 0.50, end + 0.15, y - 0.20)
+        square(cell, "cont", end, y - 0.35, 0.16)
+        rect(cell, "metal1", end - 0.13, y - 0.53, end + 0.13, y - 0.17)
+        via(cell, "via1", end, y - 0.35)
+        rect(cell, "metal2", end - 0.145, y - 0.45, spine + 0.1, y - 0.25)
+
+        # bit tracks from the outer bit lines to each bit's last run
+        for bit, offset in tracks.items():
+            y_track = snap(y + offset)
+            ends = [snap(x + element.pins[0][1]) for b, element, x in placed if b == bit]
+            rect(cell, "metal3", bit_x[bit] - 0.15, y_track - 0.1, max(ends) + 0.15, y_track + 0.1)
+            via(cell, "via2", bit_x[bit], y_track)
+            reach[bit] = max(reach[bit], y_track)
+            for x in ends:
+                rect(cell, "metal2", x - 0.1, y + 0.245, x + 0.1, y_track + 0.145)
+                via(cell, "via2", x, y_track)
+
+    # vss rails, bit lines and the node's spine
+    rect(cell, "metal1", outer + 0.24, 0.09, outer + 0.54, (rows + 1) * row_pitch + 0.69)
+    rect(cell, "metal1", inner_rail, 0.24, inner_rail + 0.3, (rows + 1) * row_pitch + 0.54)
+    for bit, x in enumerate(bit_x):
+        rect(cell, "metal2", x - 0.1, bottom, x + 0.1, reach[bit] + 0.145)
+        segment.pins.append((bit_nets[bit], x, snap(bottom + 0.145), "down"))
+    via(cell, "via1", outer + 0.39, 0.39)
+    segment.pins.append(("vss", snap(outer + 0.39), 0.39, "down"))
+    rect(cell, "metal2", spine - 0.1, row_pitch - 0.45, spine + 0.1, top)
+    segment.pins.append((node, spine, snap(top - 0.145), "up"))
+    segment.width = inner_rail + 0.3
+    return segment
 
 
 class Band:
@@ -432,21 +571,36 @@ def route(bands):
         return sum(points) / len(points)
 
     # mirrored pairs first, on columns mirrored about the axis
-    for net in sorted(channels, key=lambda n: (n not in partner, -len(channels[n]), n)):
+    for net in sorted(channels, key=lambda n: (n not in partner, n not in GUARDED_NODES, -len(channels[n]), n)):
         if len(channels[net]) < 2 or net in spines:
             continue
         free = [c for c in columns if c not in spines.values() and (net not in partner or -c not in spines.values())]
+        if net in partner:
+            # a mirrored pair's tracks that end at its spines can then share a level, and no other pair's
+            # spine runs next to a latch or hold node's
+            guarded = [spines[n] for n in spines if n in GUARDED_NODES]
+            free = [c for c in free if abs(c) > SPINE_PITCH
+                    and (net in GUARDED_NODES or all(abs(c - p) > 1.5 * SPINE_PITCH for p in guarded))]
         if net not in partner:
-            # a net without a mirror keeps a column clear of the mirrored spines, so it couples to both alike
+            # a net without a mirror keeps a column clear of the mirrored spines, and three of the latch
+            # and hold nodes' spines, so it couples to both nets of a pair alike
             paired = [spines[n] for n in spines if n in partner]
-            free = [c for c in free if all(abs(c - p) > 1.5 * SPINE_PITCH for p in paired)]
-        column = min(free, key=lambda c: abs(c - wanted(net)))
+            guarded = [spines[n] for n in spines if n in GUARDED_NODES]
+            free = [c for c in free if all(abs(c - p) > 1.5 * SPINE_PITCH for p in paired)
+                    and all(abs(c - p) > 3.5 * SPINE_PITCH for p in guarded)]
+        if net in LATCH_NODES:
+            # on its own bank's side, so that the bank's and the drains' tracks stay on that side
+            side = LATCH_NODES[net]
+            free = [c for c in free if c * side >= LATCH_SPINE_OFFSET]
+            column = min(free, key=lambda c: abs(c - side * LATCH_SPINE_OFFSET))
+        else:
+            column = min(free, key=lambda c: abs(c - wanted(net)))
         spines[net] = column
         if net in partner and partner[net] in channels:
             spines[partner[net]] = snap(-column)
 
     # tracks by the left-edge rule
-    tracks = {}
+    tracks, shields = {}, {}
     for key in {(index, direction) for _, _, index, _, direction in pins}:
         spans = {}
         for net, x, index, y, direction in pins:
@@ -469,6 +623,49 @@ def route(bands):
         # intervals across the axis first, then each left one with its mirror on the same track
         taken, placed = [], {}
 
+        # a mirrored pair whose tracks both cross the axis cannot share a level, so a pair of the first stage or
+        # the hold nodes gets two levels with a vss shield on the outer side of each, and each net sees the other
+        # and one shield; the second stage's pairs go without, since a shield slows them more than their own
+        # imbalance shifts the trip point; the latch nodes share
+        # one shield and alternate their order from channel to channel instead, which keeps their load lower
+        ground = spines["vss"]
+
+        def shield_over(*nets):
+            return (snap(min(min(spans[n][0] for n in nets) - 0.3, ground - 0.25)),
+                    snap(max(max(spans[n][1] for n in nets) + 0.3, ground + 0.25)))
+
+        crossing = sorted({tuple(sorted((net, partner[net]))) for net in spans if net in SHIELDED_NODES
+                           and partner.get(net) in spans and all(spans[n][0] < 0 < spans[n][1] for n in (net, partner[net]))})
+        latch = tuple(sorted(LATCH_NODES))
+        levels = []
+        if latch in crossing:
+            crossing.remove(latch)
+            nodes = list(latch)[::-1] if key[0] % 2 else list(latch)
+            levels = [("net", [nodes[0]]), ("net", [nodes[1]]), ("shield", shield_over(*nodes))]
+        for pair in crossing:
+            if not levels or levels[-1][0] != "shield":
+                levels.append(("shield", shield_over(*pair)))
+            levels += [("net", [pair[0]]), ("net", [pair[1]]), ("shield", shield_over(*pair))]
+
+        # the hold nodes share a level between two shields even where they do not cross, since a 1 fF
+        # difference to a decode net is a few mV of kick on the hold capacitors
+        for pair in HOLD_PAIRS:
+            if all(net in spans for net in pair) and pair not in crossing and spans[pair[0]][1] <= -0.15:
+                if not levels or levels[-1][0] != "shield":
+                    levels.append(("shield", shield_over(*pair)))
+                levels += [("net", list(pair)), ("shield", shield_over(*pair))]
+        shields[key] = []
+        for number, (kind, item) in enumerate(levels):
+            if kind == "net":
+                # the level is kept clear over the whole pair, so no other net runs beside one node only
+                nets = [n for n in item] + [partner[n] for n in item if partner[n] not in item]
+                taken.append([(snap(min(spans[n][0] for n in nets) - 0.3), snap(max(spans[n][1] for n in nets) + 0.3))])
+                for net in item:
+                    placed[net] = (number, *spans[net])
+            else:
+                taken.append([item])
+                shields[key].append((number, *item))
+
         def fits(number, left, right):
             return all(right + 0.45 <= other_left or other_right + 0.45 <= left for other_left, other_right in taken[number])
 
@@ -486,7 +683,7 @@ def route(bands):
                 continue
             left, right = spans[net]
             mate = partner.get(net)
-            mirrored = mate in spans and mate not in placed and spans[mate] == (snap(-right), snap(-left)) and right < -0.225
+            mirrored = mate in spans and mate not in placed and spans[mate] == (snap(-right), snap(-left)) and right <= -0.15
             wanted_spans = [(left, right)] + ([spans[mate]] if mirrored else [])
             number = first_track(*wanted_spans)
             for name, span in zip([net, mate], wanted_spans):
@@ -533,6 +730,11 @@ def route(bands):
             y_track = track_y[index, direction][number]
             rect(top, "metal3", left, y_track - 0.1, right, y_track + 0.1)
             where.setdefault(net, []).append((y_track, left, right))
+    for (index, direction), levels in shields.items():
+        for number, left, right in levels:
+            y_track = track_y[index, direction][number]
+            rect(top, "metal3", left, y_track - 0.1, right, y_track + 0.1)
+            where["vss"].append((y_track, left, right))
 
     # spines
     for net, x in spines.items():
@@ -551,27 +753,20 @@ def route(bands):
 
 
 def floorplan():
-    """Banks mirrored about the comparator's axis, the comparator and switches between them, capacitors on top."""
+    """Banks side by side below the latch, mirrored about the comparator's axis, then the comparator, switches and capacitors."""
     hold = trackhold()
     compare = comparator()
     bank_p = bank("xbank_p", "lp", [f"dp{k}" for k in range(BANK["bits"])])
     bank_n = bank("xbank_n", "ln", [f"dn{k}" for k in range(BANK["bits"])])
-    centre = {2: compare["pmos"], 3: compare["nmos"], 4: compare["quad"], 5: hold["switch_n"], 6: hold["switch_p"]}
-    half = max(segment.width for segment in [*centre.values(), hold["caps"]]) / 2
-    inner = snap(half + SEGMENT_GAP)
-    bands = []
-    for index, (left, right) in enumerate(zip(bank_p, bank_n)):
-        band = Band()
-        width = left.width
-        band.placed.append((left, pya.DTrans(pya.DVector(-inner - width, 0))))
-        band.placed.append((right, pya.DTrans(2, True, inner + width, 0)))
-        if index in centre:
-            segment = centre[index]
-            band.placed.append((segment, pya.DTrans(pya.DVector(snap(-segment.width / 2), 0))))
-        bands.append(band)
     band = Band()
-    band.placed.append((hold["caps"], pya.DTrans(pya.DVector(snap(-hold["caps"].width / 2), 0))))
-    bands.append(band)
+    band.placed.append((bank_p, pya.DTrans(pya.DVector(-BANK_GAP / 2 - bank_p.width, 0))))
+    band.placed.append((bank_n, pya.DTrans(2, True, BANK_GAP / 2 + bank_n.width, 0)))
+    bands = [band]
+    for segment in (compare["pmos"], compare["nmos"], compare["quad"], compare["tails"], compare["cap"],
+                    hold["switch_n"], hold["switch_p"], hold["caps0"], hold["caps1"]):
+        band = Band()
+        band.placed.append((segment, pya.DTrans(pya.DVector(snap(-segment.width / 2), 0))))
+        bands.append(band)
     return bands
 
 
