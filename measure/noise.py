@@ -12,9 +12,6 @@ kT/C. Three parts add as powers:
   equivalent noise bandwidth of 1/(2 T_int).
 - the TIA's differential output noise, integrated up to the lower of the hold
   bandwidth and the closed-loop TIA bandwidth.
-
-The smallest step is the first carry of each bank, 1 to 2, found with the trip
-search of the trim bench.
 """
 
 import math
@@ -28,7 +25,7 @@ from measure import trim
 
 BOLTZMANN = 1.380649e-23
 
-# integration time of the first stage, a fixed estimate; the decision bench reads about 0.3 ns
+# integration time of the first stage, an estimate held fixed over the corners
 INTEGRATION_S = 0.3e-9
 
 # noise below 1 kHz is a drift of the offset over many decisions, not noise of one
