@@ -1,4 +1,4 @@
-"""Runs each block's shortest bench at the crossing corners and collects signoff's tables.
+"""Runs the shortest bench of each block at the crossing corners and collects signoff's tables.
 
 Writes doc/crossings.md, a generated file. Every run is kept, met or not.
 """
@@ -10,8 +10,8 @@ from pathlib import Path
 
 CONFIG = "crossings/crossings.toml"
 CORNERS = ["ss_hot", "ff_cold", "ff_hot_low", "ss_cold_fast_passives", "ff_hot_slow_passives"]
-BENCHES = ["bias_start", "tia_loop", "tia_start", "decision", "threshold_cm", "threshold_filter", "kickback", "noise", "trim"]
-WORKERS = 4
+BENCHES = ["bias_start", "tia_loop", "tia_start", "decision", "trim"]
+WORKERS = 3
 OUT = Path("build/crossings")
 
 

@@ -25,7 +25,9 @@ Trim weight
 
 The weight of one unit, read as the mean step from code 1 to code 31 of one bank with a bisected trip point (scratch deck of the trim bench's circuit, schematic), still varied about 1.5 times: 0.57 mV at ss_cold, 0.69 mV at tt and 0.88 mV at ff_hot with the earlier tail reference of 4 um. Supply alone accounts for 1.22 of it (0.72 mV at ff_hot with vdd at 1.08 V), process for most of the rest (0.80 mV at tt and -40 C). Neither the tap made partly of a diode voltage nor a longer latch nmos moved the ratio. The weight follows the tail current only as I to the power 0.43, so the bias cannot correct a 1.5 times spread without tripling the current at ss_cold, which the headroom does not allow.
 
-The first-stage load had grown with the latch, which made a minimum-length unit worth only 0.25 mV at tt. A longer unit has the lower threshold and stays on over more of the latch-node fall, so doubling the length gave 2.7 times the weight. The unit is now 0.15 um by 0.28 um, set by the trim bench at the two corners that bind: ========= ================= ================= ============== ==============
+The first-stage load had grown with the latch, which made a minimum-length unit worth only 0.25 mV at tt. A longer unit has the lower threshold and stays on over more of the latch-node fall, so doubling the length gave 2.7 times the weight. The unit is now 0.15 um by 0.28 um, set by the trim bench at the two corners that bind:
+
+========= ================= ================= ============== ==============
 Unit l    range_pos (mV)    range_neg (mV)    step_max (mV)  corner
 ========= ================= ================= ============== ==============
 0.26 um   38.10             38.06             0.88           ss_cold
