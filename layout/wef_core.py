@@ -62,7 +62,7 @@ COMPARATOR_TAIL_HALVES = [
     ("xtail_ref", "nmos", 16.0, 0.13, "tail_ref", "clk1", "src_ref", 2),
 ]
 COMPARATOR_TAIL_CENTRE = [
-    ("xtail_bias", "nmos", 4.0, 0.5, "icmp", "icmp", "vss"),
+    ("xtail_bias", "nmos", 3.0, 0.5, "icmp", "icmp", "vss"),
 ]
 COMPARATOR_ICMP_CAP = ("xcap_icmp", 6.0, 6.0, "icmp", "vss")
 
@@ -97,7 +97,7 @@ MIRRORED_NETS = [
     *[(f"dp{k}", f"dn{k}") for k in range(6)],
 ]
 
-BANK = {"unit_w": 0.15, "unit_l": 0.13, "bits": 6, "rows": 7, "columns": 9, "pitch": 1.1}
+BANK = {"unit_w": 0.15, "unit_l": 0.28, "bits": 6, "rows": 7, "columns": 9, "dummy_space": 0.23}
 
 CORE_PORTS = ["vdd", "vss", "tiap", "tian", "vthp", "vthn", "trk", "trkb", "cal", "byp", "clk1", "clks", "icmp",
               "dp0", "dp1", "dp2", "dp3", "dp4", "dp5", "dn0", "dn1", "dn2", "dn3", "dn4", "dn5", "q", "qb"]
@@ -441,13 +441,14 @@ def run_cell(w, l, count):
 
 def bank(prefix, node, bit_nets):
     """Trim bank in one cell, drawn for the left side: bit lines on the outer edge, the node's spine over the inner dummies."""
-    w, l, pitch = BANK["unit_w"], BANK["unit_l"], BANK["pitch"]
+    w, l = BANK["unit_w"], BANK["unit_l"]
     rows, columns, bits = BANK["rows"], BANK["columns"], BANK["bits"]
     pattern = bank_pattern(rows, columns, bits)
     segment = Segment(prefix)
     cell = segment.cell
     ptap = tap("ptap1", wired=False)
     dummy = unit(w, l, True)
+    span = dummy.body.width()
 
     # rows of runs between one dummy column on each side, each row centred
     widths = []
@@ -457,9 +458,9 @@ def bank(prefix, node, bit_nets):
     bit_x = [snap(0.3 + TRACK_PITCH * k) for k in range(bits)]
     outer = snap(bit_x[-1] + 0.6)
     outer_dummy = snap(outer + 0.78 + 0.6)
-    middle = snap(outer_dummy + 0.87 + RUN_GAP + max(widths) / 2)
+    middle = snap(outer_dummy + span + RUN_GAP + max(widths) / 2)
     inner_dummy = snap(middle + max(widths) / 2 + RUN_GAP)
-    inner_rail = snap(inner_dummy + 0.87 + 0.3)
+    inner_rail = snap(inner_dummy + span + 0.3)
     spine = snap(inner_dummy + dummy.pins[0][1])
 
     # each row's bits on tracks, the innermost run's bit lowest, since the next row's node line passes above its stub
@@ -484,7 +485,7 @@ def bank(prefix, node, bit_nets):
         y = (r + 1) * row_pitch
         cell.insert(pya.DCellInstArray(ptap.cell.cell_index(), pya.DTrans(pya.DVector(outer, y))))
         if not 0 <= r < rows:
-            count = int((inner_dummy - outer_dummy) / pitch + 0.5)
+            count = int((inner_dummy - outer_dummy) / (span + BANK["dummy_space"]))
             step = (inner_dummy - outer_dummy) / count
             for k in range(count + 1):
                 cell.insert(pya.DCellInstArray(dummy.cell.cell_index(), pya.DTrans(pya.DVector(snap(outer_dummy + k * step), y))))
@@ -493,7 +494,7 @@ def bank(prefix, node, bit_nets):
         for x in (outer_dummy, inner_dummy):
             cell.insert(pya.DCellInstArray(dummy.cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
         rect(cell, "metal1", outer + 0.39, y + 0.24, outer_dummy + 0.2, y + 0.54)
-        rect(cell, "metal1", inner_dummy + 0.6, y + 0.24, inner_rail + 0.3, y + 0.54)
+        rect(cell, "metal1", inner_dummy + span - 0.27, y + 0.24, inner_rail + 0.3, y + 0.54)
 
         placed, tracks = layouts[r]
         gates = []
