@@ -44,7 +44,7 @@ Every pmos is drawn with fingers of 2 um or less. A taller NWell makes the kit's
 Banks
 -----
 
-Each bank is one cell of 7 rows of 9 units inside a ring of dummy units, drawn for the left side and mirrored for the right. The units of one bit that are neighbours in a row are the fingers of one device. Bit 0 takes the centre slot and the other bits take point-symmetric pairs of slots, grouped by row so that a row holds at most three bits.
+Each bank is one cell of 7 rows of 9 units (0.15 um by 0.28 um) inside a ring of dummy units, drawn for the left side and mirrored for the right. The units of one bit that are neighbours in a row are the fingers of one device. Bit 0 takes the centre slot and the other bits take point-symmetric pairs of slots, grouped by row so that a row holds at most three bits.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +64,7 @@ Each bank is one cell of 7 rows of 9 units inside a ring of dummy units, drawn f
    * - 6
      - 4 (two), 5 (seven)
 
-The gates of a row are joined by a poly line below the diffusion, with one contact under the innermost gate. A Metal2 line takes each row to the node spine, which runs on Metal2 over the inner dummy column and leaves the bank at its top edge. The bit lines run on Metal2 along the outer edge, with one Metal3 track a bit in each row, and the dummies are tied to Metal1 rails through the row-end ties.
+The dummies of the top and bottom rows are spaced by at least the unit's width plus 0.23 um. The gates of a row are joined by a poly line below the diffusion, with one contact under the innermost gate. A Metal2 line takes each row to the node spine, which runs on Metal2 over the inner dummy column and leaves the bank at its top edge. The bit lines run on Metal2 along the outer edge, with one Metal3 track a bit in each row, and the dummies are tied to Metal1 rails through the row-end ties.
 
 Routing
 -------
@@ -78,7 +78,7 @@ Ports are labelled on their Metal3 tracks with the schematic's names, in the top
 Checks
 ------
 
-The layout is compared with build/layout/wef_core_schematic.spice, which is the four block files without their estimated wire loads (cw_ capacitors), since LVS refuses ideal elements. `make layout-rules` runs layout/rules.py, which measures two of the kit's rules on the drawn core independently of the DRC deck.
+The layout is compared with build/layout/wef_core_schematic.spice, which is the four block files without their estimated wire loads (cw_ capacitors), since LVS refuses ideal elements. The fault tests/faults/bank_unit_gate_open.patch leaves the gate of one unit of bank_p off the poly line of its row, and LVS must fail on it. `make layout-rules` runs layout/rules.py, which measures two of the kit's rules on the drawn core independently of the DRC deck.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ The layout is compared with build/layout/wef_core_schematic.spice, which is the 
 Results
 -------
 
-Figures from `signoff run signoff/core.toml --only drc,lvs,pex`, `signoff extract signoff/core.toml wef_core` and `signoff sim signoff/core.toml decision` at each corner, all on the extracted core.
+Figures from `signoff run signoff/core.toml` (DRC, LVS, extraction and the decision bench at each corner, all on the extracted core) and `signoff extract signoff/core.toml wef_core`, with the bank unit at 0.28 um.
 
 .. list-table::
    :header-rows: 1
@@ -107,16 +107,16 @@ Figures from `signoff run signoff/core.toml --only drc,lvs,pex`, `signoff extrac
    * - Area
      - 5436 um2 (34.7 um by 156.7 um)
    * - Extracted wiring capacitance (wef_core.wiring_fF)
-     - 488 fF
+     - 494 fF
    * - Wiring on lp and ln
-     - 18.1 fF and 18.3 fF
+     - 19.8 fF and 20.0 fF
    * - Wiring on xn and xp
      - 17.4 fF and 17.6 fF
    * - Coupling of clk1 to lp and to ln
      - 0.38 fF each
    * - decision.time_ns at tt, ss_cold, ff_hot
-     - 1.58 ns, 1.77 ns, 1.48 ns
+     - 1.63 ns, 1.76 ns, 1.53 ns
    * - decision.trip_mv at tt, ss_cold, ff_hot
-     - +0.2 mV, -2.6 mV, +0.7 mV
+     - -0.9 mV, -0.9 mV, -1.2 mV
 
-By the extraction's area and edge coefficients, the bank's own gate wiring (poly lines, gate ends beyond the diffusion, contacts and the Metal2 spine) makes up roughly half of each latch node's wiring. The rest is the shield, the tracks and spine to the latch devices, and the strips of the drawn devices on the node, where the latch pairs' drain, source and gate lie side by side. The aim of 15 fF is not reached. The decision time misses its 1.5 ns limit at tt and at ss_cold. The NOR latch nodes carry about 20 fF of wiring each against the 1 fF estimated, most of it on tracks that cross the axis over the whole width of the comparator's rows.
+By the extraction's area and edge coefficients, the bank's own gate wiring (poly lines, gate ends beyond the diffusion, contacts and the Metal2 spine) makes up roughly half of each latch node's wiring. The rest is the shield, the tracks and spine to the latch devices, and the strips of the drawn devices on the node, where the latch pairs' drain, source and gate lie side by side. Each node carries about 1.7 fF more than with the 0.13 um unit, and the aim of 15 fF is not reached. The decision time misses its 1.5 ns limit at every corner. The NOR latch nodes carry about 20 fF of wiring each against the 1 fF estimated, most of it on tracks that cross the axis over the whole width of the comparator's rows.
