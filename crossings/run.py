@@ -1,6 +1,7 @@
 """Runs the shortest bench of each block at the crossing corners and collects signoff's tables.
 
-Writes doc/crossings.md, a generated file. Every run is kept, met or not.
+Writes doc/crossings.md, a generated file. Every run is kept, met or not. A run whose table is already in
+build/crossings is taken as it is, unless --fresh is given.
 """
 
 import subprocess
@@ -17,12 +18,14 @@ OUT = Path("build/crossings")
 
 def run(corner, bench):
     folder = OUT / f"{corner}.{bench}"
+    table = folder / "spec" / "table.md"
+    if table.is_file() and "--fresh" not in sys.argv:
+        return corner, bench, table.read_text()
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(folder)]
     done = subprocess.run(command, capture_output=True, text=True)
     (OUT / f"{corner}.{bench}.log").write_text(done.stdout + done.stderr)
-    table = folder / "spec" / "table.md"
-    if done.returncode or not table.is_file():
-        return corner, bench, f"the run failed (exit {done.returncode}); its log is {OUT}/{corner}.{bench}.log\n"
+    if not table.is_file():
+        return corner, bench, f"the run gave no table (exit {done.returncode}); its log is {OUT}/{corner}.{bench}.log\n"
     return corner, bench, table.read_text()
 
 
