@@ -106,23 +106,23 @@ Review of the first cut
    * - R2
      - The search keeps the code at which the decision flipped, so the residual lies anywhere within one step, and the rows sampled only the two ends of the stray light. The offset bench resolved a trip to 0.15 mV.
      - blocks residual_offset in truth
-     - The largest step at every corner bounds the residual (project row trim_step). The offset bench ramps in steps of 0.1 mV across +-1.6 mV at the TIA output, scaled by a replica of Rf at each corner, so a trip is resolved to 0.05 mV.
+     - The largest step at every corner bounds the residual (project row trim_step). The offset bench moves its input against every decision, in steps that halve from 1.6 mV to 0.1 mV at the TIA output (scaled by a replica of Rf at each corner), and takes the trip midway between the samples decided high and low over the last 16 cycles, which resolves it to 0.05 mV.
      - trim bench at every corner (row trim_step); offset bench. The simulated decision toggles over about 0.3 mV near the trip and the search can end on either neighbouring code, so the residual moves by up to a step with the simulator tolerance (doc/notes, repeatability of the residual offset).
    * - R3
      - With 19 fF hold capacitors the comparator inputs fell about 157 mV during a decision, and kT/C on four hold nodes gave 0.9 mV rms per decision.
      - degrades decision time, blocks residual under noise
      - Hold capacitors sized by kT/C, and votes of five at a candidate flip.
-     - noise bench at every corner (project row noise_to_step); Icarus bench (votes of three and five). Model calibrations under noise need the model, which is not built.
+     - noise bench at every corner (project row noise_to_step, open: the estimate is about 0.9 of the smallest step at tt and ss_cold against 0.5, and gives no ratio at ff_hot); Icarus bench (votes of three and five). Model calibrations under noise need the model, which is not built.
    * - R4
      - The trim weight follows the first stage's I/gm, which varied three times over the corners with switch tails, so the range missed at ss_cold while the step missed at ff_hot. The same cause scaled the threshold with its common mode.
      - blocks trim_range, trim_step, threshold_cm_error
      - First stage with current-source tails under the clock switches, biased so that the pairs hold their overdrive.
-     - trim bench and threshold_cm bench at every corner.
+     - trim bench and threshold_cm bench at every corner. The static I/gm of the pair now varies 1.15 times over the corners and the range holds at every corner, but the largest step is still over its limit at ff_hot and the threshold common mode still moves the trip by about 12 mV at ss_cold, so trim_step and threshold_cm_error stay open (doc/notes, first stage at a fixed overdrive).
    * - R5
      - A minimum-length cross-coupled pair at ss_cold starts to regenerate with Vtn + abs(Vtp) near 1.15 V against a 1.08 V supply, and the decision took 3.02 ns.
      - blocks decision_time
      - Latch devices longer than minimum, sized with the banks and the tails.
-     - decision bench at ss_cold on the schematic (signoff/frontend.toml) and on the extracted core (signoff/core.toml).
+     - decision bench at ss_cold on the schematic (signoff/frontend.toml) and on the extracted core (signoff/core.toml). The latch is now 0.3 um long; on the extracted core the NOR latch nodes carry about 20 fF of wiring and the row is open there (doc/notes, decision time on the extracted core).
    * - R6
      - The TIA stability bench loaded each output with 25 fF and started from nodesets, so no bench showed the TIA leaving its dead state.
      - degrades TIA margins, start-up not shown
@@ -190,7 +190,7 @@ Review of the revised plan
      - The comparator's own noise with the smallest unit is near 0.63 mV at ff_hot, so an absolute noise budget was wrong.
      - degrades residual under noise
      - The budget is half the smallest step at each corner, with votes of five at a candidate flip.
-     - noise bench at every corner (project row noise_to_step); Icarus bench.
+     - noise bench at every corner (project row noise_to_step, open, see R3); Icarus bench.
    * - P5
      - The CPU table did not add up to its own 45-minute target.
      - degrades the CI target
