@@ -18,7 +18,37 @@ wheelencoder-frontend is a hard macro in IHP SG13G2 that forms one count-track c
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Every figure below was made by one `.ci/run` of commit 34b4970 on a clean clone, which ran `signoff run` on signoff/frontend.toml (every block as its schematic with estimated wire loads, logic co-simulated) and on signoff/core.toml (the drawn core, extracted) at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C). The commits after it change only signoff/pending and the documents. The worst figure over the corners, stray-light signs and mismatch samples of each row is given. Rows marked open are in signoff/pending with their reasons.
+
+| Row | Worst figure | Limit | Worst at | Source | Status |
+|---|---|---|---|---|---|
+| cal_converges | 1 | 1 | every corner and stray sign | schematic | met |
+| function_typical (wrong Q samples over one encoder period) | 1 | 0 | tt | schematic | open |
+| function | 7 | 0 | ff_hot, both stray signs (1 at tt, 0 at ss_cold) | schematic | open |
+| wake_time (pd release to ready) | 1.43 us | ≤ 2 us | ss_cold | schematic | met |
+| residual_offset | 1.34 mV | ≤ 1.5 mV | ss_cold, +200 nA | schematic | met |
+| residual_offset_mismatch (8 samples, both stray signs) | 1.29 mV | ≤ 1.5 mV | tt, +200 nA, sample 3 | schematic | met |
+| trim_range_pos, trim_range_neg | 40.9 mV, 40.8 mV | ≥ 40 mV | ss_cold | schematic | met |
+| trim_step (project row) | 1.45 mV | ≤ 1.35 mV | ff_hot (1.19 at tt, 1.05 at ss_cold) | schematic | open |
+| decision_time (clk1 to Q) | no value | ≤ 1.5 ns | ff_hot, no rise within the window (1.36 ns at tt, 1.44 ns at ss_cold) | schematic | open |
+| decision_time on the drawn core | 1.76 ns | ≤ 1.5 ns | ss_cold (1.63 at tt, 1.53 at ff_hot) | extracted core | open |
+| kickback | 1.29 mV | ≤ 0.5 mV | ss_cold (0.38 at tt, 0.12 at ff_hot) | schematic | open |
+| powerdown_current | 3.09 uA | ≤ 5 uA | ff_hot | schematic | met |
+| active_power | 0.63 mW | ≤ 1.2 mW | tt | schematic | met |
+| tia_dm_phase_margin | 64.8 deg | ≥ 60 deg | ff_hot | schematic | met |
+| tia_cm_phase_margin | 56.5 deg | ≥ 50 deg | ff_hot | schematic | met |
+| bias_startup | 73.2 ns | ≤ 300 ns | ss_cold | schematic | met |
+| tia_startup | 331 ns | ≤ 500 ns | ss_cold, +200 nA | schematic | met |
+| threshold_cm_error (project row) | 12.0 mV | ≤ 1.5 mV | ss_cold (6.6 at tt, 11.7 at ff_hot) | schematic | open |
+| threshold_at_ready (project row) | 2.12 mV | ≤ 1.5 mV | ss_cold (0.32 at tt, 0.76 at ff_hot) | schematic | open |
+| noise_to_step (project row, an estimate from .noise) | 0.91 | ≤ 0.5 | tt (0.90 at ss_cold, no value at ff_hot) | schematic | open |
+| residual_offset_stretch, residual_offset_mismatch_stretch | 1.34 mV, 1.29 mV | ≤ 0.75 mV | ss_cold, tt | schematic | missed (stretch, gates nothing) |
+| decision_time_stretch | 1.44 ns | ≤ 1 ns | ss_cold (no value at ff_hot) | schematic | missed (stretch, gates nothing) |
+| model_agreement, logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | no figure | | | | open: model, logic bench and logic flow not built |
+
+The drawn core is DRC clean and matches its schematic in LVS (190 devices), with 495 fF of extracted wiring (signoff/core.toml in the same run). The whole-channel rows are still judged on the schematic, because the extracted core misses its decision time and a whole-channel run on it has not been made.
+
+The wrong samples of the function rows lie within 18 mV past the ±100 mV threshold. The figure now judges every decision against the TIA difference sampled for it, to 3 mV, where the first cut's figure skipped every sample within 100 ns of a threshold crossing. The comparator keeps a memory of its last decision at ff_hot and scales the threshold with its common mode at ss_cold, which these rows and decision_time, kickback and threshold_cm_error show from different sides.
 
 ## CPU time
 
@@ -26,11 +56,11 @@ The whole-channel decks run with one ngspice thread each, at reltol 1e-3 and wit
 
 | Bench | Runs in CI | Simulated each | CPU minutes each, eight side by side |
 |---|---|---|---|
-| wake | 7 | 3.0 to 3.7 us | CPU_WAKE |
-| offset | 22 | 2.4 to 2.9 us | CPU_OFFSET |
-| powerdown | 1 | 3.3 us | CPU_POWERDOWN |
+| wake | 7 | 3.0 to 3.7 us | 9.5 to 16.9 |
+| offset | 22 | 2.4 to 2.9 us | 7.7 to 10.9 |
+| powerdown | 1 | 3.3 us | 9.7 |
 
-CI_TIME
+The CI run of commit 34b4970 took 55 min 16 s of wall time on 8 cores, against the 45 minutes aimed at: `signoff run` of the whole channel took 3019 s in its rows and 277 s in its planted fault, beside 743 s for the drawn core, and its runs added up to about 390 CPU minutes. The offset bench takes half of that and the wake bench a quarter. The first cut's CI took 118 minutes. The extracted core has not been put into the whole-channel decks yet, partly because its netlist holds about 300 transistors (every finger and dummy a device) against about 200 in the schematic, which would make every whole-channel run slower still.
 
 ## Ports
 
