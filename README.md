@@ -54,13 +54,13 @@ The wrong samples of the function rows lie within 18 mV past the ±100 mV thresh
 
 The whole-channel decks run with one ngspice thread each, at reltol 1e-3 and with trtol kept at 7 beside the XSPICE logic (doc/notes, XSPICE devices and the truncation-error tolerance). On a quiet machine the wake deck at tt took 7.5 minutes for about 3.0 simulated microseconds (`make channel`, 7 min 37 s including the build), about 2.5 CPU minutes per simulated microsecond. With eight runs side by side, as in CI, the same decks take about 3.2 CPU minutes per simulated microsecond. The offset bench tracks each trip point with halving steps instead of two slow ramps, which cut it from about 3.4 to 2.5 simulated microseconds at tt.
 
-| Bench | Runs in CI | Simulated each | CPU minutes each, eight side by side |
+| Bench | Runs in CI | Simulated each | Minutes each, eight side by side |
 |---|---|---|---|
 | wake | 7 | 3.0 to 3.7 us | 9.5 to 16.9 |
 | offset | 22 | 2.4 to 2.9 us | 7.7 to 10.9 |
 | powerdown | 1 | 3.3 us | 9.7 |
 
-The CI run of commit 34b4970 took 55 min 16 s of wall time on 8 cores, against the 45 minutes aimed at: `signoff run` of the whole channel took 3019 s in its rows and 277 s in its planted fault, beside 743 s for the drawn core, and its runs added up to about 390 CPU minutes. The offset bench takes half of that and the wake bench a quarter. The first cut's CI took 118 minutes. The extracted core has not been put into the whole-channel decks yet, partly because its netlist holds about 300 transistors (every finger and dummy a device) against about 200 in the schematic, which would make every whole-channel run slower still.
+The CI run of commit 34b4970 took 55 min 16 s of wall time on 8 cores, against the 45 minutes aimed at: `signoff run` of the whole channel took 3019 s in its rows and 277 s in its planted fault, beside 743 s for the drawn core, and the whole run used 405 CPU minutes. By the time span of each run folder, the offset bench takes about half of that and the wake bench a quarter. The first cut's CI took 118 minutes. The extracted core has not been put into the whole-channel decks yet, partly because its netlist holds about 300 transistors (every finger and dummy a device) against about 200 in the schematic, which would make every whole-channel run slower still.
 
 ## Ports
 
