@@ -60,7 +60,7 @@ The whole-channel decks run with one ngspice thread each, at reltol 1e-3 and wit
 | offset | 22 | 2.4 to 2.9 us | 7.7 to 10.9 |
 | powerdown | 1 | 3.3 us | 9.7 |
 
-The CI run of commit 34b4970 took 55 min 16 s of wall time on 8 cores, against the 45 minutes aimed at: `signoff run` of the whole channel took 3019 s in its rows and 277 s in its planted fault, beside 743 s for the drawn core, and the whole run used 405 CPU minutes. By the time span of each run folder, the offset bench takes about half of that and the wake bench a quarter. The first cut's CI took 118 minutes. The extracted core has not been put into the whole-channel decks yet, partly because its netlist holds about 300 transistors (every finger and dummy a device) against about 200 in the schematic, which would make every whole-channel run slower still.
+The CI run of commit 34b4970 took 55 min 16 s of wall time on 8 cores, against the 45 minutes aimed at: `signoff run` of the whole channel took 3019 s in its rows and 277 s in its planted fault, beside 743 s for the drawn core, and the whole run used 405 CPU minutes. By the time span of each run folder, the offset bench takes about half of that and the wake bench a quarter. A second `.ci/run`, of commit 3ad22cc on a clean clone, ended SIGNOFF OPEN for both configurations in 46 min 48 s with the same rows open. The first cut's CI took 118 minutes. The extracted core has not been put into the whole-channel decks yet, partly because its netlist holds about 300 transistors (every finger and dummy a device) against about 200 in the schematic, which would make every whole-channel run slower still.
 
 ## Ports
 
