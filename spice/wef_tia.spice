@@ -70,10 +70,10 @@ xcfp tiap iinp cap_cmim w=11u l=11u ; near 180 fF
 xcfn tian iinn cap_cmim w=11u l=11u
 
 * rf bypass
-xbpp_n tiap byp iinp vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbpp_p tiap bypb iinp vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbpn_n tian byp iinn vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbpn_p tian bypb iinn vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbpp_n tiap byp iinp vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; a few kohm against 2 pF, so the inputs follow the outputs before release
+xbpp_p tiap bypb iinp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xbpn_n tian byp iinn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbpn_p tian bypb iinn vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * reset clamps
 xrs_b ibias pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
