@@ -69,25 +69,39 @@ COMPARATOR_ICMP_CAP = ("xcap_icmp", 6.0, 6.0, "icmp", "vss")
 # every other quad device is drawn mirrored, so a drain strip on xn faces one on xp and the tails face each other
 QUAD_FLIPPED = [number for number, entry in enumerate(COMPARATOR_QUAD_HALVES) if entry[0] in ("xin_n", "xref_p")]
 
-# the latch devices and everything on lp and ln sit innermost, each side holding its own node's drains
+# the latch devices and everything on lp and ln sit innermost, each side holding its own node's drains;
+# a device between the two sides (an equalizing switch, say) goes into the row's centre list, where a tie
+# is named by its model
 COMPARATOR_NMOS_PAIRS = [
-    (("xout_qn", "nmos", 1.0, 0.13, "q", "latchb", "vss"), ("xout_qbn", "nmos", 1.0, 0.13, "qb", "latch", "vss")),
-    (("xnorb_ns", "nmos", 1.0, 0.13, "latchb", "set", "vss"), ("xnor_nr", "nmos", 1.0, 0.13, "latch", "reset", "vss")),
-    (("xnorb_nl", "nmos", 1.0, 0.13, "latchb", "latch", "vss"), ("xnor_nl", "nmos", 1.0, 0.13, "latch", "latchb", "vss")),
     (("xclear_set", "nmos", 0.5, 0.13, "set", "clks", "vss"), ("xclear_reset", "nmos", 0.5, 0.13, "reset", "clks", "vss")),
     (("xkeep_set", "nmos", 0.5, 0.13, "set", "reset", "vss"), ("xkeep_reset", "nmos", 0.5, 0.13, "reset", "set", "vss")),
     (("xlatch_np", "nmos", 3.0, 0.3, "lp", "ln", "xp"), ("xlatch_nn", "nmos", 3.0, 0.3, "ln", "lp", "xn")),
 ]
+COMPARATOR_NMOS_CENTRE = ["ptap1"]
 
 COMPARATOR_PMOS_PAIRS = [
-    (("xout_qp", "pmos", 2.0, 0.13, "q", "latchb", "vdd"), ("xout_qbp", "pmos", 2.0, 0.13, "qb", "latch", "vdd")),
-    (("xnorb_ps", "pmos", 2.0, 0.13, "norb_mid", "set", "vdd"), ("xnor_pr", "pmos", 2.0, 0.13, "nor_mid", "reset", "vdd")),
-    (("xnorb_pl", "pmos", 2.0, 0.13, "latchb", "latch", "norb_mid"), ("xnor_pl", "pmos", 2.0, 0.13, "latch", "latchb", "nor_mid")),
     (("xreset_xp", "pmos", 0.5, 0.13, "xp", "clk1", "vdd"), ("xreset_xn", "pmos", 0.5, 0.13, "xn", "clk1", "vdd")),
     (("xstage_set", "pmos", 4.0, 0.2, "set", "ln", "vdd", 2), ("xstage_reset", "pmos", 4.0, 0.2, "reset", "lp", "vdd", 2)),
     (("xreset_lp", "pmos", 1.0, 0.13, "lp", "clk1", "vdd"), ("xreset_ln", "pmos", 1.0, 0.13, "ln", "clk1", "vdd")),
     (("xlatch_pp", "pmos", 3.0, 0.3, "lp", "ln", "vdd", 2), ("xlatch_pn", "pmos", 3.0, 0.3, "ln", "lp", "vdd", 2)),
 ]
+COMPARATOR_PMOS_CENTRE = []
+
+# the nor latch and the output buffers have rows of their own just above the comparator's, with the
+# cross-coupled pair innermost, so latch and latchb stay a few um long instead of crossing the latch rows
+NOR_NMOS_PAIRS = [
+    (("xout_qn", "nmos", 1.0, 0.13, "q", "latchb", "vss"), ("xout_qbn", "nmos", 1.0, 0.13, "qb", "latch", "vss")),
+    (("xnorb_ns", "nmos", 1.0, 0.13, "latchb", "set", "vss"), ("xnor_nr", "nmos", 1.0, 0.13, "latch", "reset", "vss")),
+    (("xnorb_nl", "nmos", 1.0, 0.13, "latchb", "latch", "vss"), ("xnor_nl", "nmos", 1.0, 0.13, "latch", "latchb", "vss")),
+]
+NOR_NMOS_CENTRE = []
+
+NOR_PMOS_PAIRS = [
+    (("xout_qp", "pmos", 2.0, 0.13, "q", "latchb", "vdd"), ("xout_qbp", "pmos", 2.0, 0.13, "qb", "latch", "vdd")),
+    (("xnorb_ps", "pmos", 2.0, 0.13, "norb_mid", "set", "vdd"), ("xnor_pr", "pmos", 2.0, 0.13, "nor_mid", "reset", "vdd")),
+    (("xnorb_pl", "pmos", 2.0, 0.13, "latchb", "latch", "norb_mid"), ("xnor_pl", "pmos", 2.0, 0.13, "latch", "latchb", "nor_mid")),
+]
+NOR_PMOS_CENTRE = []
 
 # nets routed as mirror images of each other
 MIRRORED_NETS = [
@@ -115,6 +129,8 @@ LATCH_NODES = {"lp": -1, "ln": 1}
 HOLD_PAIRS = [("inp", "inn"), ("refp", "refn")]
 GUARDED_NODES = {"lp", "ln", "inp", "inn", "refp", "refn"}
 SHIELDED_NODES = GUARDED_NODES | {"xcompare_xn", "xcompare_xp"}
+# the nor latch's spines run only past its own rows, so they may sit next to a latch node's column
+SPACED_NODES = GUARDED_NODES | {"xcompare_latch", "xcompare_latchb"}
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -290,6 +306,7 @@ class Segment:
         self.cell = layout.create_cell(name)
         self.pins = []
         self.width = 0.0
+        self.kept_clear = False
 
 
 GAPS = {("nmos", "nmos"): 0.5, ("pmos", "pmos"): 0.5, ("cap", "cap"): 1.6}
@@ -374,18 +391,25 @@ def trackhold():
 
 
 def comparator():
-    """Comparator: the common-centroid quad between its dummies, the tails with their sources, then the n and p rows."""
+    """Comparator: the common-centroid quad between its dummies, the tails with their sources, the n and p rows, the nor latch."""
     quad = [(transistor(halved(entry), "xcompare"),) * 2 for entry in COMPARATOR_QUAD_HALVES]
     tails = [(transistor(halved(entry), "xcompare"),) * 2 for entry in COMPARATOR_TAIL_HALVES]
     bias = [transistor(entry, "xcompare") for entry in COMPARATOR_TAIL_CENTRE]
-    nmos_pairs = [(transistor(left, "xcompare"), transistor(right, "xcompare")) for left, right in COMPARATOR_NMOS_PAIRS]
-    pmos_pairs = [(transistor(left, "xcompare"), transistor(right, "xcompare")) for left, right in COMPARATOR_PMOS_PAIRS]
     name, w, l, top, bottom = COMPARATOR_ICMP_CAP
+
+    def paired(name, pairs, centre, tie_model):
+        pairs = [(transistor(left, "xcompare"), transistor(right, "xcompare")) for left, right in pairs]
+        centre = [(tap(entry), {"b": "vss" if entry == "ptap1" else "vdd"}) if isinstance(entry, str)
+                  else transistor(entry, "xcompare") for entry in centre]
+        return symmetric_row(name, pairs, centre, tie_model)
+
     return {
         "quad": symmetric_row("comparator_quad", quad, [(tap("ptap1"), {"b": "vss"})], "ptap1", flipped=QUAD_FLIPPED),
         "tails": symmetric_row("comparator_tails", tails, bias, "ptap1"),
-        "nmos": symmetric_row("comparator_nmos", nmos_pairs, [(tap("ptap1"), {"b": "vss"})], "ptap1"),
-        "pmos": symmetric_row("comparator_pmos", pmos_pairs, [], "ntap1"),
+        "nmos": paired("comparator_nmos", COMPARATOR_NMOS_PAIRS, COMPARATOR_NMOS_CENTRE, "ptap1"),
+        "pmos": paired("comparator_pmos", COMPARATOR_PMOS_PAIRS, COMPARATOR_PMOS_CENTRE, "ntap1"),
+        "nor_nmos": paired("comparator_nor_nmos", NOR_NMOS_PAIRS, NOR_NMOS_CENTRE, "ptap1"),
+        "nor_pmos": paired("comparator_nor_pmos", NOR_PMOS_PAIRS, NOR_PMOS_CENTRE, "ntap1"),
         "cap": row("comparator_cap", [(capacitor(w, l), {"a": top, "b": bottom}, False)]),
     }
 
@@ -571,17 +595,32 @@ def route(bands):
         points = [x for n, x, *_ in pins if n == net]
         return sum(points) / len(points)
 
+    # a spine that passes the nor latch rows without a pin there keeps a column clear of their pins, so the
+    # quad's drains do not run beside latch and latchb
+    kept_clear = {index: (min(x for _, x, i, *_ in pins if i == index) - SPINE_PITCH,
+                          max(x for _, x, i, *_ in pins if i == index) + SPINE_PITCH)
+                  for index, band in enumerate(bands) if any(segment.kept_clear for segment, _ in band.placed)}
+
+    def clear_of_passed_bands(net, free):
+        order = sorted(channels[net], key=lambda channel: (channel[0], channel[1] == "up"))
+        lowest, highest = order[0], order[-1]
+        with_pins = {index for index, _ in channels[net]}
+        passed = [index for index in kept_clear if index not in with_pins
+                  and (lowest[0], lowest[1] == "up") < (index, False) and (index, True) < (highest[0], highest[1] == "up")]
+        kept = [c for c in free if all(not kept_clear[index][0] <= c <= kept_clear[index][1] for index in passed)]
+        return kept or free
+
     # mirrored pairs first, on columns mirrored about the axis
-    for net in sorted(channels, key=lambda n: (n not in partner, n not in GUARDED_NODES, -len(channels[n]), n)):
+    for net in sorted(channels, key=lambda n: (n not in partner, n not in GUARDED_NODES, n not in SPACED_NODES, -len(channels[n]), n)):
         if len(channels[net]) < 2 or net in spines:
             continue
         free = [c for c in columns if c not in spines.values() and (net not in partner or -c not in spines.values())]
         if net in partner:
             # a mirrored pair's tracks that end at its spines can then share a level, and no other pair's
-            # spine runs next to a latch or hold node's
-            guarded = [spines[n] for n in spines if n in GUARDED_NODES]
+            # spine runs next to a latch or hold node's, nor next to the nor latch's
+            spaced = [spines[n] for n in spines if n in SPACED_NODES]
             free = [c for c in free if abs(c) > SPINE_PITCH
-                    and (net in GUARDED_NODES or all(abs(c - p) > 1.5 * SPINE_PITCH for p in guarded))]
+                    and (net in SPACED_NODES or all(abs(c - p) > 1.5 * SPINE_PITCH for p in spaced))]
         if net not in partner:
             # a net without a mirror keeps a column clear of the mirrored spines, and three of the latch
             # and hold nodes' spines, so it couples to both nets of a pair alike
@@ -589,6 +628,7 @@ def route(bands):
             guarded = [spines[n] for n in spines if n in GUARDED_NODES]
             free = [c for c in free if all(abs(c - p) > 1.5 * SPINE_PITCH for p in paired)
                     and all(abs(c - p) > 3.5 * SPINE_PITCH for p in guarded)]
+        free = clear_of_passed_bands(net, free)
         if net in LATCH_NODES:
             # on its own bank's side, so that the bank's and the drains' tracks stay on that side
             side = LATCH_NODES[net]
@@ -693,6 +733,9 @@ def route(bands):
         ends = taken
         tracks[key] = (len(ends), placed)
 
+    if os.environ.get("WEF_DEBUG"):
+        print({n: spines[n] for n in sorted(spines)})
+        for k in sorted(tracks): print(k, tracks[k][0], sorted((v[0], n, v[1], v[2]) for n, v in tracks[k][1].items()), shields.get(k))
     # band heights
     cursor, baselines, track_y = 0.0, [], {}
     for index, band in enumerate(bands):
@@ -763,8 +806,9 @@ def floorplan():
     band.placed.append((bank_p, pya.DTrans(pya.DVector(-BANK_GAP / 2 - bank_p.width, 0))))
     band.placed.append((bank_n, pya.DTrans(2, True, BANK_GAP / 2 + bank_n.width, 0)))
     bands = [band]
-    for segment in (compare["pmos"], compare["nmos"], compare["quad"], compare["tails"], compare["cap"],
-                    hold["switch_n"], hold["switch_p"], hold["caps0"], hold["caps1"]):
+    compare["nor_nmos"].kept_clear = compare["nor_pmos"].kept_clear = True
+    comparator_rows = [compare[name] for name in ("pmos", "nmos", "nor_nmos", "nor_pmos", "quad", "tails", "cap")]
+    for segment in comparator_rows + [hold[name] for name in ("switch_n", "switch_p", "caps0", "caps1")]:
         band = Band()
         band.placed.append((segment, pya.DTrans(pya.DVector(snap(-segment.width / 2), 0))))
         bands.append(band)
