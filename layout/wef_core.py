@@ -129,6 +129,7 @@ LATCH_NODES = {"lp": -1, "ln": 1}
 HOLD_PAIRS = [("inp", "inn"), ("refp", "refn")]
 GUARDED_NODES = {"lp", "ln", "inp", "inn", "refp", "refn"}
 SHIELDED_NODES = GUARDED_NODES | {"xcompare_xn", "xcompare_xp"}
+SECOND_STAGE_PAIRS = [("xcompare_set", "xcompare_reset"), ("xcompare_latchb", "xcompare_latch")]
 # the nor latch's spines run only past its own rows, so they may sit next to a latch node's column
 SPACED_NODES = GUARDED_NODES | {"xcompare_latch", "xcompare_latchb"}
 
@@ -688,6 +689,13 @@ def route(bands):
                 levels.append(("shield", shield_over(*pair)))
             levels += [("net", [pair[0]]), ("net", [pair[1]]), ("shield", shield_over(*pair))]
 
+        # the second stage's pairs that cross get an empty level on each side instead, so neither net runs
+        # beside the other pair or clks, and each sees only its mate
+        for pair in SECOND_STAGE_PAIRS:
+            if all(net in spans and spans[net][0] < 0 < spans[net][1] for net in pair):
+                clear = (snap(min(spans[n][0] for n in pair) - 0.3), snap(max(spans[n][1] for n in pair) + 0.3))
+                levels += [("clear", clear), ("net", [pair[0]]), ("net", [pair[1]]), ("clear", clear)]
+
         # the hold nodes share a level between two shields even where they do not cross, since a 1 fF
         # difference to a decode net is a few mV of kick on the hold capacitors
         for pair in HOLD_PAIRS:
@@ -703,6 +711,8 @@ def route(bands):
                 taken.append([(snap(min(spans[n][0] for n in nets) - 0.3), snap(max(spans[n][1] for n in nets) + 0.3))])
                 for net in item:
                     placed[net] = (number, *spans[net])
+            elif kind == "clear":
+                taken.append([item])
             else:
                 taken.append([item])
                 shields[key].append((number, *item))
