@@ -11,8 +11,8 @@ OUTPUT = os.environ.get("WEF_CORE_GDS", "build/layout/wef_core.gds")
 # every pmos keeps its fingers at 2 um or less, so its row's NWell stays too narrow to generate a buried layer (NBL.a)
 
 TRACKHOLD_NMOS_PAIRS = [
-    (("xgate_inp_n", "nmos", 6.0, 0.5, "tiap", "trk", "inp", 4), ("xgate_inn_n", "nmos", 6.0, 0.5, "tian", "trk", "inn", 4)),
-    (("xgate_refp_n", "nmos", 6.0, 0.5, "vthp", "trk_ref", "refp", 4), ("xgate_refn_n", "nmos", 6.0, 0.5, "vthn", "trk_ref", "refn", 4)),
+    (("xgate_inp_n", "nmos", 6.0, 0.5, "tiap", "trk", "inp", 2), ("xgate_inn_n", "nmos", 6.0, 0.5, "tian", "trk", "inn", 2)),
+    (("xgate_refp_n", "nmos", 6.0, 0.5, "vthp", "trk_ref", "refp", 2), ("xgate_refn_n", "nmos", 6.0, 0.5, "vthn", "trk_ref", "refn", 2)),
 ]
 TRACKHOLD_NMOS_CENTRE = [
     ("xtrk_ref_n", "nmos", 1.0, 0.13, "trk_ref", "trk_refb", "vss"),
@@ -26,8 +26,8 @@ TRACKHOLD_NMOS_CENTRE = [
 ]
 
 TRACKHOLD_PMOS_PAIRS = [
-    (("xgate_inp_p", "pmos", 6.0, 0.5, "tiap", "trkb", "inp", 4), ("xgate_inn_p", "pmos", 6.0, 0.5, "tian", "trkb", "inn", 4)),
-    (("xgate_refp_p", "pmos", 6.0, 0.5, "vthp", "trk_refb", "refp", 4), ("xgate_refn_p", "pmos", 6.0, 0.5, "vthn", "trk_refb", "refn", 4)),
+    (("xgate_inp_p", "pmos", 6.0, 0.5, "tiap", "trkb", "inp", 3), ("xgate_inn_p", "pmos", 6.0, 0.5, "tian", "trkb", "inn", 3)),
+    (("xgate_refp_p", "pmos", 6.0, 0.5, "vthp", "trk_refb", "refp", 3), ("xgate_refn_p", "pmos", 6.0, 0.5, "vthn", "trk_refb", "refn", 3)),
 ]
 TRACKHOLD_PMOS_CENTRE = [
     ("xtrk_ref_p", "pmos", 2.0, 0.13, "trk_ref", "trk_refb", "vdd"),
