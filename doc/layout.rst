@@ -19,27 +19,33 @@ The core is a stack of horizontal bands. Every band is its own mirror image abou
    * - 0
      - bank_p and bank_n
    * - 1
-     - comparator pmos (latch, resets, second stage, NOR latch, output buffers)
+     - comparator pmos (latch, resets, second stage)
    * - 2
-     - comparator nmos
+     - comparator nmos (latch, second stage's keep and clear devices)
    * - 3
-     - input quad with dummies
+     - NOR latch and output buffers, nmos
    * - 4
-     - switched tails, their current sources and the icmp diode
+     - NOR latch and output buffers, pmos
    * - 5
-     - icmp capacitor
+     - input quad with dummies
    * - 6
-     - track-and-hold nmos gates and decode
+     - switched tails, their current sources and the icmp diode
    * - 7
-     - track-and-hold pmos gates and decode
+     - icmp capacitor
    * - 8
-     - hold capacitors of refp and refn
+     - track-and-hold nmos gates and decode
    * - 9
+     - track-and-hold pmos gates and decode
+   * - 10
+     - hold capacitors of refp and refn
+   * - 11
      - hold capacitors of inp and inn
 
-The devices on lp and ln sit innermost in bands 1 and 2, and each side holds the drains of its own node (lp on the left), so only the cross-coupled gates take lp and ln across the axis. The quad is drawn as halves in the order dummy, in_p, in_n, ref_n, ref_p and back, and the tails with their current sources as halves in the order src_in, src_ref, tail_in, tail_ref and back, so every device has its centroid on the axis. Every other quad half is mirrored, so a drain strip on xn always faces one on xp. The dummies have gate, source and drain on vss, and LVS drops them as shorted dummies. The track gates and hold capacitors of inp and inn, and of refp and refn, are mirrored pairs.
+The devices on lp and ln sit innermost in bands 1 and 2, and each side holds the drains of its own node (lp on the left), so only the cross-coupled gates take lp and ln across the axis. The NOR latch and the output buffers have bands 3 and 4 to themselves, directly above the comparator's rows, with the cross-coupled pair innermost, so latch and latchb span a few um instead of the width of the comparator's rows. The quad is drawn as halves in the order dummy, in_p, in_n, ref_n, ref_p and back, and the tails with their current sources as halves in the order src_in, src_ref, tail_in, tail_ref and back, so every device has its centroid on the axis. Every other quad half is mirrored, so a drain strip on xn always faces one on xp. The dummies have gate, source and drain on vss, and LVS drops them as shorted dummies. The track gates and hold capacitors of inp and inn, and of refp and refn, are mirrored pairs.
 
-Every pmos is drawn with fingers of 2 um or less. A taller NWell makes the kit's deck generate an nBuLay beside the row-end ties, which fails NBL.a.
+Every pmos is drawn with fingers of 2 um or less. A taller NWell makes the kit's deck generate an nBuLay beside the row-end ties, which fails NBL.a. Other devices keep the schematic's fingers, so the 6 um track gates are drawn with three pmos fingers and two nmos fingers.
+
+Each row of bands 1 to 4 is a table in layout/wef_core.py. A matched pair is one line of the row's pairs table (such as COMPARATOR_PMOS_PAIRS), listed from the row's ends inwards, and a device between the two sides, such as an equalizing switch across xn and xp, is one line of the row's centre table (COMPARATOR_PMOS_CENTRE). The router picks up the new nets without further change.
 
 Banks
 -----
@@ -71,7 +77,7 @@ Routing
 
 Every terminal outside the banks is brought to Metal2 by a via on the device. Source and drain go up and gates go down, each as a Metal2 stub to a channel of horizontal Metal3 tracks above or below its band. A net that appears in more than one channel gets a vertical Metal4 spine. Mirrored nets (lp and ln, xn and xp, the hold nodes and the other differential pairs) are routed on mirrored spines with tracks of equal span, and two mirrored tracks share a level where they do not cross the axis.
 
-Where both nets of a first-stage pair (lp and ln, xn and xp) cross the axis they take two adjacent levels with a vss shield track outside each, so each net sees the other and one shield. lp and ln cross in two channels and share one shield, with their order swapped from one channel to the other. The hold nodes lie between two shields in every channel. The second stage's pairs (set and reset, latch and latchb) get no shield, since the extra load slowed the NOR latch at ss_cold more than their imbalance moves the trip point. A shielded level is kept clear over the whole span of its pair, and every shield runs to the vss spine. The spines of lp and ln are 1.5 um from the axis on their own bank's side, and other spines keep one free column from a latch or hold node's spine, three for a net without a mirror.
+Where both nets of a first-stage pair (lp and ln, xn and xp) cross the axis they take two adjacent levels with a vss shield track outside each, so each net sees the other and one shield. lp and ln cross in two channels and share one shield, with their order swapped from one channel to the other. The hold nodes lie between two shields in every channel. The second stage's pairs (set and reset, latch and latchb) get no shield, since the extra load slowed the NOR latch at ss_cold more than their imbalance moves the trip point. Where they cross, they take two adjacent levels with an empty level outside each, so each net sees only its mate, and clks and the other pair stay a level away. A shielded level is kept clear over the whole span of its pair, and every shield runs to the vss spine. The spines of lp and ln are 1.5 um from the axis on their own bank's side, and other spines keep one free column from a latch, hold or NOR latch node's spine, three for a net without a mirror. A spine that passes bands 3 and 4 without a pin there (xn and xp on their way to the quad) keeps a column clear of those bands' pins.
 
 Ports are labelled on their Metal3 tracks with the schematic's names, in the top cell.
 

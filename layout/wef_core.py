@@ -743,9 +743,6 @@ def route(bands):
         ends = taken
         tracks[key] = (len(ends), placed)
 
-    if os.environ.get("WEF_DEBUG"):
-        print({n: spines[n] for n in sorted(spines)})
-        for k in sorted(tracks): print(k, tracks[k][0], sorted((v[0], n, v[1], v[2]) for n, v in tracks[k][1].items()), shields.get(k))
     # band heights
     cursor, baselines, track_y = 0.0, [], {}
     for index, band in enumerate(bands):
