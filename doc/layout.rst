@@ -99,7 +99,7 @@ The layout is compared with build/layout/wef_core_schematic.spice, which is the 
 Results
 -------
 
-Figures from `signoff run signoff/core.toml` (DRC, LVS, extraction and the decision bench at each corner, all on the extracted core) and `signoff extract signoff/core.toml wef_core`, with the bank unit at 0.28 um.
+Figures from `signoff run signoff/core.toml` (DRC, LVS, extraction and the decision bench at each corner, all on the extracted core) and `signoff extract signoff/core.toml wef_core`.
 
 .. list-table::
    :header-rows: 1
@@ -111,18 +111,28 @@ Figures from `signoff run signoff/core.toml` (DRC, LVS, extraction and the decis
    * - LVS
      - 190 devices and 27 ports match
    * - Area
-     - 5436 um2 (34.7 um by 156.7 um)
+     - 5752 um2 (33.5 um by 171.7 um)
+   * - Extracted devices
+     - 288 against the schematic's 190 (62 dummies, 36 further fingers)
    * - Extracted wiring capacitance (wef_core.wiring_fF)
-     - 494 fF
+     - 468 fF
    * - Wiring on lp and ln
-     - 19.8 fF and 20.0 fF
+     - 19.2 fF and 19.5 fF
    * - Wiring on xn and xp
-     - 17.4 fF and 17.6 fF
+     - 17.4 fF and 17.5 fF
+   * - Wiring on set and reset
+     - 8.9 fF each
+   * - Wiring on latch and latchb
+     - 6.6 fF and 6.7 fF
+   * - Wiring on q and qb
+     - 2.6 fF each
    * - Coupling of clk1 to lp and to ln
-     - 0.38 fF each
+     - 0.29 fF each
    * - decision.time_ns at tt, ss_cold, ff_hot
-     - 1.63 ns, 1.76 ns, 1.53 ns
+     - 1.45 ns, 1.53 ns, 1.39 ns
    * - decision.trip_mv at tt, ss_cold, ff_hot
-     - -0.9 mV, -0.9 mV, -1.2 mV
+     - -2.1 mV, -1.8 mV, -2.4 mV
 
-By the extraction's area and edge coefficients, the bank's own gate wiring (poly lines, gate ends beyond the diffusion, contacts and the Metal2 spine) makes up roughly half of each latch node's wiring. The rest is the shield, the tracks and spine to the latch devices, and the strips of the drawn devices on the node, where the latch pairs' drain, source and gate lie side by side. Each node carries about 1.7 fF more than with the 0.13 um unit, and the aim of 15 fF is not reached. The decision time misses its 1.5 ns limit at every corner. The NOR latch nodes carry about 20 fF of wiring each against the 1 fF estimated, most of it on tracks that cross the axis over the whole width of the comparator's rows.
+By the extraction's area and edge coefficients, the bank's own gate wiring (poly lines, gate ends beyond the diffusion, contacts and the Metal2 spine) makes up roughly half of each latch node's wiring. The rest is the shield, the tracks and spine to the latch devices, and the strips of the drawn devices on the node, where the latch pairs' drain, source and gate lie side by side. The aim of 15 fF on each latch node is not reached.
+
+The decision time meets its 1.5 ns limit at tt and ff_hot and misses it at ss_cold, where q falls last, after reset, latch and latchb have switched in turn. The second stage's wiring sets what is left, and the wiring of xn and xp has almost no part in it (see the note on the NOR latch rows).
