@@ -19,27 +19,33 @@ The core is a stack of horizontal bands. Every band is its own mirror image abou
    * - 0
      - bank_p and bank_n
    * - 1
-     - comparator pmos (latch, resets, second stage, NOR latch, output buffers)
+     - comparator pmos (latch, resets, second stage)
    * - 2
-     - comparator nmos
+     - comparator nmos (latch, second stage's keep and clear devices)
    * - 3
-     - input quad with dummies
+     - NOR latch and output buffers, nmos
    * - 4
-     - switched tails, their current sources and the icmp diode
+     - NOR latch and output buffers, pmos
    * - 5
-     - icmp capacitor
+     - input quad with dummies
    * - 6
-     - track-and-hold nmos gates and decode
+     - switched tails, their current sources and the icmp diode
    * - 7
-     - track-and-hold pmos gates and decode
+     - icmp capacitor
    * - 8
-     - hold capacitors of refp and refn
+     - track-and-hold nmos gates and decode
    * - 9
+     - track-and-hold pmos gates and decode
+   * - 10
+     - hold capacitors of refp and refn
+   * - 11
      - hold capacitors of inp and inn
 
-The devices on lp and ln sit innermost in bands 1 and 2, and each side holds the drains of its own node (lp on the left), so only the cross-coupled gates take lp and ln across the axis. The quad is drawn as halves in the order dummy, in_p, in_n, ref_n, ref_p and back, and the tails with their current sources as halves in the order src_in, src_ref, tail_in, tail_ref and back, so every device has its centroid on the axis. Every other quad half is mirrored, so a drain strip on xn always faces one on xp. The dummies have gate, source and drain on vss, and LVS drops them as shorted dummies. The track gates and hold capacitors of inp and inn, and of refp and refn, are mirrored pairs.
+The devices on lp and ln sit innermost in bands 1 and 2, and each side holds the drains of its own node (lp on the left), so only the cross-coupled gates take lp and ln across the axis. The NOR latch and the output buffers have bands 3 and 4 to themselves, directly above the comparator's rows, with the cross-coupled pair innermost, so latch and latchb span a few um instead of the width of the comparator's rows. The quad is drawn as halves in the order dummy, in_p, in_n, ref_n, ref_p and back, and the tails with their current sources as halves in the order src_in, src_ref, tail_in, tail_ref and back, so every device has its centroid on the axis. Every other quad half is mirrored, so a drain strip on xn always faces one on xp. The dummies have gate, source and drain on vss, and LVS drops them as shorted dummies. The track gates and hold capacitors of inp and inn, and of refp and refn, are mirrored pairs.
 
-Every pmos is drawn with fingers of 2 um or less. A taller NWell makes the kit's deck generate an nBuLay beside the row-end ties, which fails NBL.a.
+Every pmos is drawn with fingers of 2 um or less. A taller NWell makes the kit's deck generate an nBuLay beside the row-end ties, which fails NBL.a. Other devices keep the schematic's fingers, so the 6 um track gates are drawn with three pmos fingers and two nmos fingers.
+
+Each row of bands 1 to 4 is a table in layout/wef_core.py. A matched pair is one line of the row's pairs table (such as COMPARATOR_PMOS_PAIRS), listed from the row's ends inwards, and a device between the two sides, such as an equalizing switch across xn and xp, is one line of the row's centre table (COMPARATOR_PMOS_CENTRE). The router picks up the new nets without further change.
 
 Banks
 -----
@@ -71,7 +77,7 @@ Routing
 
 Every terminal outside the banks is brought to Metal2 by a via on the device. Source and drain go up and gates go down, each as a Metal2 stub to a channel of horizontal Metal3 tracks above or below its band. A net that appears in more than one channel gets a vertical Metal4 spine. Mirrored nets (lp and ln, xn and xp, the hold nodes and the other differential pairs) are routed on mirrored spines with tracks of equal span, and two mirrored tracks share a level where they do not cross the axis.
 
-Where both nets of a first-stage pair (lp and ln, xn and xp) cross the axis they take two adjacent levels with a vss shield track outside each, so each net sees the other and one shield. lp and ln cross in two channels and share one shield, with their order swapped from one channel to the other. The hold nodes lie between two shields in every channel. The second stage's pairs (set and reset, latch and latchb) get no shield, since the extra load slowed the NOR latch at ss_cold more than their imbalance moves the trip point. A shielded level is kept clear over the whole span of its pair, and every shield runs to the vss spine. The spines of lp and ln are 1.5 um from the axis on their own bank's side, and other spines keep one free column from a latch or hold node's spine, three for a net without a mirror.
+Where both nets of a first-stage pair (lp and ln, xn and xp) cross the axis they take two adjacent levels with a vss shield track outside each, so each net sees the other and one shield. lp and ln cross in two channels and share one shield, with their order swapped from one channel to the other. The hold nodes lie between two shields in every channel. The second stage's pairs (set and reset, latch and latchb) get no shield, since the extra load slowed the NOR latch at ss_cold more than their imbalance moves the trip point. Where they cross, they take two adjacent levels with an empty level outside each, so each net sees only its mate, and clks and the other pair stay a level away. A shielded level is kept clear over the whole span of its pair, and every shield runs to the vss spine. The spines of lp and ln are 1.5 um from the axis on their own bank's side, and other spines keep one free column from a latch, hold or NOR latch node's spine, three for a net without a mirror. A spine that passes bands 3 and 4 without a pin there (xn and xp on their way to the quad) keeps a column clear of those bands' pins.
 
 Ports are labelled on their Metal3 tracks with the schematic's names, in the top cell.
 
@@ -93,7 +99,7 @@ The layout is compared with build/layout/wef_core_schematic.spice, which is the 
 Results
 -------
 
-Figures from `signoff run signoff/core.toml` (DRC, LVS, extraction and the decision bench at each corner, all on the extracted core) and `signoff extract signoff/core.toml wef_core`, with the bank unit at 0.28 um.
+Figures from `signoff run signoff/core.toml` (DRC, LVS, extraction and the decision bench at each corner, all on the extracted core) and `signoff extract signoff/core.toml wef_core`.
 
 .. list-table::
    :header-rows: 1
@@ -105,18 +111,28 @@ Figures from `signoff run signoff/core.toml` (DRC, LVS, extraction and the decis
    * - LVS
      - 190 devices and 27 ports match
    * - Area
-     - 5436 um2 (34.7 um by 156.7 um)
+     - 5752 um2 (33.5 um by 171.7 um)
+   * - Extracted devices
+     - 288 against the schematic's 190 (62 dummies, 36 further fingers)
    * - Extracted wiring capacitance (wef_core.wiring_fF)
-     - 494 fF
+     - 468 fF
    * - Wiring on lp and ln
-     - 19.8 fF and 20.0 fF
+     - 19.2 fF and 19.5 fF
    * - Wiring on xn and xp
-     - 17.4 fF and 17.6 fF
+     - 17.4 fF and 17.5 fF
+   * - Wiring on set and reset
+     - 8.9 fF each
+   * - Wiring on latch and latchb
+     - 6.6 fF and 6.7 fF
+   * - Wiring on q and qb
+     - 2.6 fF each
    * - Coupling of clk1 to lp and to ln
-     - 0.38 fF each
+     - 0.29 fF each
    * - decision.time_ns at tt, ss_cold, ff_hot
-     - 1.63 ns, 1.76 ns, 1.53 ns
+     - 1.45 ns, 1.53 ns, 1.39 ns
    * - decision.trip_mv at tt, ss_cold, ff_hot
-     - -0.9 mV, -0.9 mV, -1.2 mV
+     - -2.1 mV, -1.8 mV, -2.4 mV
 
-By the extraction's area and edge coefficients, the bank's own gate wiring (poly lines, gate ends beyond the diffusion, contacts and the Metal2 spine) makes up roughly half of each latch node's wiring. The rest is the shield, the tracks and spine to the latch devices, and the strips of the drawn devices on the node, where the latch pairs' drain, source and gate lie side by side. Each node carries about 1.7 fF more than with the 0.13 um unit, and the aim of 15 fF is not reached. The decision time misses its 1.5 ns limit at every corner. The NOR latch nodes carry about 20 fF of wiring each against the 1 fF estimated, most of it on tracks that cross the axis over the whole width of the comparator's rows.
+By the extraction's area and edge coefficients, the bank's own gate wiring (poly lines, gate ends beyond the diffusion, contacts and the Metal2 spine) makes up roughly half of each latch node's wiring. The rest is the shield, the tracks and spine to the latch devices, and the strips of the drawn devices on the node, where the latch pairs' drain, source and gate lie side by side. The aim of 15 fF on each latch node is not reached.
+
+The decision time meets its 1.5 ns limit at tt and ff_hot and misses it at ss_cold, where q falls last, after reset, latch and latchb have switched in turn. The second stage's wiring sets what is left, and the wiring of xn and xp has almost no part in it (see the note on the NOR latch rows).
