@@ -115,7 +115,7 @@ xbias vdd 0 zero ibias vocm bias_ok icmp wef_bias
 
 vcm_src cm 0 {{vcm}}
 vin in_p cm dc 0 ac 1
-xcompare vdd 0 in_p cm cm cm vdd 0 icmp vdd vdd q qb wef_comparator
+xcompare vdd 0 in_p cm cm cm vdd 0 vdd icmp vdd vdd q qb wef_comparator
 vsense_n vdd xcompare.xn 0
 vsense_p vdd xcompare.xp 0
 hout_n out_n 0 vsense_n 1k
