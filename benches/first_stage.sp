@@ -12,8 +12,8 @@ xbias vdd 0 zero ibias vocm bias_ok icmp wef_bias
 * the comparator's tail reference, one tail with its switch closed and one input pair at a common
 * gate voltage; sizes as in wef_comparator, drains at vdd where the integration starts
 xtail_bias icmp icmp 0 0 sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xsrc src icmp 0 0 sg13_lv_nmos w=80u l=0.5u ng=8 as=15.3p ad=13.6p ps=105u pd=94u
-xtail tail vdd src 0 sg13_lv_nmos w=16u l=0.13u ng=2 as=3.4p ad=2.72p ps=25.36u pd=16.68u
+xsrc src icmp 0 0 sg13_lv_nmos w=160u l=0.5u ng=16 as=28.9p ad=27.2p ps=198u pd=188u
+xtail tail vdd src 0 sg13_lv_nmos w=32u l=0.13u ng=4 as=6.8p ad=5.44p ps=50.7u pd=33.4u
 vgate gate 0 {0.58*vdd+cm_shift}
 xpair_p vdd gate tail 0 sg13_lv_nmos w=20u l=1u ng=2 as=4.08p ad=6.8p ps=31.36u pd=41.36u
 xpair_n vdd gate tail 0 sg13_lv_nmos w=20u l=1u ng=2 as=4.08p ad=6.8p ps=31.36u pd=41.36u

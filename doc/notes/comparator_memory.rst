@@ -22,7 +22,7 @@ With each second-stage device's source moved to the opposite latch node, so that
 Kick of the hold nodes at the start of track
 ---------------------------------------------
 
-After a decision the losing latch node holds its x node through the latch nmos, while the other x node is pulled up by its 0.5 um reset pmos alone. The two x nodes therefore rose apart during the first nanosecond of track, and the 20 um by 1 um quad, whose gate capacitance is close to the 300 fF of a hold capacitor, returned a differential charge to the hold nodes that depended on the decision. The TIA restores the signal hold nodes with a time constant near 2.5 ns at ss_cold, so about 1.3 mV was left at the end of track. A pmos of 2 um on each x node, gated by trkb, now brings both x nodes to vdd early in track, and the kick becomes common mode. It is gated by trkb, not clk1, because the stronger clk1 reset slowed the decision. The comparator takes trkb from the core for this.
+After a decision the losing latch node holds its x node through the latch nmos, while the other x node is pulled up by its 0.5 um reset pmos alone. The two x nodes therefore rose apart during the first nanosecond of track, and the 20 um by 1 um quad, whose gate capacitance is close to the 300 fF of a hold capacitor, returned a differential charge to the hold nodes that depended on the decision. The TIA restores the signal hold nodes with a time constant near 2.5 ns at ss_cold, so about 1.3 mV was left at the end of track. A pmos of 2 um on each x node, gated by trkb, now brings both x nodes to vdd early in track, and the kick becomes common mode. It is gated by trkb, not clk1, because the stronger clk1 reset slowed the decision. The comparator takes trkb from the core for this. The kickback bench then reads 0.0034 mV at tt, 0.045 mV at ss_cold and 0.0081 mV at ff_hot, all of it decision-dependent (``signoff sim`` of kickback at each corner, schematic).
 
 With the kick gone, the decision bench lost a help it had hidden. The residue of the previous decision had pushed the next decision toward the other side, which is the very step the bench times. At ss_cold with -0.98 mV after a decision at +2 mV, ln and lp stood 24 mV apart 0.5 ns after clk1 with the kick and 4 mV apart without it (probe of the decision bench, schematic).
 
@@ -43,9 +43,12 @@ Every figure is from ``signoff sim`` of the named bench, schematic. The decision
 6   as 3, x reset on clk1 at 2 um (with ln-lp equalizer, without)  - / 1.62, 1.63 / -               kickback 0.058, 0.030 mV ss_cold; at 1 um the trip read 0.64 mV; dropped
 7   as 3, x restore of 2 um on trkb                               1.38 / 1.65 / 1.51               kickback 0.045 mV ss_cold; trim below; kept
 8   as 7, second stage 4 um, NAND and outputs twice as wide        - / 1.71 / -                     dropped
+9   as 7, latch 8 um by 0.4 um                                    - / 1.87 / -                     dropped
+10  as 7, latch pmos 10 um                                        - / 1.68 / -                     dropped
+11  as 7, tails three times the former current                    - / 1.63 / 1.33                  not taken: trim and headroom not checked
 === ============================================================= ================================ ============================================
 
-Speed probes of one decision from reset (scratch deck, time of the second-stage output after clk1 at 1.2 mV) showed that the time follows the tail current most. A latch of 6 um saved about 0.15 ns over 3 um and 9 um saved nothing more. A second-stage pmos with its body on its source, or at 0.13 um length, changed less than 0.07 ns.
+Speed probes of one decision from reset (scratch deck, time of the second-stage output after clk1 at 1.2 mV) showed that the time follows the tail current most. A latch of 6 um saved about 0.15 ns over 3 um and 9 um saved nothing more. The twice larger tail current costs headroom: the first_stage bench (now with the tail sizes of the comparator) reads 279 uA at ss_cold with the source 7 mV out of saturation under the lowest threshold common mode, against 147 uA and 35 mV before, and 159 uA at tt and 111 uA at ff_hot. A second-stage pmos with its body on its source, or at 0.13 um length, changed less than 0.07 ns.
 
 Trim of the kept design
 -----------------------
@@ -63,4 +66,4 @@ ff_hot    66.80             66.75             1.54           0.84, 0.79
 What stays open
 ---------------
 
-The decision time now misses at ss_cold (1.65 ns) and by a little at ff_hot (1.51 ns), and both figures are the first stage's own, with no help from the previous decision. At ss_cold lp and ln dwell near 0.5 V, where both latch types are close to their thresholds at 1.08 V, before they part. The trim step at ff_hot is still too large, since the weight of a unit grows about 1.5 times from ss_cold to ff_hot and the last carry is about twice the first. The ratio of the largest step at ff_hot to the range at ss_cold has to fall by a few percent before a unit size can meet both rows.
+The decision time now misses at ss_cold (1.65 ns) and by a little at ff_hot (1.51 ns), and both figures are the first stage's own, with no help from the previous decision. At ss_cold lp and ln fall until the latch nmos run out of gate drive and dwell near 0.5 V, where the latch pmos are also close to their threshold at 1.08 V, before they part. Neither more tail current (attempt 11) nor a larger latch shortens that dwell, so ss_cold needs a latch whose two thresholds sit further below the supply. The trim step at ff_hot is still too large, since the weight of a unit grows about 1.5 times from ss_cold to ff_hot and the last carry is about twice the first. The ratio of the largest step at ff_hot to the range at ss_cold has to fall by a few percent before a unit size can meet both rows.
