@@ -48,7 +48,7 @@ Every figure is from ``signoff sim`` of the named bench, schematic. The decision
 11  as 7, tails three times the former current                    - / 1.63 / 1.33                  not taken: trim and headroom not checked
 === ============================================================= ================================ ============================================
 
-Speed probes of one decision from reset (scratch deck, time of the second-stage output after clk1 at 1.2 mV) showed that the time follows the tail current most. A latch of 6 um saved about 0.15 ns over 3 um and 9 um saved nothing more. The twice larger tail current costs headroom: the first_stage bench (now with the tail sizes of the comparator) reads 279 uA at ss_cold with the source 7 mV out of saturation under the lowest threshold common mode, against 147 uA and 35 mV before, and 159 uA at tt and 111 uA at ff_hot. A second-stage pmos with its body on its source, or at 0.13 um length, changed less than 0.07 ns.
+Speed probes of one decision from reset (scratch deck, time of the second-stage output after clk1 at 1.2 mV) showed that the time follows the tail current most. A latch of 6 um saved about 0.15 ns over 3 um and 9 um saved nothing more. The twice larger tail current costs headroom: the first_stage bench (now with the tail sizes of the comparator) reads 279 uA at ss_cold with the source 7 mV out of saturation under the lowest threshold common mode, against 147 uA and 35 mV before, and 159 uA at tt and 111 uA at ff_hot. The threshold_cm bench at ss_cold reads 10.7 mV with the threshold common mode 50 mV low and 0.04 mV with it 50 mV high (12.0 and 4.3 mV before). A second-stage pmos with its body on its source, or at 0.13 um length, changed less than 0.07 ns.
 
 Trim of the kept design
 -----------------------
