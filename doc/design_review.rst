@@ -19,7 +19,7 @@ Review of the plan
      - A bank driven by the inverted bit adds load to the node that it should speed up, so every search runs to code 62 and leaves about 75 mV.
      - blocks convergence and residual
      - Source and drain of each unit carry the true bit, and each count removes one unit from the latch node that stayed high.
-     - trim bench prints both ranges with their sign (rows trim_range_pos and trim_range_neg); ``tests/test_trim.py`` fails on a wrong sign; planted fault ``bank_inverted_bit`` aimed at trim_range_pos.
+     - trim bench prints both ranges with their sign (rows trim_range_pos and trim_range_neg); ``tests/test_trim.py`` fails on a wrong sign; planted fault ``bank_codes_swapped`` (code buses to the opposite banks, in schematic and layout) aimed at trim_range_pos.
    * - 2
      - Dark calibration against a lit channel adds 1 uA times the Rf mismatch, 1.1 mV at one sigma with narrow rhigh.
      - blocks residual when lit

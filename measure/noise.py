@@ -50,21 +50,21 @@ cpd_p in_p 0 2p
 cpd_n in_n 0 2p
 ipd_p in_p 0 dc 0.1u ac 1
 ipd_n in_n 0 dc 0.1u
-xhold vdd 0 out_p out_n vth vth vdd 0 0 0 hold_p hold_n ref_p ref_n wef_trackhold
+xhold vdd 0 out_p out_n vth vth vdd 0 0 0 0 0 0 {codes} hold_q hold_qb wef_core
 
 * hold bandwidth, ideal drive in track
 vdrive_cm drive_cm 0 {{vcm}}
 vdrive_p drive_p drive_cm dc 0 ac 0.5
 vdrive_n drive_n drive_cm dc 0 ac 0.5 180
-xband vdd 0 drive_p drive_n vth vth vdd 0 0 0 band_p band_n band_refp band_refn wef_trackhold
+xband vdd 0 drive_p drive_n vth vth vdd 0 0 0 0 0 0 {codes} band_q band_qb wef_core
 
 * hold node capacitance, read in hold through an ac probe on each node
 vhold_cm hold_cm 0 {{vcm}}
-xcap vdd 0 hold_cm hold_cm hold_cm hold_cm 0 vdd 0 0 cap_inp cap_inn cap_refp cap_refn wef_trackhold
-vprobe_inp cap_inp 0 dc {{vcm}} ac 1
-vprobe_inn cap_inn 0 dc {{vcm}} ac 1
-vprobe_refp cap_refp 0 dc {{vcm}} ac 1
-vprobe_refn cap_refn 0 dc {{vcm}} ac 1
+xcap vdd 0 hold_cm hold_cm hold_cm hold_cm 0 vdd 0 0 0 0 0 {codes} cap_q cap_qb wef_core
+vprobe_inp xcap.inp 0 dc {{vcm}} ac 1
+vprobe_inn xcap.inn 0 dc {{vcm}} ac 1
+vprobe_refp xcap.refp 0 dc {{vcm}} ac 1
+vprobe_refn xcap.refn 0 dc {{vcm}} ac 1
 
 * rf on its own, to show that rhigh is noisy in .noise
 irf_test rf_test 0 dc 0 ac 1
@@ -79,7 +79,7 @@ ac dec 40 1k 10g
 let tia_z = mag(v(out_p) - v(out_n))
 let tia_rel = tia_z / tia_z[0]
 meas ac tia_bw when tia_rel=0.7071 fall=last
-let band_rel = mag(v(band_p) - v(band_n)) / mag(v(band_p)[0] - v(band_n)[0])
+let band_rel = mag(v(xband.inp) - v(xband.inn)) / mag(v(xband.inp)[0] - v(xband.inn)[0])
 meas ac hold_bw when band_rel=0.7071 fall=1
 let rf_ohm = mag(v(rf_test))
 meas ac rf_low find rf_ohm at=1e3
@@ -102,7 +102,8 @@ CAPACITOR = "let c_{node} = mag(i(vprobe_{node})) / (2*pi*frequency)\nmeas ac ca
 # the first stage as at the start of integration: clk1 high, drains at vdd, latch
 # nodes at vdd, each input pair on its own mirrored tail; the two drain currents are
 # read by 0 V sources on the internal nodes xn and xp and turned into a voltage by
-# noiseless current-controlled sources
+# noiseless current-controlled sources. The core holds, and its hold nodes are driven
+# directly, so the gates' noise stays in kT/C alone.
 COMPARATOR_DECK = """\
 input-referred noise of the comparator's first stage at the start of integration
 .include {header}
@@ -114,10 +115,15 @@ xlow zero vdd 0 sg13g2_tielo
 xbias vdd 0 zero ibias vocm bias_ok icmp wef_bias
 
 vcm_src cm 0 {{vcm}}
-vin in_p cm dc 0 ac 1
-xcompare vdd 0 in_p cm cm cm vdd 0 icmp vdd vdd q qb wef_comparator
-vsense_n vdd xcompare.xn 0
-vsense_p vdd xcompare.xp 0
+xcore vdd 0 cm cm cm cm 0 vdd 0 0 vdd 0 icmp {codes} q qb wef_core
+vin xcore.inp cm dc 0 ac 1
+vhold_inn xcore.inn cm 0
+vhold_refp xcore.refp cm 0
+vhold_refn xcore.refn cm 0
+vlatch_p vdd xcore.lp 0
+vlatch_n vdd xcore.ln 0
+vsense_n vdd xcore.xcompare_xn 0
+vsense_p vdd xcore.xcompare_xp 0
 hout_n out_n 0 vsense_n 1k
 hout_p out_p 0 vsense_p 1k
 
@@ -239,13 +245,14 @@ def read_spectrum(path):
 
 def write_decks(folder, header, netlist):
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    codes = " ".join(["0"] * 12)
     tia = folder / "noise_tia.sp"
     tia.write_text(TIA_DECK.format(
-        header=header, netlist=netlist,
+        header=header, netlist=netlist, codes=codes,
         capacitors="\n".join(CAPACITOR.format(node=node) for node in HOLD_NODES),
         capacitor_names=" ".join(f"cap_{node}" for node in HOLD_NODES)))
     comparator = folder / "noise_comparator.sp"
-    comparator.write_text(COMPARATOR_DECK.format(header=header, netlist=netlist, stdcells=stdcells))
+    comparator.write_text(COMPARATOR_DECK.format(header=header, netlist=netlist, stdcells=stdcells, codes=codes))
     return tia, comparator
 
 
@@ -259,9 +266,8 @@ def main():
     except KeyError as missing:
         print(f"noise: {missing} is not set", file=sys.stderr)
         return 2
-    root = Path.cwd()
     tia_deck, comparator_deck = write_decks(folder, header, netlist)
-    trip_decks = [trim.write_deck(folder, dp, dn, header, netlist, root) for dp, dn in STEP_PAIRS]
+    trip_decks = [trim.write_deck(folder, dp, dn, header, netlist) for dp, dn in STEP_PAIRS]
     try:
         with ThreadPoolExecutor(max_workers=trim.WORKERS) as pool:
             logs = list(pool.map(trim.simulate, [tia_deck, comparator_deck] + trip_decks))

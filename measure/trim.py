@@ -23,8 +23,6 @@ WINDOW_MV = 90.0
 HALVINGS = 12
 WORKERS = 2
 
-CELLS = ("wef_core.spice",)
-
 
 def code_pairs():
     pairs = {(FIRST_CODE, FIRST_CODE)}
@@ -87,7 +85,6 @@ trip point of the core at codes {dp} and {dn}
 .include {header}
 .include {netlist}
 .include {stdcells}
-{cells}
 .param vcm={{0.58*vdd}}
 .csparam vdd_cs={{vdd}}
 .csparam vcm_cs={{vcm}}
@@ -175,14 +172,13 @@ def deck_body():
     return BISECT.format(halvings=HALVINGS, run=indent(RUN, 2))
 
 
-def write_deck(folder, dp, dn, header, netlist, root):
+def write_deck(folder, dp, dn, header, netlist):
     def nets(code, side):
         return " ".join(f"one_{side}" if bit else f"zero_{side}" for bit in code_bits(code))
 
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     text = BENCH.format(
         dp=dp, dn=dn, header=header, netlist=netlist, stdcells=stdcells,
-        cells="\n".join(f".include {root / 'spice' / name}" for name in CELLS),
         dp_nets=nets(dp, "p"), dn_nets=nets(dn, "n"),
         start_low=f"{-WINDOW_MV * 1e-3:.6g}", start_high=f"{WINDOW_MV * 1e-3:.6g}",
         declare=DECLARE, body=deck_body())
@@ -242,9 +238,8 @@ def main():
     except KeyError as missing:
         print(f"trim: {missing} is not set", file=sys.stderr)
         return 2
-    root = Path.cwd()
     pairs = code_pairs()
-    decks = [write_deck(folder, dp, dn, header, netlist, root) for dp, dn in pairs]
+    decks = [write_deck(folder, dp, dn, header, netlist) for dp, dn in pairs]
     try:
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             logs = list(pool.map(simulate, decks))
