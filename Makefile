@@ -5,14 +5,14 @@ COSIM_FILES   := wef_calctrl_cosim.sv wef_calctrl.sv sg13g2_lgcp_1.sv
 COSIM_SOURCES := $(RTL_DIR)/wef_calctrl_cosim.sv $(RTL_DIR)/wef_calctrl.sv $(RTL_DIR)/sim/sg13g2_lgcp_1.sv
 COSIM_LIB     := $(COSIM_DIR)/wef_calctrl.so
 
-.PHONY: all cosim layout layout-rules layout-image deps test channel crossings clean
+.PHONY: all cosim layout extracted layout-rules layout-image deps test channel crossings clean
 
 PDK_ROOT   ?= /opt/pdk
 LAYOUT_DIR := build/layout
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORE_SPICE := spice/wef_trackhold.spice spice/wef_comparator.spice spice/wef_bank.spice spice/wef_core.spice
 
-all: deps cosim layout
+all: deps cosim layout extracted
 
 cosim: $(COSIM_LIB)
 
@@ -36,6 +36,14 @@ $(LAYOUT_DIR)/wef_core.gds: layout/wef_core.py
 $(LAYOUT_DIR)/wef_core_schematic.spice: $(CORE_SPICE)
 	mkdir -p $(LAYOUT_DIR)
 	sed '/^cw_/d' $(CORE_SPICE) > $@
+
+# dummies with every terminal on one net carry no current and no charge but cost a device
+# evaluation at every timepoint, so the whole-channel benches take the extraction without them
+$(LAYOUT_DIR)/wef_core_extracted.spice: $(LAYOUT_DIR)/wef_core.gds $(LAYOUT_DIR)/wef_core_schematic.spice
+	signoff extract signoff/core.toml wef_core
+	awk '!($$1 ~ /^X/ && $$2 == $$3 && $$3 == $$4 && $$4 == $$5)' build/extracted/wef_core.spice > $@
+
+extracted: $(LAYOUT_DIR)/wef_core_extracted.spice
 
 layout-rules: layout deps
 	python3 layout/rules.py $(LAYOUT_DIR)/wef_core.gds
