@@ -46,21 +46,25 @@ Every figure below was made by one `.ci/run` of commit 34b4970 on a clean clone,
 | decision_time_stretch | 1.44 ns | ≤ 1 ns | ss_cold (no value at ff_hot) | schematic | missed (stretch, gates nothing) |
 | model_agreement, logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | no figure | | | | open: model, logic bench and logic flow not built |
 
-The drawn core is DRC clean and matches its schematic in LVS (190 devices), with 495 fF of extracted wiring (signoff/core.toml in the same run). The whole-channel rows are still judged on the schematic, because the extracted core misses its decision time and a whole-channel run on it has not been made.
+The drawn core is DRC clean and matches its schematic in LVS (190 devices), with 495 fF of extracted wiring (signoff/core.toml in the same run). Since that run, signoff/frontend.toml takes the extracted core into every bench that holds it, so the next CI run judges the whole-channel rows on it; single runs at tt on it are given in signoff/pending and under CPU time.
 
 The wrong samples of the function rows lie within 18 mV past the ±100 mV threshold. The figure now judges every decision against the TIA difference sampled for it, to 3 mV, where the first cut's figure skipped every sample within 100 ns of a threshold crossing. The comparator keeps a memory of its last decision at ff_hot and scales the threshold with its common mode at ss_cold, which these rows and decision_time, kickback and threshold_cm_error show from different sides.
 
 ## CPU time
 
-The whole-channel decks run with one ngspice thread each, at reltol 1e-3 and with trtol kept at 7 beside the XSPICE logic (doc/notes, XSPICE devices and the truncation-error tolerance). On a quiet machine the wake deck at tt took 7.5 minutes for about 3.0 simulated microseconds (`make channel`, 7 min 37 s including the build), about 2.5 CPU minutes per simulated microsecond. With eight runs side by side, as in CI, the same decks take about 3.2 CPU minutes per simulated microsecond. The offset bench tracks each trip point with halving steps instead of two slow ramps, which cut it from about 3.4 to 2.5 simulated microseconds at tt.
+The whole-channel decks run with one ngspice thread each, at reltol 1e-3 and with trtol kept at 7 beside the XSPICE logic (doc/notes, XSPICE devices and the truncation-error tolerance). Every bench that holds the core simulates its extraction, taken from Magic's netlist without the 62 dummies whose terminals all lie on vss (`make extracted`), which leaves 233 transistors against 175 in the schematic. The offset bench tracks each trip point with halving steps instead of two slow ramps.
 
-| Bench | Runs in CI | Simulated each | Minutes each, eight side by side |
-|---|---|---|---|
-| wake | 7 | 3.0 to 3.7 us | 9.5 to 16.9 |
-| offset | 22 | 2.4 to 2.9 us | 7.7 to 10.9 |
-| powerdown | 1 | 3.3 us | 9.7 |
+Each figure below is one `signoff sim` run at tt on the extracted core, made while other ngspice runs shared the 8 cores; with eight runs side by side, as in CI, rates are about 1.3 times higher.
 
-The CI run of commit 34b4970 took 55 min 16 s of wall time on 8 cores, against the 45 minutes aimed at: `signoff run` of the whole channel took 3019 s in its rows and 277 s in its planted fault, beside 743 s for the drawn core, and the whole run used 405 CPU minutes. By the time span of each run folder, the offset bench takes about half of that and the wake bench a quarter. A second `.ci/run`, of commit 3ad22cc on a clean clone, ended SIGNOFF OPEN for both configurations in 46 min 48 s with the same rows open. The first cut's CI took 118 minutes. The extracted core has not been put into the whole-channel decks yet, partly because its netlist holds about 300 transistors (every finger and dummy a device) against about 200 in the schematic, which would make every whole-channel run slower still.
+| Bench | Run | Simulated | CPU | CPU per simulated us |
+|---|---|---|---|---|
+| wake | `make channel` (istray 0) | 3.00 us | 9.2 min | 3.1 min |
+| offset | `signoff sim signoff/frontend.toml offset --corner tt --samples 0 --at istray=2e-7` | 2.57 us | 6.9 min | 2.7 min |
+| powerdown | `signoff sim signoff/frontend.toml powerdown --corner tt`, with the dummies still in | 3.30 us | 10.9 min | 3.3 min |
+
+`make channel` took 9 min 9 s of wall time. In CI the wake bench makes 7 runs, the offset bench 22 and the powerdown bench 1. The shorted dummies cost 15% of the CPU of an offset run and move no figure (the same run with Magic's whole netlist beside it took 8.1 minutes and printed the same figures). A CI run on the extracted core is estimated at about 405 CPU minutes and 55 minutes of wall time, against 344 and 46 min 48 s with the schematic core, so the 45 minutes aimed at are not met yet.
+
+The CI run of commit 34b4970 took 55 min 16 s of wall time on 8 cores, against the 45 minutes aimed at: `signoff run` of the whole channel took 3019 s in its rows and 277 s in its planted fault, beside 743 s for the drawn core, and the whole run used 405 CPU minutes. A second `.ci/run`, of commit 3ad22cc on a clean clone with the schematic core, ended SIGNOFF OPEN for both configurations in 46 min 48 s and 344 CPU minutes with the same rows open. The first cut's CI took 118 minutes. doc/notes (whole-channel CPU time) gives the runs behind these figures and the changes that were tried and not kept.
 
 ## Ports
 
