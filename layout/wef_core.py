@@ -8,7 +8,8 @@ OUTPUT = os.environ.get("WEF_CORE_GDS", "build/layout/wef_core.gds")
 # device tables: name, model, w, l, drain, gate, source (um), and the number of fingers where more than one
 # rows are mirror images about the comparator's axis: each pair is listed from the row's ends inwards,
 # the left device first, and the right one is drawn mirrored
-# every pmos keeps its fingers at 2 um or less, so its row's NWell stays too narrow to generate a buried layer (NBL.a)
+# every pmos is drawn with fingers of 2 um or less, with more fingers than its entry gives where needed, so
+# its row's NWell stays too narrow to generate a buried layer (NBL.a)
 
 TRACKHOLD_NMOS_PAIRS = [
     (("xgate_inp_n", "nmos", 6.0, 0.5, "tiap", "trk", "inp", 2), ("xgate_inn_n", "nmos", 6.0, 0.5, "tian", "trk", "inn", 2)),
@@ -47,7 +48,8 @@ TRACKHOLD_CAP_PAIRS = [
 ]
 
 # the quad, its tails and their current sources are drawn as halves, so each has its centroid on the axis;
-# the switched tails sit between their sources and the icmp diode
+# the switched tails sit between their sources and the icmp diode; the sources are drawn with 20 um fingers,
+# half the schematic's count, so the tail row stays within the hold capacitors' width
 COMPARATOR_QUAD_HALVES = [
     ("dummy", "nmos", 20.0, 1.0, "vss", "vss", "vss", 2),
     ("xin_p", "nmos", 20.0, 1.0, "xn", "inp", "tail_in", 2),
@@ -56,10 +58,10 @@ COMPARATOR_QUAD_HALVES = [
     ("xref_p", "nmos", 20.0, 1.0, "xp", "refp", "tail_ref", 2),
 ]
 COMPARATOR_TAIL_HALVES = [
-    ("xsrc_in", "nmos", 80.0, 0.5, "src_in", "icmp", "vss", 8),
-    ("xsrc_ref", "nmos", 80.0, 0.5, "src_ref", "icmp", "vss", 8),
-    ("xtail_in", "nmos", 16.0, 0.13, "tail_in", "clk1", "src_in", 2),
-    ("xtail_ref", "nmos", 16.0, 0.13, "tail_ref", "clk1", "src_ref", 2),
+    ("xsrc_in", "nmos", 160.0, 0.5, "src_in", "icmp", "vss", 8),
+    ("xsrc_ref", "nmos", 160.0, 0.5, "src_ref", "icmp", "vss", 8),
+    ("xtail_in", "nmos", 32.0, 0.13, "tail_in", "clk1", "src_in", 4),
+    ("xtail_ref", "nmos", 32.0, 0.13, "tail_ref", "clk1", "src_ref", 4),
 ]
 COMPARATOR_TAIL_CENTRE = [
     ("xtail_bias", "nmos", 3.0, 0.5, "icmp", "icmp", "vss"),
@@ -69,45 +71,46 @@ COMPARATOR_ICMP_CAP = ("xcap_icmp", 6.0, 6.0, "icmp", "vss")
 # every other quad device is drawn mirrored, so a drain strip on xn faces one on xp and the tails face each other
 QUAD_FLIPPED = [number for number, entry in enumerate(COMPARATOR_QUAD_HALVES) if entry[0] in ("xin_n", "xref_p")]
 
-# the latch devices and everything on lp and ln sit innermost, each side holding its own node's drains;
-# a device between the two sides (an equalizing switch, say) goes into the row's centre list, where a tie
-# is named by its model
+# the latch devices and everything on lp and ln sit innermost, each side holding its own node's drains
+# and sources; a device between the two sides (an equalizing switch, say) goes into the row's centre list,
+# where a tie is named by its model
 COMPARATOR_NMOS_PAIRS = [
-    (("xclear_set", "nmos", 0.5, 0.13, "set", "clks", "vss"), ("xclear_reset", "nmos", 0.5, 0.13, "reset", "clks", "vss")),
-    (("xkeep_set", "nmos", 0.5, 0.13, "set", "reset", "vss"), ("xkeep_reset", "nmos", 0.5, 0.13, "reset", "set", "vss")),
-    (("xlatch_np", "nmos", 3.0, 0.3, "lp", "ln", "xp"), ("xlatch_nn", "nmos", 3.0, 0.3, "ln", "lp", "xn")),
+    (("xstage_reset", "nmos", 2.0, 0.13, "resetb", "ln", "lp"), ("xstage_set", "nmos", 2.0, 0.13, "setb", "lp", "ln")),
+    (("xlatch_np", "nmos", 6.0, 0.3, "lp", "ln", "xp", 2), ("xlatch_nn", "nmos", 6.0, 0.3, "ln", "lp", "xn", 2)),
 ]
 COMPARATOR_NMOS_CENTRE = ["ptap1"]
 
 COMPARATOR_PMOS_PAIRS = [
     (("xreset_xp", "pmos", 0.5, 0.13, "xp", "clk1", "vdd"), ("xreset_xn", "pmos", 0.5, 0.13, "xn", "clk1", "vdd")),
-    (("xstage_set", "pmos", 4.0, 0.2, "set", "ln", "vdd", 2), ("xstage_reset", "pmos", 4.0, 0.2, "reset", "lp", "vdd", 2)),
+    (("xrestore_xp", "pmos", 2.0, 0.13, "xp", "trkb", "vdd"), ("xrestore_xn", "pmos", 2.0, 0.13, "xn", "trkb", "vdd")),
+    (("xclear_reset", "pmos", 0.5, 0.13, "resetb", "clk1", "vdd"), ("xclear_set", "pmos", 0.5, 0.13, "setb", "clk1", "vdd")),
+    (("xkeep_reset", "pmos", 0.5, 0.13, "resetb", "setb", "vdd"), ("xkeep_set", "pmos", 0.5, 0.13, "setb", "resetb", "vdd")),
     (("xreset_lp", "pmos", 1.0, 0.13, "lp", "clk1", "vdd"), ("xreset_ln", "pmos", 1.0, 0.13, "ln", "clk1", "vdd")),
-    (("xlatch_pp", "pmos", 3.0, 0.3, "lp", "ln", "vdd", 2), ("xlatch_pn", "pmos", 3.0, 0.3, "ln", "lp", "vdd", 2)),
+    (("xlatch_pp", "pmos", 6.0, 0.3, "lp", "ln", "vdd", 4), ("xlatch_pn", "pmos", 6.0, 0.3, "ln", "lp", "vdd", 4)),
 ]
 COMPARATOR_PMOS_CENTRE = []
 
-# the nor latch and the output buffers have rows of their own just above the comparator's, with the
+# the nand latch and the output buffers have rows of their own just above the comparator's, with the
 # cross-coupled pair innermost, so latch and latchb stay a few um long instead of crossing the latch rows
-NOR_NMOS_PAIRS = [
+NAND_NMOS_PAIRS = [
     (("xout_qn", "nmos", 1.0, 0.13, "q", "latchb", "vss"), ("xout_qbn", "nmos", 1.0, 0.13, "qb", "latch", "vss")),
-    (("xnorb_ns", "nmos", 1.0, 0.13, "latchb", "set", "vss"), ("xnor_nr", "nmos", 1.0, 0.13, "latch", "reset", "vss")),
-    (("xnorb_nl", "nmos", 1.0, 0.13, "latchb", "latch", "vss"), ("xnor_nl", "nmos", 1.0, 0.13, "latch", "latchb", "vss")),
+    (("xnandb_nr", "nmos", 2.0, 0.13, "nandb_mid", "resetb", "vss"), ("xnand_ns", "nmos", 2.0, 0.13, "nand_mid", "setb", "vss")),
+    (("xnandb_nl", "nmos", 2.0, 0.13, "latchb", "latch", "nandb_mid"), ("xnand_nl", "nmos", 2.0, 0.13, "latch", "latchb", "nand_mid")),
 ]
-NOR_NMOS_CENTRE = []
+NAND_NMOS_CENTRE = []
 
-NOR_PMOS_PAIRS = [
+NAND_PMOS_PAIRS = [
     (("xout_qp", "pmos", 2.0, 0.13, "q", "latchb", "vdd"), ("xout_qbp", "pmos", 2.0, 0.13, "qb", "latch", "vdd")),
-    (("xnorb_ps", "pmos", 2.0, 0.13, "norb_mid", "set", "vdd"), ("xnor_pr", "pmos", 2.0, 0.13, "nor_mid", "reset", "vdd")),
-    (("xnorb_pl", "pmos", 2.0, 0.13, "latchb", "latch", "norb_mid"), ("xnor_pl", "pmos", 2.0, 0.13, "latch", "latchb", "nor_mid")),
+    (("xnandb_pr", "pmos", 1.0, 0.13, "latchb", "resetb", "vdd"), ("xnand_ps", "pmos", 1.0, 0.13, "latch", "setb", "vdd")),
+    (("xnandb_pl", "pmos", 1.0, 0.13, "latchb", "latch", "vdd"), ("xnand_pl", "pmos", 1.0, 0.13, "latch", "latchb", "vdd")),
 ]
-NOR_PMOS_CENTRE = []
+NAND_PMOS_CENTRE = []
 
 # nets routed as mirror images of each other
 MIRRORED_NETS = [
     ("lp", "ln"), ("inp", "inn"), ("refp", "refn"), ("tiap", "tian"), ("vthp", "vthn"), ("q", "qb"),
-    ("xcompare_xn", "xcompare_xp"), ("xcompare_set", "xcompare_reset"), ("xcompare_latchb", "xcompare_latch"),
-    ("xcompare_norb_mid", "xcompare_nor_mid"),
+    ("xcompare_xn", "xcompare_xp"), ("xcompare_resetb", "xcompare_setb"), ("xcompare_latchb", "xcompare_latch"),
+    ("xcompare_nandb_mid", "xcompare_nand_mid"),
     *[(f"dp{k}", f"dn{k}") for k in range(6)],
 ]
 
@@ -115,6 +118,8 @@ BANK = {"unit_w": 0.15, "unit_l": 0.28, "bits": 6, "rows": 7, "columns": 9, "dum
 
 CORE_PORTS = ["vdd", "vss", "tiap", "tian", "vthp", "vthn", "trk", "trkb", "cal", "byp", "clk1", "clks", "icmp",
               "dp0", "dp1", "dp2", "dp3", "dp4", "dp5", "dn0", "dn1", "dn2", "dn3", "dn4", "dn5", "q", "qb"]
+
+PMOS_FINGER_MAX = 2.0
 
 # routing grid
 TRACK_PITCH = 0.48
@@ -129,8 +134,8 @@ LATCH_NODES = {"lp": -1, "ln": 1}
 HOLD_PAIRS = [("inp", "inn"), ("refp", "refn")]
 GUARDED_NODES = {"lp", "ln", "inp", "inn", "refp", "refn"}
 SHIELDED_NODES = GUARDED_NODES | {"xcompare_xn", "xcompare_xp"}
-SECOND_STAGE_PAIRS = [("xcompare_set", "xcompare_reset"), ("xcompare_latchb", "xcompare_latch")]
-# the nor latch's spines run only past its own rows, so they may sit next to a latch node's column
+SECOND_STAGE_PAIRS = [("xcompare_resetb", "xcompare_setb"), ("xcompare_latchb", "xcompare_latch")]
+# the nand latch's spines run only past its own rows, so they may sit next to a latch node's column
 SPACED_NODES = GUARDED_NODES | {"xcompare_latch", "xcompare_latchb"}
 
 layout = pya.Layout()
@@ -363,13 +368,17 @@ INNER_SHARED = {"inp", "inn", "refp", "refn", "lp", "ln"}
 def transistor(entry, prefix):
     name, model, w, l, drain, gate, source, *fingers = entry
     tied = name == "dummy"
-    element = mos(model, w, l, tied=tied, fingers=fingers[0] if fingers else 1)
+    fingers = fingers[0] if fingers else 1
+    if model == "pmos":
+        fingers = max(fingers, math.ceil(w / PMOS_FINGER_MAX - 1e-6))
+    element = mos(model, snap(w), l, tied=tied, fingers=fingers)
     return element, ({"b": "vss"} if tied else device_nets(entry, prefix))
 
 
 def halved(entry):
     name, model, w, l, drain, gate, source, *fingers = entry
     fingers = fingers[0] if fingers else 1
+    assert fingers == 1 or fingers % 2 == 0, f"{name}: an odd number of fingers cannot be halved"
     # a device of one finger is halved in width, one of several keeps its finger width
     return (name, model, w / 2, l, drain, gate, source, max(1, fingers // 2))
 
@@ -392,11 +401,12 @@ def trackhold():
 
 
 def comparator():
-    """Comparator: the common-centroid quad between its dummies, the tails with their sources, the n and p rows, the nor latch."""
+    """Comparator: the common-centroid quad between its dummies, the tails with their sources, the n and p rows, the nand latch."""
     quad = [(transistor(halved(entry), "xcompare"),) * 2 for entry in COMPARATOR_QUAD_HALVES]
     tails = [(transistor(halved(entry), "xcompare"),) * 2 for entry in COMPARATOR_TAIL_HALVES]
     bias = [transistor(entry, "xcompare") for entry in COMPARATOR_TAIL_CENTRE]
     name, w, l, top, bottom = COMPARATOR_ICMP_CAP
+    tie = (tap("ptap1"), {"b": "vss"}, False)
 
     def paired(name, pairs, centre, tie_model):
         pairs = [(transistor(left, "xcompare"), transistor(right, "xcompare")) for left, right in pairs]
@@ -409,9 +419,10 @@ def comparator():
         "tails": symmetric_row("comparator_tails", tails, bias, "ptap1"),
         "nmos": paired("comparator_nmos", COMPARATOR_NMOS_PAIRS, COMPARATOR_NMOS_CENTRE, "ptap1"),
         "pmos": paired("comparator_pmos", COMPARATOR_PMOS_PAIRS, COMPARATOR_PMOS_CENTRE, "ntap1"),
-        "nor_nmos": paired("comparator_nor_nmos", NOR_NMOS_PAIRS, NOR_NMOS_CENTRE, "ptap1"),
-        "nor_pmos": paired("comparator_nor_pmos", NOR_PMOS_PAIRS, NOR_PMOS_CENTRE, "ntap1"),
-        "cap": row("comparator_cap", [(capacitor(w, l), {"a": top, "b": bottom}, False)]),
+        "nand_nmos": paired("comparator_nand_nmos", NAND_NMOS_PAIRS, NAND_NMOS_CENTRE, "ptap1"),
+        "nand_pmos": paired("comparator_nand_pmos", NAND_PMOS_PAIRS, NAND_PMOS_CENTRE, "ntap1"),
+        # the tail row's 20 um fingers reach farther than 20 um from its own ties, so the capacitor's row has two
+        "cap": row("comparator_cap", [tie, (capacitor(w, l), {"a": top, "b": bottom}, False), tie]),
     }
 
 
@@ -596,7 +607,7 @@ def route(bands):
         points = [x for n, x, *_ in pins if n == net]
         return sum(points) / len(points)
 
-    # a spine that passes the nor latch rows without a pin there keeps a column clear of their pins, so the
+    # a spine that passes the nand latch rows without a pin there keeps a column clear of their pins, so the
     # quad's drains do not run beside latch and latchb
     kept_clear = {index: (min(x for _, x, i, *_ in pins if i == index) - SPINE_PITCH,
                           max(x for _, x, i, *_ in pins if i == index) + SPINE_PITCH)
@@ -618,7 +629,7 @@ def route(bands):
         free = [c for c in columns if c not in spines.values() and (net not in partner or -c not in spines.values())]
         if net in partner:
             # a mirrored pair's tracks that end at its spines can then share a level, and no other pair's
-            # spine runs next to a latch or hold node's, nor next to the nor latch's
+            # spine runs next to a latch or hold node's, nor next to the nand latch's
             spaced = [spines[n] for n in spines if n in SPACED_NODES]
             free = [c for c in free if abs(c) > SPINE_PITCH
                     and (net in SPACED_NODES or all(abs(c - p) > 1.5 * SPINE_PITCH for p in spaced))]
@@ -794,6 +805,13 @@ def route(bands):
         for y in heights:
             via(top, "via3", x, y)
 
+    # a port that no device inside uses (clks) still gets a short track of its own, below the bottom channel
+    left_edge = snap(top.dbbox().left)
+    for net in [net for net in CORE_PORTS if net not in where]:
+        rect(top, "metal3", left_edge, -0.4, left_edge + 1.0, -0.2)
+        where[net] = [(-0.3, left_edge, left_edge + 1.0)]
+        left_edge = snap(left_edge + 1.5)
+
     # port labels
     for net in CORE_PORTS:
         y, left, right = min(where[net], key=lambda place: place[1])
@@ -813,8 +831,8 @@ def floorplan():
     band.placed.append((bank_p, pya.DTrans(pya.DVector(-BANK_GAP / 2 - bank_p.width, 0))))
     band.placed.append((bank_n, pya.DTrans(2, True, BANK_GAP / 2 + bank_n.width, 0)))
     bands = [band]
-    compare["nor_nmos"].kept_clear = compare["nor_pmos"].kept_clear = True
-    comparator_rows = [compare[name] for name in ("pmos", "nmos", "nor_nmos", "nor_pmos", "quad", "tails", "cap")]
+    compare["nand_nmos"].kept_clear = compare["nand_pmos"].kept_clear = True
+    comparator_rows = [compare[name] for name in ("pmos", "nmos", "nand_nmos", "nand_pmos", "quad", "tails", "cap")]
     for segment in comparator_rows + [hold[name] for name in ("switch_n", "switch_p", "caps0", "caps1")]:
         band = Band()
         band.placed.append((segment, pya.DTrans(pya.DVector(snap(-segment.width / 2), 0))))
