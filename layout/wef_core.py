@@ -131,6 +131,7 @@ RUN_GAP = 0.3
 # the latch nodes' spines stay this far from the axis, which keeps their coupling to each other small
 LATCH_SPINE_OFFSET = 1.5
 LATCH_NODES = {"lp": -1, "ln": 1}
+TWINNED_NETS = {"vss"}
 HOLD_PAIRS = [("inp", "inn"), ("refp", "refn")]
 GUARDED_NODES = {"lp", "ln", "inp", "inn", "refp", "refn"}
 SHIELDED_NODES = GUARDED_NODES | {"xcompare_xn", "xcompare_xp"}
@@ -602,6 +603,10 @@ def route(bands):
     columns = [snap(SPINE_PITCH * (k + 0.5)) for k in range(-reach, reach)]
     partner = {a: b for a, b in MIRRORED_NETS} | {b: a for a, b in MIRRORED_NETS}
     spines = {}
+    # vss gets a second spine mirrored about the axis, so a mirrored pair's spines and tracks see ground alike
+    # on both sides; with one spine, clk1's column faced xp over 30 um with nothing between while vss
+    # stood between xn and everything outside it
+    twins = {}
 
     def wanted(net):
         points = [x for n, x, *_ in pins if n == net]
@@ -626,7 +631,10 @@ def route(bands):
     for net in sorted(channels, key=lambda n: (n not in partner, n not in GUARDED_NODES, n not in SPACED_NODES, -len(channels[n]), n)):
         if len(channels[net]) < 2 or net in spines:
             continue
-        free = [c for c in columns if c not in spines.values() and (net not in partner or -c not in spines.values())]
+        taken = set(spines.values()) | set(twins.values())
+        free = [c for c in columns if c not in taken and (net not in partner or -c not in taken)]
+        if net in TWINNED_NETS:
+            free = [c for c in free if abs(c) > SPINE_PITCH and -c not in taken]
         if net in partner:
             # a mirrored pair's tracks that end at its spines can then share a level, and no other pair's
             # spine runs next to a latch or hold node's, nor next to the nand latch's
@@ -649,6 +657,8 @@ def route(bands):
         else:
             column = min(free, key=lambda c: abs(c - wanted(net)))
         spines[net] = column
+        if net in TWINNED_NETS:
+            twins[net] = snap(-column)
         if net in partner and partner[net] in channels:
             spines[partner[net]] = snap(-column)
 
@@ -662,7 +672,7 @@ def route(bands):
         intervals = []
         for net, points in spans.items():
             if net in spines:
-                points = points + [spines[net]]
+                points = points + [spines[net]] + ([twins[net]] if net in twins else [])
             left, right = min(points) - 0.25, max(points) + 0.25
             if right - left < 0.8:
                 right = left + 0.8
@@ -684,8 +694,8 @@ def route(bands):
         ground = spines["vss"]
 
         def shield_over(*nets):
-            return (snap(min(min(spans[n][0] for n in nets) - 0.3, ground - 0.25)),
-                    snap(max(max(spans[n][1] for n in nets) + 0.3, ground + 0.25)))
+            return (snap(min(min(spans[n][0] for n in nets) - 0.3, -abs(ground) - 0.25)),
+                    snap(max(max(spans[n][1] for n in nets) + 0.3, abs(ground) + 0.25)))
 
         crossing = sorted({tuple(sorted((net, partner[net]))) for net in spans if net in SHIELDED_NODES
                            and partner.get(net) in spans and all(spans[n][0] < 0 < spans[n][1] for n in (net, partner[net]))})
@@ -799,7 +809,7 @@ def route(bands):
             where["vss"].append((y_track, left, right))
 
     # spines
-    for net, x in spines.items():
+    for net, x in [*spines.items(), *twins.items()]:
         heights = [y for y, _, _ in where[net]]
         rect(top, "metal4", x - 0.1, min(heights) - 0.145, x + 0.1, max(heights) + 0.145)
         for y in heights:
