@@ -19,19 +19,19 @@ The core is a stack of horizontal bands. Every band is its own mirror image abou
    * - 0
      - bank_p and bank_n
    * - 1
-     - comparator pmos (latch, resets, second stage)
+     - comparator pmos (latch, resets, x-node restore, second stage's clear and keep devices)
    * - 2
-     - comparator nmos (latch, second stage's keep and clear devices)
+     - comparator nmos (latch, second stage)
    * - 3
-     - NOR latch and output buffers, nmos
+     - NAND latch and output buffers, nmos
    * - 4
-     - NOR latch and output buffers, pmos
+     - NAND latch and output buffers, pmos
    * - 5
      - input quad with dummies
    * - 6
      - switched tails, their current sources and the icmp diode
    * - 7
-     - icmp capacitor
+     - icmp capacitor between two substrate ties
    * - 8
      - track-and-hold nmos gates and decode
    * - 9
@@ -41,11 +41,11 @@ The core is a stack of horizontal bands. Every band is its own mirror image abou
    * - 11
      - hold capacitors of inp and inn
 
-The devices on lp and ln sit innermost in bands 1 and 2, and each side holds the drains of its own node (lp on the left), so only the cross-coupled gates take lp and ln across the axis. The NOR latch and the output buffers have bands 3 and 4 to themselves, directly above the comparator's rows, with the cross-coupled pair innermost, so latch and latchb span a few um instead of the width of the comparator's rows. The quad is drawn as halves in the order dummy, in_p, in_n, ref_n, ref_p and back, and the tails with their current sources as halves in the order src_in, src_ref, tail_in, tail_ref and back, so every device has its centroid on the axis. Every other quad half is mirrored, so a drain strip on xn always faces one on xp. The dummies have gate, source and drain on vss, and LVS drops them as shorted dummies. The track gates and hold capacitors of inp and inn, and of refp and refn, are mirrored pairs.
+The devices on lp and ln sit innermost in bands 1 and 2, and each side holds the drains and sources of its own node (lp on the left), so only gates take lp and ln across the axis. The second stage's nmos on the left is xstage_reset, whose source is lp, so resetb, latchb and q are on the left as well. The NAND latch and the output buffers have bands 3 and 4 to themselves, directly above the comparator's rows, with the cross-coupled pair innermost, so latch and latchb span a few um instead of the width of the comparator's rows. The quad is drawn as halves in the order dummy, in_p, in_n, ref_n, ref_p and back, and the tails with their current sources as halves in the order src_in, src_ref, tail_in, tail_ref and back, so every device has its centroid on the axis. Every other quad half is mirrored, so a drain strip on xn always faces one on xp. The dummies have gate, source and drain on vss, and LVS drops them as shorted dummies. The track gates and hold capacitors of inp and inn, and of refp and refn, are mirrored pairs.
 
-Every pmos is drawn with fingers of 2 um or less. A taller NWell makes the kit's deck generate an nBuLay beside the row-end ties, which fails NBL.a. Other devices keep the schematic's fingers, so the 6 um track gates are drawn with three pmos fingers and two nmos fingers.
+Every pmos is drawn with fingers of 2 um or less, and the script adds fingers to a pmos whose entry would give wider ones. A taller NWell makes the kit's deck generate an nBuLay beside the row-end ties, which fails NBL.a. The tail current sources are drawn with 20 um fingers, eight to a device against the schematic's sixteen, so the tail row stays 29.4 um wide instead of 43.4 um. Their fingers reach 20.6 um above the row's own ties, so the icmp capacitor's row carries a substrate tie at each end. The first-stage latch nmos are drawn with two 3 um fingers. LVS merges the fingers, so only the total width has to agree with the schematic.
 
-Each row of bands 1 to 4 is a table in layout/wef_core.py. A matched pair is one line of the row's pairs table (such as COMPARATOR_PMOS_PAIRS), listed from the row's ends inwards, and a device between the two sides, such as an equalizing switch across xn and xp, is one line of the row's centre table (COMPARATOR_PMOS_CENTRE). The router picks up the new nets without further change.
+Each row of bands 1 to 4 is a table in layout/wef_core.py. A matched pair is one line of the row's pairs table (such as COMPARATOR_PMOS_PAIRS), listed from the row's ends inwards, and a device between the two sides, such as an equalizing switch across xn and xp, is one line of the row's centre table (COMPARATOR_PMOS_CENTRE). The router picks up the new nets without further change, and a new mirrored pair of nets is one more line of MIRRORED_NETS, left net first. A change of width, length or fingers is a change of the numbers in these tables only. A device drawn as halves (the quad, the tails and their sources) needs an even number of fingers or one finger.
 
 Banks
 -----
@@ -75,11 +75,11 @@ The dummies of the top and bottom rows are spaced by at least the unit's width p
 Routing
 -------
 
-Every terminal outside the banks is brought to Metal2 by a via on the device. Source and drain go up and gates go down, each as a Metal2 stub to a channel of horizontal Metal3 tracks above or below its band. A net that appears in more than one channel gets a vertical Metal4 spine. Mirrored nets (lp and ln, xn and xp, the hold nodes and the other differential pairs) are routed on mirrored spines with tracks of equal span, and two mirrored tracks share a level where they do not cross the axis.
+Every terminal outside the banks is brought to Metal2 by a via on the device. Source and drain go up and gates go down, each as a Metal2 stub to a channel of horizontal Metal3 tracks above or below its band. A net that appears in more than one channel gets a vertical Metal4 spine. The vss spine is drawn twice, mirrored about the axis, and every vss track reaches both, so the spines of a mirrored pair have ground beside them alike on both sides. Mirrored nets (lp and ln, xn and xp, the hold nodes and the other differential pairs) are routed on mirrored spines with tracks of equal span, and two mirrored tracks share a level where they do not cross the axis.
 
-Where both nets of a first-stage pair (lp and ln, xn and xp) cross the axis they take two adjacent levels with a vss shield track outside each, so each net sees the other and one shield. lp and ln cross in two channels and share one shield, with their order swapped from one channel to the other. The hold nodes lie between two shields in every channel. The second stage's pairs (set and reset, latch and latchb) get no shield, since the extra load slowed the NOR latch at ss_cold more than their imbalance moves the trip point. Where they cross, they take two adjacent levels with an empty level outside each, so each net sees only its mate, and clks and the other pair stay a level away. A shielded level is kept clear over the whole span of its pair, and every shield runs to the vss spine. The spines of lp and ln are 1.5 um from the axis on their own bank's side, and other spines keep one free column from a latch, hold or NOR latch node's spine, three for a net without a mirror. A spine that passes bands 3 and 4 without a pin there (xn and xp on their way to the quad) keeps a column clear of those bands' pins.
+Where both nets of a first-stage pair (lp and ln, xn and xp) cross the axis they take two adjacent levels with a vss shield track outside each, so each net sees the other and one shield. lp and ln cross in two channels and share one shield, with their order swapped from one channel to the other. The hold nodes lie between two shields in every channel. The second stage's pairs (setb and resetb, latch and latchb) get no shield, since the extra load slowed the latch at ss_cold more than their imbalance moves the trip point. Where they cross, they take two adjacent levels with an empty level outside each, so each net sees only its mate, and clks and the other pair stay a level away. A shielded level is kept clear over the whole span of its pair, and every shield runs to the vss spine. The spines of lp and ln are 1.5 um from the axis on their own bank's side, and other spines keep one free column from a latch, hold or NAND latch node's spine, three for a net without a mirror. A spine that passes bands 3 and 4 without a pin there (xn and xp on their way to the quad) keeps a column clear of those bands' pins.
 
-Ports are labelled on their Metal3 tracks with the schematic's names, in the top cell.
+Ports are labelled on their Metal3 tracks with the schematic's names, in the top cell. clks is a port of the core that no device inside uses, and it is labelled on a short Metal3 track of its own below the bottom channel.
 
 Checks
 ------
@@ -92,7 +92,7 @@ The layout is compared with build/layout/wef_core_schematic.spice, which is the 
    * - Rule
      - Measured
    * - LU.b, every part of an N+ diffusion outside an NWell within 20 um of a substrate tie
-     - farthest part 13.8 um from a tie
+     - farthest part 15.2 um from a tie
    * - M1.e, M1.f, M2.e to M5.e, M2.f to M5.f, TM2.bR (space to a wide line over a long parallel run)
      - no violation
 
