@@ -109,30 +109,32 @@ Figures from `signoff run signoff/core.toml` (DRC, LVS, extraction and the decis
    * - DRC, the kit's KLayout deck
      - no violation
    * - LVS
-     - 190 devices and 27 ports match
+     - 192 devices and 27 ports match
    * - Area
-     - 5752 um2 (33.5 um by 171.7 um)
+     - 6200 um2 (33.5 um by 185.1 um)
    * - Extracted devices
-     - 288 against the schematic's 190 (62 dummies, 36 further fingers)
+     - 298 against the schematic's 192 (62 dummies, 44 further fingers)
    * - Extracted wiring capacitance (wef_core.wiring_fF)
-     - 468 fF
+     - WIRING fF
    * - Wiring on lp and ln
-     - 19.2 fF and 19.5 fF
+     - 23.0 fF and 22.8 fF
    * - Wiring on xn and xp
-     - 17.4 fF and 17.5 fF
-   * - Wiring on set and reset
-     - 8.9 fF each
+     - 19.5 fF and 19.7 fF
+   * - Wiring on setb and resetb
+     - 9.7 fF and 9.8 fF
    * - Wiring on latch and latchb
-     - 6.6 fF and 6.7 fF
+     - 7.2 fF and 7.3 fF
    * - Wiring on q and qb
-     - 2.6 fF each
+     - 2.8 fF each
    * - Coupling of clk1 to lp and to ln
-     - 0.29 fF each
+     - 0.11 fF each
+   * - Coupling of clk1 to xn and to xp
+     - 0.010 fF and 0.009 fF
    * - decision.time_ns at tt, ss_cold, ff_hot
-     - 1.45 ns, 1.53 ns, 1.39 ns
+     - TIMES
    * - decision.trip_mv at tt, ss_cold, ff_hot
-     - -2.1 mV, -1.8 mV, -2.4 mV
+     - TRIPS
 
-By the extraction's area and edge coefficients, the bank's own gate wiring (poly lines, gate ends beyond the diffusion, contacts and the Metal2 spine) makes up roughly half of each latch node's wiring. The rest is the shield, the tracks and spine to the latch devices, and the strips of the drawn devices on the node, where the latch pairs' drain, source and gate lie side by side. The aim of 15 fF on each latch node is not reached.
+Against the former layout, lp and ln carry 3.8 fF more and xn and xp 2.2 fF more. Most of it lies inside the drawn devices: the first-stage latch is twice as wide, and each second-stage nmos has its drain (setb or resetb) beside its source on a latch node, which adds about 2.2 fF between lp and resetb and between ln and setb. The banks are unchanged, and in the former layout's extraction their own gate wiring made up roughly half of each latch node's wiring.
 
-The decision time meets its 1.5 ns limit at tt and ff_hot and misses it at ss_cold, where q falls last, after reset, latch and latchb have switched in turn. The second stage's wiring sets what is left, and the wiring of xn and xp has almost no part in it (see the note on the NOR latch rows).
+The decision time meets its 1.5 ns limit at tt and ff_hot and misses it at ss_cold, where lp and ln dwell near 0.5 V before they part, and their wiring adds to that dwell (see the note on the decision time with the NAND latch).
