@@ -115,7 +115,7 @@ Figures from `signoff run signoff/core.toml` (DRC, LVS, extraction and the decis
    * - Extracted devices
      - 298 against the schematic's 192 (62 dummies, 44 further fingers)
    * - Extracted wiring capacitance (wef_core.wiring_fF)
-     - WIRING fF
+     - 553 fF
    * - Wiring on lp and ln
      - 23.0 fF and 22.8 fF
    * - Wiring on xn and xp
@@ -131,9 +131,9 @@ Figures from `signoff run signoff/core.toml` (DRC, LVS, extraction and the decis
    * - Coupling of clk1 to xn and to xp
      - 0.010 fF and 0.009 fF
    * - decision.time_ns at tt, ss_cold, ff_hot
-     - TIMES
+     - 1.31 ns, 1.77 ns, 1.38 ns
    * - decision.trip_mv at tt, ss_cold, ff_hot
-     - TRIPS
+     - -2.0 mV, -1.8 mV, -2.2 mV
 
 Against the former layout, lp and ln carry 3.8 fF more and xn and xp 2.2 fF more. Most of it lies inside the drawn devices: the first-stage latch is twice as wide, and each second-stage nmos has its drain (setb or resetb) beside its source on a latch node, which adds about 2.2 fF between lp and resetb and between ln and setb. The banks are unchanged, and in the former layout's extraction their own gate wiring made up roughly half of each latch node's wiring.
 

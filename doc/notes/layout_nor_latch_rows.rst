@@ -16,3 +16,5 @@ Halving the extracted wiring capacitance of set, reset, latch and latchb in the 
 Moving the keep and clear devices into the NOR latch's nmos row took set and reset to 8.1 fF, but the wider row pushed the spines of xn and xp out to 9.3 um, where the vss track and the clk1 track reach only one of them: xn carried 1.1 fF more than xp and clk1 coupled 0.5 fF to xp alone (signoff extract of wef_core). That arrangement was not kept.
 
 With the track gates then drawn with fewer fingers, the decision bench read 1.45 ns at tt, 1.53 ns at ss_cold and 1.39 ns at ff_hot, and the trip point moved from about -1.3 mV to between -1.8 and -2.4 mV (signoff run of signoff/core.toml). The row is in signoff/pending.
+
+The NOR latch has since been replaced by the comparator's NAND latch, drawn in the same two rows (see the note on the decision time with the NAND latch).
