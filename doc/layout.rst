@@ -19,19 +19,19 @@ The core is a stack of horizontal bands. Every band is its own mirror image abou
    * - 0
      - bank_p and bank_n
    * - 1
-     - comparator pmos (latch, resets, second stage)
+     - comparator pmos (latch, resets, x-node restore, second stage's clear and keep devices)
    * - 2
-     - comparator nmos (latch, second stage's keep and clear devices)
+     - comparator nmos (latch, second stage)
    * - 3
-     - NOR latch and output buffers, nmos
+     - NAND latch and output buffers, nmos
    * - 4
-     - NOR latch and output buffers, pmos
+     - NAND latch and output buffers, pmos
    * - 5
      - input quad with dummies
    * - 6
      - switched tails, their current sources and the icmp diode
    * - 7
-     - icmp capacitor
+     - icmp capacitor between two substrate ties
    * - 8
      - track-and-hold nmos gates and decode
    * - 9
@@ -41,11 +41,11 @@ The core is a stack of horizontal bands. Every band is its own mirror image abou
    * - 11
      - hold capacitors of inp and inn
 
-The devices on lp and ln sit innermost in bands 1 and 2, and each side holds the drains of its own node (lp on the left), so only the cross-coupled gates take lp and ln across the axis. The NOR latch and the output buffers have bands 3 and 4 to themselves, directly above the comparator's rows, with the cross-coupled pair innermost, so latch and latchb span a few um instead of the width of the comparator's rows. The quad is drawn as halves in the order dummy, in_p, in_n, ref_n, ref_p and back, and the tails with their current sources as halves in the order src_in, src_ref, tail_in, tail_ref and back, so every device has its centroid on the axis. Every other quad half is mirrored, so a drain strip on xn always faces one on xp. The dummies have gate, source and drain on vss, and LVS drops them as shorted dummies. The track gates and hold capacitors of inp and inn, and of refp and refn, are mirrored pairs.
+The devices on lp and ln sit innermost in bands 1 and 2, and each side holds the drains and sources of its own node (lp on the left), so only gates take lp and ln across the axis. The second stage's nmos on the left is xstage_reset, whose source is lp, so resetb, latchb and q are on the left as well. The NAND latch and the output buffers have bands 3 and 4 to themselves, directly above the comparator's rows, with the cross-coupled pair innermost, so latch and latchb span a few um instead of the width of the comparator's rows. The quad is drawn as halves in the order dummy, in_p, in_n, ref_n, ref_p and back, and the tails with their current sources as halves in the order src_in, src_ref, tail_in, tail_ref and back, so every device has its centroid on the axis. Every other quad half is mirrored, so a drain strip on xn always faces one on xp. The dummies have gate, source and drain on vss, and LVS drops them as shorted dummies. The track gates and hold capacitors of inp and inn, and of refp and refn, are mirrored pairs.
 
-Every pmos is drawn with fingers of 2 um or less. A taller NWell makes the kit's deck generate an nBuLay beside the row-end ties, which fails NBL.a. Other devices keep the schematic's fingers, so the 6 um track gates are drawn with three pmos fingers and two nmos fingers.
+Every pmos is drawn with fingers of 2 um or less, and the script adds fingers to a pmos whose entry would give wider ones. A taller NWell makes the kit's deck generate an nBuLay beside the row-end ties, which fails NBL.a. The tail current sources are drawn with 20 um fingers, eight to a device against the schematic's sixteen, so the tail row stays 29.4 um wide instead of 43.4 um. Their fingers reach 20.6 um above the row's own ties, so the icmp capacitor's row carries a substrate tie at each end. The first-stage latch nmos are drawn with two 3 um fingers. LVS merges the fingers, so only the total width has to agree with the schematic.
 
-Each row of bands 1 to 4 is a table in layout/wef_core.py. A matched pair is one line of the row's pairs table (such as COMPARATOR_PMOS_PAIRS), listed from the row's ends inwards, and a device between the two sides, such as an equalizing switch across xn and xp, is one line of the row's centre table (COMPARATOR_PMOS_CENTRE). The router picks up the new nets without further change.
+Each row of bands 1 to 4 is a table in layout/wef_core.py. A matched pair is one line of the row's pairs table (such as COMPARATOR_PMOS_PAIRS), listed from the row's ends inwards, and a device between the two sides, such as an equalizing switch across xn and xp, is one line of the row's centre table (COMPARATOR_PMOS_CENTRE). The router picks up the new nets without further change, and a new mirrored pair of nets is one more line of MIRRORED_NETS, left net first. A change of width, length or fingers is a change of the numbers in these tables only. A device drawn as halves (the quad, the tails and their sources) needs an even number of fingers or one finger.
 
 Banks
 -----
@@ -75,11 +75,11 @@ The dummies of the top and bottom rows are spaced by at least the unit's width p
 Routing
 -------
 
-Every terminal outside the banks is brought to Metal2 by a via on the device. Source and drain go up and gates go down, each as a Metal2 stub to a channel of horizontal Metal3 tracks above or below its band. A net that appears in more than one channel gets a vertical Metal4 spine. Mirrored nets (lp and ln, xn and xp, the hold nodes and the other differential pairs) are routed on mirrored spines with tracks of equal span, and two mirrored tracks share a level where they do not cross the axis.
+Every terminal outside the banks is brought to Metal2 by a via on the device. Source and drain go up and gates go down, each as a Metal2 stub to a channel of horizontal Metal3 tracks above or below its band. A net that appears in more than one channel gets a vertical Metal4 spine. The vss spine is drawn twice, mirrored about the axis, and every vss track reaches both, so the spines of a mirrored pair have ground beside them alike on both sides. Mirrored nets (lp and ln, xn and xp, the hold nodes and the other differential pairs) are routed on mirrored spines with tracks of equal span, and two mirrored tracks share a level where they do not cross the axis.
 
-Where both nets of a first-stage pair (lp and ln, xn and xp) cross the axis they take two adjacent levels with a vss shield track outside each, so each net sees the other and one shield. lp and ln cross in two channels and share one shield, with their order swapped from one channel to the other. The hold nodes lie between two shields in every channel. The second stage's pairs (set and reset, latch and latchb) get no shield, since the extra load slowed the NOR latch at ss_cold more than their imbalance moves the trip point. Where they cross, they take two adjacent levels with an empty level outside each, so each net sees only its mate, and clks and the other pair stay a level away. A shielded level is kept clear over the whole span of its pair, and every shield runs to the vss spine. The spines of lp and ln are 1.5 um from the axis on their own bank's side, and other spines keep one free column from a latch, hold or NOR latch node's spine, three for a net without a mirror. A spine that passes bands 3 and 4 without a pin there (xn and xp on their way to the quad) keeps a column clear of those bands' pins.
+Where both nets of a first-stage pair (lp and ln, xn and xp) cross the axis they take two adjacent levels with a vss shield track outside each, so each net sees the other and one shield. lp and ln cross in two channels and share one shield, with their order swapped from one channel to the other. The hold nodes lie between two shields in every channel. The second stage's pairs (setb and resetb, latch and latchb) get no shield, since the extra load slowed the latch at ss_cold more than their imbalance moves the trip point. Where they cross, they take two adjacent levels with an empty level outside each, so each net sees only its mate, and clks and the other pair stay a level away. A shielded level is kept clear over the whole span of its pair, and every shield runs to the vss spine. The spines of lp and ln are 1.5 um from the axis on their own bank's side, and other spines keep one free column from a latch, hold or NAND latch node's spine, three for a net without a mirror. A spine that passes bands 3 and 4 without a pin there (xn and xp on their way to the quad) keeps a column clear of those bands' pins.
 
-Ports are labelled on their Metal3 tracks with the schematic's names, in the top cell.
+Ports are labelled on their Metal3 tracks with the schematic's names, in the top cell. clks is a port of the core that no device inside uses, and it is labelled on a short Metal3 track of its own below the bottom channel.
 
 Checks
 ------
@@ -92,7 +92,7 @@ The layout is compared with build/layout/wef_core_schematic.spice, which is the 
    * - Rule
      - Measured
    * - LU.b, every part of an N+ diffusion outside an NWell within 20 um of a substrate tie
-     - farthest part 13.8 um from a tie
+     - farthest part 15.2 um from a tie
    * - M1.e, M1.f, M2.e to M5.e, M2.f to M5.f, TM2.bR (space to a wide line over a long parallel run)
      - no violation
 
@@ -109,30 +109,32 @@ Figures from `signoff run signoff/core.toml` (DRC, LVS, extraction and the decis
    * - DRC, the kit's KLayout deck
      - no violation
    * - LVS
-     - 190 devices and 27 ports match
+     - 192 devices and 27 ports match
    * - Area
-     - 5752 um2 (33.5 um by 171.7 um)
+     - 6200 um2 (33.5 um by 185.1 um)
    * - Extracted devices
-     - 288 against the schematic's 190 (62 dummies, 36 further fingers)
+     - 298 against the schematic's 192 (62 dummies, 44 further fingers)
    * - Extracted wiring capacitance (wef_core.wiring_fF)
-     - 468 fF
+     - 553 fF
    * - Wiring on lp and ln
-     - 19.2 fF and 19.5 fF
+     - 23.0 fF and 22.8 fF
    * - Wiring on xn and xp
-     - 17.4 fF and 17.5 fF
-   * - Wiring on set and reset
-     - 8.9 fF each
+     - 19.5 fF and 19.7 fF
+   * - Wiring on setb and resetb
+     - 9.7 fF and 9.8 fF
    * - Wiring on latch and latchb
-     - 6.6 fF and 6.7 fF
+     - 7.2 fF and 7.3 fF
    * - Wiring on q and qb
-     - 2.6 fF each
+     - 2.8 fF each
    * - Coupling of clk1 to lp and to ln
-     - 0.29 fF each
+     - 0.11 fF each
+   * - Coupling of clk1 to xn and to xp
+     - 0.010 fF and 0.009 fF
    * - decision.time_ns at tt, ss_cold, ff_hot
-     - 1.45 ns, 1.53 ns, 1.39 ns
+     - 1.31 ns, 1.77 ns, 1.38 ns
    * - decision.trip_mv at tt, ss_cold, ff_hot
-     - -2.1 mV, -1.8 mV, -2.4 mV
+     - -2.0 mV, -1.8 mV, -2.2 mV
 
-By the extraction's area and edge coefficients, the bank's own gate wiring (poly lines, gate ends beyond the diffusion, contacts and the Metal2 spine) makes up roughly half of each latch node's wiring. The rest is the shield, the tracks and spine to the latch devices, and the strips of the drawn devices on the node, where the latch pairs' drain, source and gate lie side by side. The aim of 15 fF on each latch node is not reached.
+Against the former layout, lp and ln carry 3.8 fF more and xn and xp 2.2 fF more. Most of it lies inside the drawn devices: the first-stage latch is twice as wide, and each second-stage nmos has its drain (setb or resetb) beside its source on a latch node, which adds about 2.2 fF between lp and resetb and between ln and setb. The banks are unchanged, and in the former layout's extraction their own gate wiring made up roughly half of each latch node's wiring.
 
-The decision time meets its 1.5 ns limit at tt and ff_hot and misses it at ss_cold, where q falls last, after reset, latch and latchb have switched in turn. The second stage's wiring sets what is left, and the wiring of xn and xp has almost no part in it (see the note on the NOR latch rows).
+The decision time meets its 1.5 ns limit at tt and ff_hot and misses it at ss_cold, where lp and ln dwell near 0.5 V before they part, and their wiring adds to that dwell (see the note on the decision time with the NAND latch).
