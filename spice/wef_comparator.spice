@@ -59,14 +59,14 @@ xout_qbn qb latch vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 xout_qbp qb latch vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * estimated wire loads
-cw_xn xn vss 1f
-cw_xp xp vss 1f
-cw_lp lp vss 2f
-cw_ln ln vss 2f
-cw_setb setb vss 1f
-cw_resetb resetb vss 1f
-cw_latch latch vss 1f
-cw_latchb latchb vss 1f
+cw_xn xn vss 17.4f
+cw_xp xp vss 17.4f
+cw_lp lp vss 19f
+cw_ln ln vss 19f
+cw_setb setb vss 8.9f
+cw_resetb resetb vss 8.9f
+cw_latch latch vss 6.6f
+cw_latchb latchb vss 6.6f
 cw_tail_in tail_in vss 1f
 cw_tail_ref tail_ref vss 1f
 cw_icmp icmp vss 2f
