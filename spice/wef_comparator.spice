@@ -17,10 +17,10 @@ xtail_ref tail_ref clk1 src_ref vss sg13_lv_nmos w=32u l=0.13u ng=4 as=6.8p ad=5
 xsrc_ref src_ref icmp vss vss sg13_lv_nmos w=160u l=0.5u ng=16 as=28.9p ad=27.2p ps=198u pd=188u
 
 * first-stage latch, l = 0.3 um so that vtn + vtp stays well under 1.08 V at ss_cold
-xlatch_nn ln lp xn vss sg13_lv_nmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xlatch_np lp ln xp vss sg13_lv_nmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xlatch_pn ln lp vdd vdd sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xlatch_pp lp ln vdd vdd sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xlatch_nn ln lp xn vss sg13_lv_nmos w=12u l=0.25u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+xlatch_np lp ln xp vss sg13_lv_nmos w=12u l=0.25u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+xlatch_pn ln lp vdd vdd sg13_lv_pmos w=12u l=0.15u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+xlatch_pp lp ln vdd vdd sg13_lv_pmos w=12u l=0.15u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 
 * first-stage reset
 xreset_xn xn clk1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -33,28 +33,28 @@ xrestore_xp xp trkb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u
 * second stage
 * each nmos has its gate and source on opposite latch nodes, so it stays off while lp and ln fall together
 * and conducts only once they have parted; setb and resetb precharge with clk1, and clks is not used
-xstage_set setb lp ln vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; ln falls while lp stays high, which sets q
-xstage_reset resetb ln lp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xstage_set setb lp ln vss sg13_lv_nmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; ln falls while lp stays high, which sets q
+xstage_reset resetb ln lp vss sg13_lv_nmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xclear_set setb clk1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xclear_reset resetb clk1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xkeep_set setb resetb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the losing side high for the rest of clk1
 xkeep_reset resetb setb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * nand latch, latch side
-xnand_ps latch setb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand_ps latch setb vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xnand_pl latch latchb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnand_nl latch latchb nand_mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnand_ns nand_mid setb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnand_nl latch latchb nand_mid vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnand_ns nand_mid setb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * nand latch, latchb side
-xnandb_pr latchb resetb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnandb_pr latchb resetb vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xnandb_pl latchb latch vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnandb_nl latchb latch nandb_mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnandb_nr nandb_mid resetb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnandb_nl latchb latch nandb_mid vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnandb_nr nandb_mid resetb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * output buffers
-xout_qn q latchb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the macro pin and the logic
-xout_qp q latchb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xout_qn q latchb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the macro pin and the logic
+xout_qp q latchb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xout_qbn qb latch vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xout_qbp qb latch vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
