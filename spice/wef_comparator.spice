@@ -16,7 +16,7 @@ xsrc_in src_in icmp vss vss sg13_lv_nmos w=160u l=0.5u ng=16 as=28.9p ad=27.2p p
 xtail_ref tail_ref clk1 src_ref vss sg13_lv_nmos w=32u l=0.13u ng=4 as=6.8p ad=5.44p ps=50.7u pd=33.4u
 xsrc_ref src_ref icmp vss vss sg13_lv_nmos w=160u l=0.5u ng=16 as=28.9p ad=27.2p ps=198u pd=188u
 
-* first-stage latch, l = 0.3 um so that vtn + vtp stays well under 1.08 V at ss_cold
+* first-stage latch, a short pmos on a longer nmos: the fastest split at ss_cold with the wired latch nodes
 xlatch_nn ln lp xn vss sg13_lv_nmos w=12u l=0.25u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 xlatch_np lp ln xp vss sg13_lv_nmos w=12u l=0.25u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 xlatch_pn ln lp vdd vdd sg13_lv_pmos w=12u l=0.15u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
