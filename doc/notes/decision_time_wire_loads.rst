@@ -72,3 +72,7 @@ Other rows
 ----------
 
 The kickback bench read 0.134 mV at ss_cold with the final comparator and the 0.28 um unit (``signoff sim`` of kickback at ss_cold, schematic), against 0.045 mV before. The extra load of the NAND latch and the larger latch add some tens of microwatts of switching power at a 4 ns clock, an estimate from the added capacitance; the wake bench that gives active_power was not rerun. The 2.6 fF extracted on q and qb has no estimated load in the comparator, and adding one would add an element, so the decision figures leave it out beside the 5 fF pin load and the logic's input buffer of the bench.
+
+With the 0.39 um unit the trim bench read a range of 41.4 mV with step_max 0.97 mV at ss_cold and 56.0 mV with step_max 1.23 mV at ff_hot (``signoff sim`` of trim at each corner, schematic). The heavier latch nodes make the unit's weight a smaller part of their load, so the last carry is closer to the first and trim_step is now met at ff_hot as well.
+
+The decision bench read 1.24 ns at tt, 1.48 ns at ss_cold and 1.40 ns at ff_hot with the final comparator and the 0.28 um unit (``signoff sim`` of decision at each corner, schematic). It has not been rerun with the 0.39 um unit, which adds a little gate load on lp and ln.
