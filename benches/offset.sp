@@ -1,4 +1,4 @@
-offset: whole channel, trip points after a dark calibration and with the trim at its reset codes
+offset: whole channel, trip points with the trim at its reset codes and after a dark calibration
 .include ../spice/wef_bias.spice
 .include ../spice/wef_tia.spice
 .include ../spice/wef_trackhold.spice
@@ -17,23 +17,23 @@ offset: whole channel, trip points after a dark calibration and with the trim at
 * 0.1 mV; the last nwindow cycles, at 0.1 mV, give the trip point
 .param xzero=0.20 xtrack=0.30 nwindow=16
 .param xhalf1={xtrack+4*cycle} xhalf2={xhalf1+3*cycle} xhalf3={xhalf2+3*cycle} xhalf4={xhalf3+3*cycle}
-.param xwindow={xhalf4+4*cycle} xend={xwindow+nwindow*cycle} xpulse={xend+2*cycle}
-* second timer in us from the power-down pulse, whose 40 ns bring back the reset codes for the settle
-* count; the same tracking with steps from 10 mV to 1.25 mV
-.param ypd=0.04 ytrack={ypd+6*cycle} yhalf1={ytrack+4*cycle} yhalf2={yhalf1+3*cycle} yhalf3={yhalf2+3*cycle}
-.param ywindow={yhalf3+4*cycle} ystop={ywindow+8*cycle}
+.param xwindow={xhalf4+4*cycle} xend={xwindow+nwindow*cycle}
+* second timer in us from the start: the trip point with the reset codes is tracked in the dark during the
+* settle count of the wake-up, with steps from 10 mV to 1.25 mV, and its input is taken away about six
+* cycles before the search begins, so the TIA has settled again by the first decision
+.param ypd={trel*1e6} ytrack={ypd+6*cycle} yhalf1={ytrack+4*cycle} yhalf2={yhalf1+3*cycle} yhalf3={yhalf2+3*cycle}
+.param ywindow={yhalf3+3*cycle} ystop={ywindow+8*cycle}
 
 vmacro vdd 0 {vdd}
 vbench vddb 0 {vdd}
 xclock vddb 0 clk bench_clock
 
-* the first timer runs while ready is high, the second once the first has passed xpulse
+* the first timer runs while ready is high, the second from the start
 btimer 0 timer i=1u*(v(ready) > 0.5*vdd ? 1 : 0)
 ctimer timer 0 1p
-bpulse 0 pulse i=1u*(v(timer) > {xpulse} ? 1 : 0)
-cpulse pulse 0 1p
+bstart start 0 v=time*1e6
 
-bpdraw pdraw 0 v=(time < {trel}) || (v(timer) > {xpulse} && v(pulse) < {ypd}) ? {vdd} : 0
+bpdraw pdraw 0 v=time < {trel} ? {vdd} : 0
 xpdbuf pd pdraw vddb 0 sg13g2_buf_1
 
 vth vth 0 0
@@ -52,11 +52,11 @@ xrep rep 0 0 rhigh w=3.7u l=266u
 bafter 0 after i={rate}*(v(q) > 0.5*vdd ? -1 : 1)*((v(timer) < {xtrack} || v(timer) > {xend}) ? 0 :
 + v(timer) < {xhalf1} ? 1.6 : v(timer) < {xhalf2} ? 0.8 : v(timer) < {xhalf3} ? 0.4 : v(timer) < {xhalf4} ? 0.2 : 0.1)
 cafter after 0 1p
-bbefore 0 before i={rate}*(v(q) > 0.5*vdd ? -1 : 1)*((v(pulse) < {ytrack} || v(pulse) > {ystop}) ? 0 :
-+ v(pulse) < {yhalf1} ? 10 : v(pulse) < {yhalf2} ? 5 : v(pulse) < {yhalf3} ? 2.5 : 1.25)
+bbefore 0 before i={rate}*(v(q) > 0.5*vdd ? -1 : 1)*((v(start) < {ytrack} || v(start) > {ystop}) ? 0 :
++ v(start) < {yhalf1} ? 10 : v(start) < {yhalf2} ? 5 : v(start) < {yhalf3} ? 2.5 : 1.25)
 cbefore before 0 1p
-bdiodep iinp 0 i=v(cm) + 0.5e-3*(v(after)*(v(timer) < {xpulse} ? 1 : 0) + v(before))*abs(i(vrep))/0.1 + {istray}
-bdioden iinn 0 i=v(cm) - 0.5e-3*(v(after)*(v(timer) < {xpulse} ? 1 : 0) + v(before))*abs(i(vrep))/0.1
+bdiodep iinp 0 i=v(cm) + 0.5e-3*(v(after) + v(before)*(v(start) < {ystop} ? 1 : 0))*abs(i(vrep))/0.1 + {istray}
+bdioden iinn 0 i=v(cm) - 0.5e-3*(v(after) + v(before)*(v(start) < {ystop} ? 1 : 0))*abs(i(vrep))/0.1
 
 xdut vdd 0 iinp iinn vthp vthn clk pd q qb ready wef_top
 cq q 0 5f
@@ -69,11 +69,11 @@ cready ready 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ready) v(q) v(xdut.trk) v(xdut.tiap) v(xdut.tian) v(timer) v(pulse)
-* ystop, as the control language takes no parameters
-stop when v(pulse) > 0.489
+save v(ready) v(q) v(xdut.trk) v(xdut.tiap) v(xdut.tian) v(timer) v(start)
+* one cycle past xend, as the control language takes no parameters
+stop when v(timer) > 0.844
 run
 print xzero xtrack xwindow xend ywindow ystop
-wrdata offset.dat v(ready) v(q) v(xdut.trk) v(xdut.tiap) v(xdut.tian) v(timer) v(pulse)
+wrdata offset.dat v(ready) v(q) v(xdut.trk) v(xdut.tiap) v(xdut.tian) v(timer) v(start)
 .endc
 .end

@@ -75,8 +75,8 @@ QUAD_FLIPPED = [number for number, entry in enumerate(COMPARATOR_QUAD_HALVES) if
 # and sources; a device between the two sides (an equalizing switch, say) goes into the row's centre list,
 # where a tie is named by its model
 COMPARATOR_NMOS_PAIRS = [
-    (("xstage_reset", "nmos", 2.0, 0.13, "resetb", "ln", "lp"), ("xstage_set", "nmos", 2.0, 0.13, "setb", "lp", "ln")),
-    (("xlatch_np", "nmos", 6.0, 0.3, "lp", "ln", "xp", 2), ("xlatch_nn", "nmos", 6.0, 0.3, "ln", "lp", "xn", 2)),
+    (("xstage_reset", "nmos", 2.0, 0.2, "resetb", "ln", "lp"), ("xstage_set", "nmos", 2.0, 0.2, "setb", "lp", "ln")),
+    (("xlatch_np", "nmos", 12.0, 0.25, "lp", "ln", "xp", 4), ("xlatch_nn", "nmos", 12.0, 0.25, "ln", "lp", "xn", 4)),
 ]
 COMPARATOR_NMOS_CENTRE = ["ptap1"]
 
@@ -86,22 +86,22 @@ COMPARATOR_PMOS_PAIRS = [
     (("xclear_reset", "pmos", 0.5, 0.13, "resetb", "clk1", "vdd"), ("xclear_set", "pmos", 0.5, 0.13, "setb", "clk1", "vdd")),
     (("xkeep_reset", "pmos", 0.5, 0.13, "resetb", "setb", "vdd"), ("xkeep_set", "pmos", 0.5, 0.13, "setb", "resetb", "vdd")),
     (("xreset_lp", "pmos", 1.0, 0.13, "lp", "clk1", "vdd"), ("xreset_ln", "pmos", 1.0, 0.13, "ln", "clk1", "vdd")),
-    (("xlatch_pp", "pmos", 6.0, 0.3, "lp", "ln", "vdd", 4), ("xlatch_pn", "pmos", 6.0, 0.3, "ln", "lp", "vdd", 4)),
+    (("xlatch_pp", "pmos", 12.0, 0.15, "lp", "ln", "vdd", 6), ("xlatch_pn", "pmos", 12.0, 0.15, "ln", "lp", "vdd", 6)),
 ]
 COMPARATOR_PMOS_CENTRE = []
 
 # the nand latch and the output buffers have rows of their own just above the comparator's, with the
 # cross-coupled pair innermost, so latch and latchb stay a few um long instead of crossing the latch rows
 NAND_NMOS_PAIRS = [
-    (("xout_qn", "nmos", 1.0, 0.13, "q", "latchb", "vss"), ("xout_qbn", "nmos", 1.0, 0.13, "qb", "latch", "vss")),
-    (("xnandb_nr", "nmos", 2.0, 0.13, "nandb_mid", "resetb", "vss"), ("xnand_ns", "nmos", 2.0, 0.13, "nand_mid", "setb", "vss")),
-    (("xnandb_nl", "nmos", 2.0, 0.13, "latchb", "latch", "nandb_mid"), ("xnand_nl", "nmos", 2.0, 0.13, "latch", "latchb", "nand_mid")),
+    (("xout_qn", "nmos", 2.0, 0.13, "q", "latchb", "vss"), ("xout_qbn", "nmos", 1.0, 0.13, "qb", "latch", "vss")),
+    (("xnandb_nr", "nmos", 4.0, 0.13, "nandb_mid", "resetb", "vss"), ("xnand_ns", "nmos", 4.0, 0.13, "nand_mid", "setb", "vss")),
+    (("xnandb_nl", "nmos", 4.0, 0.13, "latchb", "latch", "nandb_mid"), ("xnand_nl", "nmos", 4.0, 0.13, "latch", "latchb", "nand_mid")),
 ]
 NAND_NMOS_CENTRE = []
 
 NAND_PMOS_PAIRS = [
-    (("xout_qp", "pmos", 2.0, 0.13, "q", "latchb", "vdd"), ("xout_qbp", "pmos", 2.0, 0.13, "qb", "latch", "vdd")),
-    (("xnandb_pr", "pmos", 1.0, 0.13, "latchb", "resetb", "vdd"), ("xnand_ps", "pmos", 1.0, 0.13, "latch", "setb", "vdd")),
+    (("xout_qp", "pmos", 4.0, 0.13, "q", "latchb", "vdd"), ("xout_qbp", "pmos", 2.0, 0.13, "qb", "latch", "vdd")),
+    (("xnandb_pr", "pmos", 6.0, 0.13, "latchb", "resetb", "vdd"), ("xnand_ps", "pmos", 6.0, 0.13, "latch", "setb", "vdd")),
     (("xnandb_pl", "pmos", 1.0, 0.13, "latchb", "latch", "vdd"), ("xnand_pl", "pmos", 1.0, 0.13, "latch", "latchb", "vdd")),
 ]
 NAND_PMOS_CENTRE = []
@@ -114,7 +114,7 @@ MIRRORED_NETS = [
     *[(f"dp{k}", f"dn{k}") for k in range(6)],
 ]
 
-BANK = {"unit_w": 0.15, "unit_l": 0.28, "bits": 6, "rows": 7, "columns": 9, "dummy_space": 0.23}
+BANK = {"unit_w": 0.15, "unit_l": 0.39, "bits": 6, "rows": 7, "columns": 9, "dummy_space": 0.23}
 
 CORE_PORTS = ["vdd", "vss", "tiap", "tian", "vthp", "vthn", "trk", "trkb", "cal", "byp", "clk1", "clks", "icmp",
               "dp0", "dp1", "dp2", "dp3", "dp4", "dp5", "dn0", "dn1", "dn2", "dn3", "dn4", "dn5", "q", "qb"]

@@ -9,10 +9,10 @@ import numpy as np
 
 from .wave import MeasureError, at, crossings, read_table, read_values, show
 
-COLUMNS = ["v(q)", "v(xdut.trk)", "v(xdut.tiap)", "v(xdut.tian)", "v(timer)", "v(pulse)"]
-# bench timers in us: timer from ready, pulse from the power-down pulse
+COLUMNS = ["v(q)", "v(xdut.trk)", "v(xdut.tiap)", "v(xdut.tian)", "v(timer)", "v(start)"]
+# bench timers in us: timer from ready, start from the beginning of the run
 MARKS = {"tzero": ("timer", "xzero"), "ttrack": ("timer", "xtrack"), "twindow": ("timer", "xwindow"),
-         "tend": ("timer", "xend"), "tbefore": ("pulse", "ywindow"), "tstop": ("pulse", "ystop")}
+         "tend": ("timer", "xend"), "tbefore": ("start", "ywindow"), "tstop": ("start", "ystop")}
 EARLY = 50e-12
 
 

@@ -78,7 +78,7 @@ def test_missing_window_and_signals_fail():
 
 def test_schedule_follows_the_timers():
     time = np.linspace(0, 3e-6, 3001)
-    table = {"time": time, "timer": np.clip(time - 1e-6, 0, 0.9e-6) * 1e6, "pulse": np.clip(time - 2e-6, 0, None) * 1e6}
+    table = {"time": time, "timer": np.clip(time - 1e-6, 0, 0.9e-6) * 1e6, "start": np.clip(time - 2e-6, 0, None) * 1e6}
     marks = {"xzero": 0.2, "xtrack": 0.3, "xwindow": 0.6, "xend": 0.8, "ywindow": 0.1, "ystop": 0.5}
     times = offset.schedule(table, marks)
     assert times["tzero"] == pytest.approx(1.2e-6, abs=2e-9)
