@@ -122,7 +122,7 @@ Review of the first cut
      - A minimum-length cross-coupled pair at ss_cold starts to regenerate with Vtn + abs(Vtp) near 1.15 V against a 1.08 V supply, and the decision took 3.02 ns.
      - blocks decision_time
      - Latch devices longer than minimum, sized with the banks and the tails.
-     - decision bench at ss_cold on the schematic (signoff/frontend.toml) and on the extracted core (signoff/core.toml). The latch is now 0.3 um long; on the extracted core the NOR latch nodes carry about 20 fF of wiring and the row is open there (doc/notes, decision time on the extracted core).
+     - decision bench at ss_cold on the schematic (signoff/frontend.toml) and on the extracted core (signoff/core.toml). The latch is now 12 um wide with its nmos at 0.25 um and its pmos at 0.15 um, the second stage conducts only once the latch nodes part, and the NAND latch and output buffers sit in rows of their own. The extracted core reads 1.05, 1.44 and 1.15 ns at tt, ss_cold and ff_hot (signoff sim of decision in signoff/core.toml; doc/notes, decision time with the extracted wire loads).
    * - R6
      - The TIA stability bench loaded each output with 25 fF and started from nodesets, so no bench showed the TIA leaving its dead state.
      - degrades TIA margins, start-up not shown

@@ -85,10 +85,10 @@ The input convention is I(iinp) minus I(iinn), ±2 uA at full scale. pd must be 
 | Cell | File | Contents |
 |---|---|---|
 | wef_bias | spice/wef_bias.spice | beta-multiplier reference on rhigh with start-up, bias_ok current comparator, vocm divider at 0.58 vdd, and icmp, the comparator's tail reference from a replica of its input device held at a fixed overdrive |
-| wef_tia | spice/wef_tia.spice | two-stage Miller OTA with a self-cascoded tail, degenerated resistive CMFB, 100 kOhm rhigh feedback, reset clamps, Rf bypass and a start-up branch |
+| wef_tia | spice/wef_tia.spice | two-stage Miller OTA with a self-cascoded tail, degenerated resistive CMFB, 100 kOhm rhigh feedback, reset clamps, an Rf bypass wide enough that the inputs follow the outputs before it opens, and a start-up branch |
 | wef_trackhold | spice/wef_trackhold.spice | four transmission gates of 6 um by 0.5 um with 300 fF cap_cmim hold capacitors; during calibration the threshold gates sample while byp is high and then stay open while the cal gate holds REF+ and REF- shorted |
-| wef_comparator | spice/wef_comparator.spice | NMOS input quad of 20 um by 1 um on fixed-current tails under the clk1 switches, cross-coupled latch at 0.3 um, x nodes restored in track, second stage that conducts only once the latch nodes part, NAND SR latch and output buffers |
-| wef_bank | spice/wef_bank.spice | 63 repeated NMOS gate-capacitor units of 0.15 um by 0.28 um, bit k of 2^k units, source and drain on the true bit |
+| wef_comparator | spice/wef_comparator.spice | NMOS input quad of 20 um by 1 um on fixed-current tails under the clk1 switches, cross-coupled latch of 12 um (nmos at 0.25 um, pmos at 0.15 um), x nodes restored in track, second stage that conducts only once the latch nodes part, NAND SR latch and output buffers |
+| wef_bank | spice/wef_bank.spice | 63 repeated NMOS gate-capacitor units of 0.15 um by 0.39 um, bit k of 2^k units, source and drain on the true bit |
 | wef_core | spice/wef_core.spice | track-and-hold, comparator and both banks, the drawn cell (layout/wef_core.py, doc/layout.rst) |
 | wef_clockgen | spice/wef_clockgen.spice | four-phase TSPC clock generator with reset |
 | wef_logic | spice/wef_logic.spice | d_cosim instance of the calibration logic with kit standard cells at its inputs and outputs |
