@@ -92,3 +92,5 @@ Without the shorted dummies the whole-channel benches come to about 1.05 times t
      - 33
 
 The extracted core adds about 60 CPU minutes, for about 405 in all, which gives about 55 minutes of wall time (405 / 8 plus 4 minutes of build and tests), or about 72 minutes if the longest wake run (about 18 minutes at ss_cold) starts last. Both are over the 45 minutes aimed at. The remaining cuts that this measurement points to are the shorter offset schedule (11% of its simulated time) and the 400 ps largest step (5%), which can only be shown to keep after_mv once the comparator's memory is gone.
+
+The offset bench then took its reset-code trip during the first settle count instead of after a second wake-up (doc/notes, the trip with the reset codes during the first settle count), which cut each offset run from about 2.5 to between 1.8 and 2.2 simulated microseconds. In the signoff run of signoff/frontend.toml at a482e00, made while make crossings ran three more ngspice runs beside it, the offset runs took 4.9 to 9.9 minutes of wall time each and the wake runs 8.7 to 20.8 minutes, and the spec check took 2845 s with 324 s for the planted faults.

@@ -18,53 +18,50 @@ wheelencoder-frontend is a hard macro in IHP SG13G2 that forms one count-track c
 
 ## Results
 
-Every figure below was made by one `.ci/run` of commit 34b4970 on a clean clone, which ran `signoff run` on signoff/frontend.toml (every block as its schematic with estimated wire loads, logic co-simulated) and on signoff/core.toml (the drawn core, extracted) at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C). The commits after it change only signoff/pending and the documents. The worst figure over the corners, stray-light signs and mismatch samples of each row is given. Rows marked open are in signoff/pending with their reasons.
+Every figure below was made by one `signoff run signoff/frontend.toml` of commit a482e00 (the `.ci/run` of commit 045691a, the same design, ended with the same open rows), with the core taken from its extracted layout in every bench that holds it and the other blocks as schematics, logic co-simulated, and by `signoff run signoff/core.toml` of the same commit for the drawn core alone, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C). The commits after it change only signoff/pending and the documents. The worst figure over the corners, stray-light signs and mismatch samples of each row is given. Rows marked open are in signoff/pending with their reasons.
 
 | Row | Worst figure | Limit | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| cal_converges | 1 | 1 | every corner and stray sign | schematic | met |
-| function_typical (wrong Q samples over one encoder period) | 1 | 0 | tt | schematic | open |
-| function | 7 | 0 | ff_hot, both stray signs (1 at tt, 0 at ss_cold) | schematic | open |
-| wake_time (pd release to ready) | 1.43 us | ≤ 2 us | ss_cold | schematic | met |
-| residual_offset | 1.34 mV | ≤ 1.5 mV | ss_cold, +200 nA | schematic | met |
-| residual_offset_mismatch (8 samples, both stray signs) | 1.29 mV | ≤ 1.5 mV | tt, +200 nA, sample 3 | schematic | met |
-| trim_range_pos, trim_range_neg | 40.9 mV, 40.8 mV | ≥ 40 mV | ss_cold | schematic | met |
-| trim_step (project row) | 1.45 mV | ≤ 1.35 mV | ff_hot (1.19 at tt, 1.05 at ss_cold) | schematic | open |
-| decision_time (clk1 to Q) | no value | ≤ 1.5 ns | ff_hot, no rise within the window (1.36 ns at tt, 1.44 ns at ss_cold) | schematic | open |
-| decision_time on the drawn core | 1.76 ns | ≤ 1.5 ns | ss_cold (1.63 at tt, 1.53 at ff_hot) | extracted core | open |
-| kickback | 1.29 mV | ≤ 0.5 mV | ss_cold (0.38 at tt, 0.12 at ff_hot) | schematic | open |
-| powerdown_current | 3.09 uA | ≤ 5 uA | ff_hot | schematic | met |
-| active_power | 0.63 mW | ≤ 1.2 mW | tt | schematic | met |
-| tia_dm_phase_margin | 64.8 deg | ≥ 60 deg | ff_hot | schematic | met |
+| cal_converges | 1 | 1 | every corner and stray sign | extracted core | met |
+| function_typical (wrong Q samples over one encoder period) | 1 | 0 | tt | extracted core | open |
+| function | 6 | 0 | ff_hot, both stray signs (1 at tt, 1 at ss_cold with -200 nA) | extracted core | open |
+| wake_time (pd release to ready) | 1.35 us | ≤ 2 us | ss_cold, +200 nA | extracted core | met |
+| residual_offset | 0.93 mV | ≤ 1.5 mV | ff_hot, +200 nA | extracted core | met |
+| residual_offset_mismatch (8 samples, both stray signs) | 1.05 mV | ≤ 1.5 mV | tt, +200 nA, sample 2 | extracted core | met |
+| trim_range_pos, trim_range_neg | 49.2 mV, 49.5 mV | ≥ 40 mV | ss_cold | extracted core | met |
+| trim_step (project row) | 1.63 mV | ≤ 1.35 mV | ff_hot (1.54 at tt, 1.32 at ss_cold) | extracted core | open |
+| decision_time (clk1 to Q) | 1.43 ns | ≤ 1.5 ns | ss_cold (1.05 at tt, 1.15 at ff_hot) | extracted core | met |
+| decision_time in signoff/core.toml | 1.44 ns | ≤ 1.5 ns | ss_cold (1.05 at tt, 1.15 at ff_hot) | extracted core | met |
+| kickback | 0.082 mV | ≤ 0.5 mV | ss_cold | extracted core | met |
+| powerdown_current | 3.53 uA | ≤ 5 uA | ff_hot | extracted core | met |
+| active_power | 0.65 mW | ≤ 1.2 mW | tt | extracted core | met |
+| tia_dm_phase_margin | 64.7 deg | ≥ 60 deg | ff_hot | schematic | met |
 | tia_cm_phase_margin | 56.5 deg | ≥ 50 deg | ff_hot | schematic | met |
-| bias_startup | 73.2 ns | ≤ 300 ns | ss_cold | schematic | met |
-| tia_startup | 331 ns | ≤ 500 ns | ss_cold, +200 nA | schematic | met |
-| threshold_cm_error (project row) | 12.0 mV | ≤ 1.5 mV | ss_cold (6.6 at tt, 11.7 at ff_hot) | schematic | open |
-| threshold_at_ready (project row) | 2.12 mV | ≤ 1.5 mV | ss_cold (0.32 at tt, 0.76 at ff_hot) | schematic | open |
-| noise_to_step (project row, an estimate from .noise) | 0.91 | ≤ 0.5 | tt (0.90 at ss_cold, no value at ff_hot) | schematic | open |
-| residual_offset_stretch, residual_offset_mismatch_stretch | 1.34 mV, 1.29 mV | ≤ 0.75 mV | ss_cold, tt | schematic | missed (stretch, gates nothing) |
-| decision_time_stretch | 1.44 ns | ≤ 1 ns | ss_cold (no value at ff_hot) | schematic | missed (stretch, gates nothing) |
+| bias_startup | 73.1 ns | ≤ 300 ns | ss_cold | schematic | met |
+| tia_startup | 202.5 ns | ≤ 500 ns | ss_cold, -200 nA | schematic | met |
+| threshold_cm_error (project row) | 15.0 mV | ≤ 1.5 mV | ss_cold (4.7 at tt, 3.8 at ff_hot) | extracted core | open |
+| threshold_at_ready (project row) | 0.98 mV | ≤ 1.5 mV | ff_hot | extracted core | met |
+| noise_to_step (project row, an estimate from .noise) | 1.19 | ≤ 0.5 | ff_hot (0.87 at tt, 0.89 at ss_cold) | extracted core | open |
+| residual_offset_stretch, residual_offset_mismatch_stretch | 0.93 mV, 1.05 mV | ≤ 0.75 mV | ff_hot, tt | extracted core | missed (stretch, gates nothing) |
+| decision_time_stretch | 1.43 ns | ≤ 1 ns | ss_cold | extracted core | missed (stretch, gates nothing) |
 | model_agreement, logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | no figure | | | | open: model, logic bench and logic flow not built |
 
-The drawn core is DRC clean and matches its schematic in LVS (190 devices), with 495 fF of extracted wiring (signoff/core.toml in the same run). Since that run, signoff/frontend.toml takes the extracted core into every bench that holds it, so the next CI run judges the whole-channel rows on it; single runs at tt on it are given in signoff/pending and under CPU time.
+The drawn core is DRC clean and matches its schematic in LVS (192 devices, 27 ports), and signoff/core.toml ends SIGNOFF PASS. Of the planted faults, bank_codes_swapped and bank_unit_gate_open are caught; bank_inverted_bit plants its fault in the core's schematic only, which no bench simulates any more, and is listed.
 
-The wrong samples of the function rows lie within 18 mV past the ±100 mV threshold. The figure now judges every decision against the TIA difference sampled for it, to 3 mV, where the first cut's figure skipped every sample within 100 ns of a threshold crossing. The comparator keeps a memory of its last decision at ff_hot and scales the threshold with its common mode at ss_cold, which these rows and decision_time, kickback and threshold_cm_error show from different sides.
+The wrong samples of the function rows lie 4 to 14 mV past the ±100 mV threshold. At ff_hot the comparator trips about 15 mV past +100 mV, where the TIA's output common mode sits some 18 mV above the threshold's, so these rows show the comparator's common-mode error that threshold_cm_error measures. make crossings ran once at the five corners between the sign-off ones; its results, misses included, are in doc/crossings.md.
 
 ## CPU time
 
-The whole-channel decks run with one ngspice thread each, at reltol 1e-3 and with trtol kept at 7 beside the XSPICE logic (doc/notes, XSPICE devices and the truncation-error tolerance). Every bench that holds the core simulates its extraction, taken from Magic's netlist without the 62 dummies whose terminals all lie on vss (`make extracted`), which leaves 233 transistors against 175 in the schematic. The offset bench tracks each trip point with halving steps instead of two slow ramps.
+The whole-channel decks run with one ngspice thread each, at reltol 1e-3 and with trtol kept at 7 beside the XSPICE logic (doc/notes, XSPICE devices and the truncation-error tolerance). Every bench that holds the core simulates its extraction, taken from Magic's netlist without the 62 dummies whose terminals all lie on one net (`make extracted`), which leaves 236 devices. The offset bench finds the trip with the reset codes during the first settle count and the calibrated trip after ready, each with halving steps.
 
-Each figure below is one `signoff sim` run at tt on the extracted core, made while other ngspice runs shared the 8 cores; with eight runs side by side, as in CI, rates are about 1.3 times higher.
-
-| Bench | Run | Simulated | CPU | CPU per simulated us |
+| Bench | Runs in CI | Simulated each | Wall time each, eight or more runs sharing 8 cores | Per simulated us |
 |---|---|---|---|---|
-| wake | `make channel` (istray 0) | 3.00 us | 9.2 min | 3.1 min |
-| offset | `signoff sim signoff/frontend.toml offset --corner tt --samples 0 --at istray=2e-7` | 2.57 us | 6.9 min | 2.7 min |
-| powerdown | `signoff sim signoff/frontend.toml powerdown --corner tt`, with the dummies still in | 3.30 us | 10.9 min | 3.3 min |
+| wake | 7 | 3.0 to 3.6 us | 8.7 to 20.8 min | about 5.7 min |
+| offset | 22 | 1.8 to 2.2 us | 4.9 to 9.9 min | about 3.2 min |
 
-`make channel` took 9 min 9 s of wall time. In CI the wake bench makes 7 runs, the offset bench 22 and the powerdown bench 1. The shorted dummies cost 15% of the CPU of an offset run and move no figure (the same run with Magic's whole netlist beside it took 8.1 minutes and printed the same figures). A CI run on the extracted core is estimated at about 405 CPU minutes and 55 minutes of wall time, against 344 and 46 min 48 s with the schematic core, so the 45 minutes aimed at are not met yet.
+These come from the signoff run of signoff/frontend.toml at a482e00, made while three more ngspice runs of make crossings shared the machine, so they are wall minutes under load and not CPU minutes. On a quiet core the wake deck at tt took 9.2 CPU minutes for 3.0 simulated microseconds, about 3.1 per microsecond, and `make channel` took 9 min 9 s of wall time (a run on the extracted core before the comparator's second stage was replaced; not rerun since).
 
-The CI run of commit 34b4970 took 55 min 16 s of wall time on 8 cores, against the 45 minutes aimed at: `signoff run` of the whole channel took 3019 s in its rows and 277 s in its planted fault, beside 743 s for the drawn core, and the whole run used 405 CPU minutes. A second `.ci/run`, of commit 3ad22cc on a clean clone with the schematic core, ended SIGNOFF OPEN for both configurations in 46 min 48 s and 344 CPU minutes with the same rows open. The first cut's CI took 118 minutes. doc/notes (whole-channel CPU time) gives the runs behind these figures and the changes that were tried and not kept.
+The `.ci/run` of commit 045691a on a clean clone, with an empty HOME and a copy of shared/ beside it, ended SIGNOFF PASS for signoff/core.toml (559 s) and SIGNOFF OPEN for signoff/frontend.toml (2941 s, of which 2587 s in its rows and 354 s in its planted faults), and took 49 min 15 s of wall time on 8 cores. The 45 minutes aimed at are not met. The earlier CI runs took 46 min 48 s (3ad22cc, schematic core) and 55 min 16 s (34b4970), and the first cut's 118 minutes. doc/notes (whole-channel CPU time) gives the runs behind these figures and the changes that were tried and not kept.
 
 ## Ports
 
