@@ -50,7 +50,7 @@ cready ready 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ready) v(q) v(xdut.trk) v(vth) v(xdut.tiap) v(xdut.tian) v(timer) i(vmacro) v(xdut.dp0) v(xdut.dp1) v(xdut.dp2) v(xdut.dp3) v(xdut.dp4) v(xdut.dp5) v(xdut.dn0) v(xdut.dn1) v(xdut.dn2) v(xdut.dn3) v(xdut.dn4) v(xdut.dn5)
+save v(ready) v(q) v(xdut.trk) v(xdut.trkb) v(vth) v(xdut.tiap) v(xdut.tian) v(timer) i(vmacro) v(xdut.dp0) v(xdut.dp1) v(xdut.dp2) v(xdut.dp3) v(xdut.dp4) v(xdut.dp5) v(xdut.dn0) v(xdut.dn1) v(xdut.dn2) v(xdut.dn3) v(xdut.dn4) v(xdut.dn5)
 stop when v(timer) > 2.21
 run
 * one vector a print, since a line that mixes plots prefixes each name with its plot
@@ -59,6 +59,6 @@ print xdark
 print xled
 print xend
 print tramp
-wrdata wake.dat v(ready) v(q) v(xdut.trk) v(vth) v(xdut.tiap) v(xdut.tian) v(timer) i(vmacro) v(xdut.dp0) v(xdut.dp1) v(xdut.dp2) v(xdut.dp3) v(xdut.dp4) v(xdut.dp5) v(xdut.dn0) v(xdut.dn1) v(xdut.dn2) v(xdut.dn3) v(xdut.dn4) v(xdut.dn5)
+wrdata wake.dat v(ready) v(q) v(xdut.trk) v(xdut.trkb) v(vth) v(xdut.tiap) v(xdut.tian) v(timer) i(vmacro) v(xdut.dp0) v(xdut.dp1) v(xdut.dp2) v(xdut.dp3) v(xdut.dp4) v(xdut.dp5) v(xdut.dn0) v(xdut.dn1) v(xdut.dn2) v(xdut.dn3) v(xdut.dn4) v(xdut.dn5)
 .endc
 .end

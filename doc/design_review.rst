@@ -101,8 +101,8 @@ Review of the first cut
    * - R1
      - The function figure ignored every sample within 100 ns of a threshold crossing, which hid trip errors up to 54 mV, so an uncalibrated channel read zero errors.
      - wrong figure for function
-     - Each Q is judged against the TIA difference sampled for it, less its dark level after ready, with a margin of 3 mV. A run that did not reach the end of the encoder period, or whose ready fell again, gives no count. A search that moved no counter, or ran one to 62, is not converged.
-     - ``tests/test_wake.py``: a 5 mV trip error gives errors in at least three of eight sampling phases and a third of it gives none; codes (1, 1) at ready are not converged; a short run and a lost ready give no count. The first run of the new figure found one wrong sample at ss_cold with the first cut's comparator, 7.7 mV past the +100 mV threshold, which the old figure had hidden (see A5).
+     - Each Q is judged against the TIA difference sampled for it, less its dark level after ready, with a margin of 3 mV; the difference is read where trkb starts to rise, before the switches' own turn-off spike reaches the TIA output (doc/notes, wrong count-bit samples at the ±100 mV threshold). A run that did not reach the end of the encoder period, or whose ready fell again, gives no count. A search that moved no counter, or ran one to 62, is not converged.
+     - ``tests/test_wake.py``: a 5 mV trip error gives errors in at least three of eight sampling phases and a third of it gives none; codes (1, 1) at ready are not converged; a short run and a lost ready give no count; a 50 mV spike at the switches' turn-off is not taken for signal, and a run without a trkb rise before a trk fall fails. The first run of the new figure found one wrong sample at ss_cold with the first cut's comparator, 7.7 mV past the +100 mV threshold, which the old figure had hidden (see A5).
    * - R2
      - The search keeps the code at which the decision flipped, so the residual lies anywhere within one step, and the rows sampled only the two ends of the stray light. The offset bench resolved a trip to 0.15 mV.
      - blocks residual_offset in truth

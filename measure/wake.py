@@ -13,17 +13,31 @@ from .wave import MeasureError, at, bits, crossings, read_table, read_values, sh
 MARGIN = 3e-3
 CODE_FIRST, CODE_END = 1, 62
 
-COLUMNS = ["v(ready)", "v(q)", "v(xdut.trk)", "v(vth)", "v(xdut.tiap)", "v(xdut.tian)", "v(timer)", "i(vmacro)",
+COLUMNS = ["v(ready)", "v(q)", "v(xdut.trk)", "v(xdut.trkb)", "v(vth)", "v(xdut.tiap)", "v(xdut.tian)", "v(timer)", "i(vmacro)",
            *(f"v(xdut.d{side}{k})" for side in "pn" for k in range(6))]
 
 
-def samples(time, trk, vdd):
-    """(rising edges of trk, the trk fall before each), the fall being the sampling moment."""
+def samples(time, trk, trkb, vdd):
+    """(rising edges of trk, the sampling moment before each).
+
+    The sampling moment is where trkb starts to rise (0.1 vdd) before the trk fall that precedes each
+    rise: the switches are still fully on there, so the TIA difference read then is the one that the
+    hold nodes take, and not the spike that the switches' own turn-off injects into the TIA output.
+    """
     rises, falls = crossings(time, trk, vdd / 2, True), crossings(time, trk, vdd / 2, False)
-    pairs = [(rise, falls[falls < rise][-1]) for rise in rises if np.any(falls < rise)]
+    starts = crossings(time, trkb, 0.1 * vdd, True)
+    pairs = []
+    for rise in rises:
+        fall = falls[falls < rise]
+        if not len(fall):
+            continue
+        start = starts[(starts <= fall[-1]) & (starts > fall[-1] - 2e-9)]
+        if not len(start):
+            raise MeasureError(f"no trkb rise within 2 ns before the trk fall at {fall[-1] * 1e9:.2f} ns")
+        pairs.append((rise, start[-1]))
     if not pairs:
         raise MeasureError("trk never toggles")
-    return np.array([rise for rise, _ in pairs]), np.array([fall for _, fall in pairs])
+    return np.array([rise for rise, _ in pairs]), np.array([moment for _, moment in pairs])
 
 
 def figures(table, vdd, trel, xdark, xend):
@@ -35,9 +49,9 @@ def figures(table, vdd, trel, xdark, xend):
     """
     time = table["time"]
     tstop = time[-1]
-    rises, falls = samples(time, table["xdut.trk"], vdd)
-    tia = at(time, table["xdut.tiap"] - table["xdut.tian"], falls)
-    threshold = at(time, table["vth"], falls)
+    rises, moments = samples(time, table["xdut.trk"], table["xdut.trkb"], vdd)
+    tia = at(time, table["xdut.tiap"] - table["xdut.tian"], moments)
+    threshold = at(time, table["vth"], moments)
     q = at(time, table["q"], rises - 50e-12) > vdd / 2
     led = crossings(time, table["timer"], xdark, True)
     end = crossings(time, table["timer"], xend, True)
@@ -54,8 +68,8 @@ def figures(table, vdd, trel, xdark, xend):
     out["code_p"], out["code_n"] = float(code_p), float(code_n)
     out["cal_converged"] = float(converged(code_p, code_n))
 
-    after = falls > ready_rise[0]
-    dark = after & (falls < (led[0] if len(led) else tstop))
+    after = moments > ready_rise[0]
+    dark = after & (moments < (led[0] if len(led) else tstop))
     if np.sum(dark) < 2:
         return out
     level = float(np.mean(tia[dark]))
@@ -69,7 +83,7 @@ def figures(table, vdd, trel, xdark, xend):
     bad = np.flatnonzero(dark & wrong)
     if not len(bad):
         out["ready_us"] = (ready_rise[0] - trel) * 1e6
-    elif len(good := np.flatnonzero(dark & judged & (np.arange(len(falls)) > bad[-1]))):
+    elif len(good := np.flatnonzero(dark & judged & (np.arange(len(moments)) > bad[-1]))):
         out["ready_us"] = (rises[good[0]] - trel) * 1e6
 
     # a run that did not cover the encoder period, or whose ready fell again, gives no count

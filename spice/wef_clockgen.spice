@@ -44,9 +44,14 @@ xab_p ab a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbb_n bb b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xbb_p bb b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* clk1 driver, s2 or s3
-xclk1_n clk1 ab vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; fast edge into the tails sets the decision start
-xclk1_p clk1 ab vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* clk1 decode, s2: the comparator decides in s2 and resets in s3 with the switches still open, so the
+* input quad gives its gate charge back to the hold capacitors before they meet the TIA and the threshold
+xs2_pa s2b a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2_pb s2b b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2_na s2b a s2_mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two in series, as fast as the former 0.5 um inverter
+xs2_nb s2_mid b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclk1_n clk1 s2b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; fast edge into the tails sets the decision start
+xclk1_p clk1 s2b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * trk decode, s0
 xs0_pa s0_mid a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -72,6 +77,7 @@ xclks_p clks s1b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 cw_ck ck vss 3f
 cw_a a vss 1f
 cw_b b vss 1f
+cw_s2b s2b vss 1f
 cw_clk1 clk1 vss 10f
 cw_clks clks vss 5f
 cw_trk trk vss 10f

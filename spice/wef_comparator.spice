@@ -25,7 +25,7 @@ xlatch_pp lp ln vdd vdd sg13_lv_pmos w=12u l=0.15u ng=2 as=4.08p ad=2.04p ps=25.
 * first-stage reset
 xreset_xn xn clk1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xreset_xp xp clk1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xreset_ln ln clk1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; restores the bank load within the track phase
+xreset_ln ln clk1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; restores the bank load in S3, before track
 xreset_lp lp clk1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrestore_xn xn trkb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; both x nodes up within the first ns of track, so the quad's kick is common mode
 xrestore_xp xp trkb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -4,18 +4,23 @@ import numpy as np
 import pytest
 
 from measure import wake
-from measure.wave import MeasureError, read_table
+from measure.wave import MeasureError, crossings, read_table
 
 VDD, TREL, FENC, CYCLE = 1.2, 20e-9, 500e3, 16e-9
 XDARK, XLED, XEND = 0.1, 0.2, 2.2
 
 
-def channel(ready_at=1.0e-6, code_p=5, code_n=1, trip=0.0, dark=0.0, phase=0.0, flip=False, ready_fall=None, stop=None):
-    """An ideal channel whose q trips at the given offset from the threshold, with the TIA at dark plus signal."""
+def channel(ready_at=1.0e-6, code_p=5, code_n=1, trip=0.0, dark=0.0, phase=0.0, flip=False, ready_fall=None, stop=None, spike=0.0):
+    """An ideal channel whose q trips at the given offset from the threshold, with the TIA at dark plus signal.
+
+    trkb rises 0.25 ns before trk falls; spike adds a differential step to the TIA output from the trkb rise
+    to 1 ns after the trk fall, as the switches' turn-off injection does.
+    """
     tled = ready_at + XLED * 1e-6
     time = np.arange(0, stop or tled + 1 / FENC + 20e-9, 0.25e-9)
     cycle = (time + phase) % CYCLE
     trk = np.where(cycle < 4e-9, VDD, 0.0)
+    trkb = np.where(cycle >= 3.75e-9, VDD, 0.0)
     lit = time > tled
     signal = np.where(lit, -0.2 * np.cos(2 * np.pi * FENC * (time - tled)), 0.0)
     vth = np.where(lit & ((time - tled) % (1 / FENC) >= 0.5 / FENC), -0.1, 0.1)
@@ -24,8 +29,9 @@ def channel(ready_at=1.0e-6, code_p=5, code_n=1, trip=0.0, dark=0.0, phase=0.0, 
     ready = np.where(time > ready_at, VDD, 0.0)
     if ready_fall is not None:
         ready[time > ready_fall] = 0.0
-    table = {"time": time, "xdut.trk": trk, "q": q, "vth": vth, "ready": ready,
-             "xdut.tiap": 0.7 + (dark + signal) / 2, "xdut.tian": 0.7 - (dark + signal) / 2,
+    injected = np.where((cycle >= 3.75e-9) & (cycle < 5e-9), spike, 0.0)
+    table = {"time": time, "xdut.trk": trk, "xdut.trkb": trkb, "q": q, "vth": vth, "ready": ready,
+             "xdut.tiap": 0.7 + (dark + signal + injected) / 2, "xdut.tian": 0.7 - (dark + signal + injected) / 2,
              "timer": np.clip(time - ready_at, 0, None) * 1e6, "vmacro#branch": np.where(time > ready_at + XDARK * 1e-6, -0.5e-3, -0.1e-3)}
     for side, code in (("p", code_p), ("n", code_n)):
         for k in range(6):
@@ -66,6 +72,24 @@ def test_five_millivolt_trip_error_gives_errors(trip):
     errors = [figures(channel(trip=trip, phase=phase * 2e-9))["func_errors"] for phase in range(8)]
     assert sum(error > 0 for error in errors) >= 3
     assert all(figures(channel(trip=trip / 3, phase=phase * 2e-9))["func_errors"] == 0 for phase in range(8))
+
+
+@pytest.mark.parametrize("spike", [0.05, -0.05])
+def test_turn_off_spike_is_not_taken_for_signal(spike):
+    # the TIA difference is read where trkb starts to rise, before the switches inject into the TIA output
+    table = channel()
+    rises, moments = wake.samples(table["time"], table["xdut.trk"], table["xdut.trkb"], VDD)
+    falls = crossings(table["time"], table["xdut.trk"], VDD / 2, False)
+    lead = np.array([falls[falls < rise][-1] for rise in rises]) - moments
+    assert np.all((lead > 0) & (lead < 0.7e-9))
+    assert figures(channel(spike=spike))["func_errors"] == 0
+
+
+def test_missing_trkb_rise_fails():
+    table = channel(stop=0.5e-6)
+    table["xdut.trkb"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        figures(table)
 
 
 def test_search_that_did_not_end_on_a_flip_did_not_converge():

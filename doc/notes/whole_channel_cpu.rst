@@ -94,3 +94,8 @@ Without the shorted dummies the whole-channel benches come to about 1.05 times t
 The extracted core adds about 60 CPU minutes, for about 405 in all, which gives about 55 minutes of wall time (405 / 8 plus 4 minutes of build and tests), or about 72 minutes if the longest wake run (about 18 minutes at ss_cold) starts last. Both are over the 45 minutes aimed at. The remaining cuts that this measurement points to are the shorter offset schedule (11% of its simulated time) and the 400 ps largest step (5%), which can only be shown to keep after_mv once the comparator's memory is gone.
 
 The offset bench then took its reset-code trip during the first settle count instead of after a second wake-up (doc/notes, the trip with the reset codes during the first settle count), which cut each offset run from about 2.5 to between 1.8 and 2.2 simulated microseconds. In the signoff run of signoff/frontend.toml at a482e00, made while make crossings ran three more ngspice runs beside it, the offset runs took 4.9 to 9.9 minutes of wall time each and the wake runs 8.7 to 20.8 minutes, and the spec check took 2845 s with 324 s for the planted faults.
+
+Merging parallel fingers of the extraction: tried, not kept
+-----------------------------------------------------------
+
+Magic's netlist of the core lists 306 devices, 62 of them dummies. 148 more are fingers or bank units of one model, length and finger width on the same four nets, and a script that merged each such group into one device of several fingers (widths, finger counts and junction areas and perimeters summed) left 96. Three such nmos and one merged one of three fingers carried the same drain current in an operating point at tt, but the benches did not agree: the decision bench at ss_cold read 1.32 ns on the merged netlist against 1.43 ns on Magic's, with the same bisected trip point, and the trim bench at tt moved the trip at codes 31 and 1 by 0.4 mV, about 1.6% of the weight of bits 0 to 4 (``signoff sim`` of both benches on both netlists, with the clock generator whose clk1 covers s2 alone). The kit's model takes the junction perimeters and the finger count of a device together, so a merged device is not the same as its fingers in parallel, and the reduction was dropped: the benches keep Magic's netlist less its dummies.
