@@ -99,3 +99,8 @@ Merging parallel fingers of the extraction: tried, not kept
 -----------------------------------------------------------
 
 Magic's netlist of the core lists 306 devices, 62 of them dummies. 148 more are fingers or bank units of one model, length and finger width on the same four nets, and a script that merged each such group into one device of several fingers (widths, finger counts and junction areas and perimeters summed) left 96. Three such nmos and one merged one of three fingers carried the same drain current in an operating point at tt, but the benches did not agree: the decision bench at ss_cold read 1.32 ns on the merged netlist against 1.43 ns on Magic's, with the same bisected trip point, and the trim bench at tt moved the trip at codes 31 and 1 by 0.4 mV, about 1.6% of the weight of bits 0 to 4 (``signoff sim`` of both benches on both netlists, with the clock generator whose clk1 covers s2 alone). The kit's model takes the junction perimeters and the finger count of a device together, so a merged device is not the same as its fingers in parallel, and the reduction was dropped: the benches keep Magic's netlist less its dummies.
+
+Two decisions a trial in the threshold_cm bench: tried, not kept
+----------------------------------------------------------------
+
+The threshold_cm runs start last in the spec check and end it (three runs of 560 s each, ending at 2566 to 2585 s in the signoff run of the ``.ci/run`` of 045691a). Reading q after the second decision of each trial (a 30 ns transient) instead of the third (46 ns) took about two thirds of the time, but moved the figure: 3.01 against 2.54 mV at ff_hot and 12.27 against 12.73 mV at ss_cold (``signoff sim`` of both decks at both corners, extracted core, clk1 on S2 alone). The second decision still carries the first one's start from the operating point, so the bench keeps its third.

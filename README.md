@@ -18,37 +18,37 @@ wheelencoder-frontend is a hard macro in IHP SG13G2 that forms one count-track c
 
 ## Results
 
-Every figure below was made by one `signoff run signoff/frontend.toml` of commit a482e00 (the `.ci/run` of commit 045691a, the same design, ended with the same open rows), with the core taken from its extracted layout in every bench that holds it and the other blocks as schematics, logic co-simulated, and by `signoff run signoff/core.toml` of the same commit for the drawn core alone, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C). The commits after it change only signoff/pending and the documents. The worst figure over the corners, stray-light signs and mismatch samples of each row is given. Rows marked open are in signoff/pending with their reasons.
+Every figure below was made by one `signoff run signoff/frontend.toml` of commit 001c1cf, with the core taken from its extracted layout in every bench that holds it and the other blocks as schematics, logic co-simulated, and by `signoff run signoff/core.toml` of the same commit for the drawn core alone, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C). The commits after it change only signoff/pending and the documents. The worst figure over the corners, stray-light signs and mismatch samples of each row is given. Rows marked open are in signoff/pending with their reasons.
 
 | Row | Worst figure | Limit | Worst at | Source | Status |
 |---|---|---|---|---|---|
 | cal_converges | 1 | 1 | every corner and stray sign | extracted core | met |
-| function_typical (wrong Q samples over one encoder period) | 1 | 0 | tt | extracted core | open |
-| function | 6 | 0 | ff_hot, both stray signs (1 at tt, 1 at ss_cold with -200 nA) | extracted core | open |
-| wake_time (pd release to ready) | 1.35 us | ≤ 2 us | ss_cold, +200 nA | extracted core | met |
-| residual_offset | 0.93 mV | ≤ 1.5 mV | ff_hot, +200 nA | extracted core | met |
-| residual_offset_mismatch (8 samples, both stray signs) | 1.05 mV | ≤ 1.5 mV | tt, +200 nA, sample 2 | extracted core | met |
-| trim_range_pos, trim_range_neg | 49.2 mV, 49.5 mV | ≥ 40 mV | ss_cold | extracted core | met |
-| trim_step (project row) | 1.63 mV | ≤ 1.35 mV | ff_hot (1.54 at tt, 1.32 at ss_cold) | extracted core | open |
+| function_typical (wrong Q samples over one encoder period) | 0 | 0 | tt | extracted core | met |
+| function | 1 | 0 | ff_hot, -200 nA (0 at every other corner and sign) | extracted core | open |
+| wake_time (pd release to ready) | 1.33 us | ≤ 2 us | ss_cold, +200 nA | extracted core | met |
+| residual_offset | 1.39 mV | ≤ 1.5 mV | ss_cold, +200 nA | extracted core | met |
+| residual_offset_mismatch (8 samples, both stray signs) | 1.40 mV | ≤ 1.5 mV | tt, +200 nA, sample 3 | extracted core | met |
+| trim_range_pos, trim_range_neg | 48.6 mV, 48.9 mV | ≥ 40 mV | ss_cold | extracted core | met |
+| trim_step (project row) | 1.71 mV | ≤ 1.35 mV | tt (1.63 at ff_hot, 1.32 at ss_cold) | extracted core | open |
 | decision_time (clk1 to Q) | 1.43 ns | ≤ 1.5 ns | ss_cold (1.05 at tt, 1.15 at ff_hot) | extracted core | met |
-| decision_time in signoff/core.toml | 1.44 ns | ≤ 1.5 ns | ss_cold (1.05 at tt, 1.15 at ff_hot) | extracted core | met |
-| kickback | 0.082 mV | ≤ 0.5 mV | ss_cold | extracted core | met |
-| powerdown_current | 3.53 uA | ≤ 5 uA | ff_hot | extracted core | met |
-| active_power | 0.65 mW | ≤ 1.2 mW | tt | extracted core | met |
+| decision_time in signoff/core.toml | 1.42 ns | ≤ 1.5 ns | ss_cold (1.05 at tt, 1.15 at ff_hot) | extracted core | met |
+| kickback | 0.0027 mV | ≤ 0.5 mV | ss_cold | extracted core | met |
+| powerdown_current | 3.54 uA | ≤ 5 uA | ff_hot | extracted core | met |
+| active_power | 0.66 mW | ≤ 1.2 mW | tt | extracted core | met |
 | tia_dm_phase_margin | 64.7 deg | ≥ 60 deg | ff_hot | schematic | met |
 | tia_cm_phase_margin | 56.5 deg | ≥ 50 deg | ff_hot | schematic | met |
 | bias_startup | 73.1 ns | ≤ 300 ns | ss_cold | schematic | met |
 | tia_startup | 202.5 ns | ≤ 500 ns | ss_cold, -200 nA | schematic | met |
-| threshold_cm_error (project row) | 15.0 mV | ≤ 1.5 mV | ss_cold (4.7 at tt, 3.8 at ff_hot) | extracted core | open |
-| threshold_at_ready (project row) | 0.98 mV | ≤ 1.5 mV | ff_hot | extracted core | met |
+| threshold_cm_error (project row) | 12.7 mV | ≤ 1.5 mV | ss_cold (4.9 at tt, 2.5 at ff_hot) | extracted core | open |
+| threshold_at_ready (project row) | 1.33 mV | ≤ 1.5 mV | tt | extracted core | met |
 | noise_to_step (project row, an estimate from .noise) | 1.19 | ≤ 0.5 | ff_hot (0.87 at tt, 0.89 at ss_cold) | extracted core | open |
-| residual_offset_stretch, residual_offset_mismatch_stretch | 0.93 mV, 1.05 mV | ≤ 0.75 mV | ff_hot, tt | extracted core | missed (stretch, gates nothing) |
+| residual_offset_stretch, residual_offset_mismatch_stretch | 1.39 mV, 1.40 mV | ≤ 0.75 mV | ss_cold, tt | extracted core | missed (stretch, gates nothing) |
 | decision_time_stretch | 1.43 ns | ≤ 1 ns | ss_cold | extracted core | missed (stretch, gates nothing) |
 | model_agreement, logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | no figure | | | | open: model, logic bench and logic flow not built |
 
 The drawn core is DRC clean and matches its schematic in LVS (192 devices, 27 ports), and signoff/core.toml ends SIGNOFF PASS. Of the planted faults, bank_codes_swapped and bank_unit_gate_open are caught; bank_inverted_bit plants its fault in the core's schematic only, which no bench simulates any more, and is listed.
 
-The wrong samples of the function rows lie 4 to 14 mV past the ±100 mV threshold. At ff_hot the comparator trips about 15 mV past +100 mV, where the TIA's output common mode sits some 18 mV above the threshold's, so these rows show the comparator's common-mode error that threshold_cm_error measures. make crossings ran once at the five corners between the sign-off ones; its results, misses included, are in doc/crossings.md.
+The function rows judge each Q against the TIA difference read where trkb starts to rise, before the switches' own turn-off charge reaches the TIA output, and the comparator resets in S3, before track, so that the input quad gives its gate charge back to the hold capacitors before they meet the TIA and the 10 kOhm threshold source. The one wrong sample left, at ff_hot with -200 nA, lies 4.3 mV past the -100 mV threshold; at ff_hot the trip stays 3 to 6 mV past the threshold at either sign, from the switches' turn-off charge and the trim load weighed more at ±100 mV (doc/notes, wrong count-bit samples at the ±100 mV threshold). make crossings ran once at the five corners between the sign-off ones, on the design of a482e00 with clk1 on S2 and S3; its results, misses included, are in doc/crossings.md, and it has not been run on the present clock.
 
 ## CPU time
 
@@ -56,10 +56,10 @@ The whole-channel decks run with one ngspice thread each, at reltol 1e-3 and wit
 
 | Bench | Runs in CI | Simulated each | Wall time each, eight or more runs sharing 8 cores | Per simulated us |
 |---|---|---|---|---|
-| wake | 7 | 3.0 to 3.6 us | 8.7 to 20.8 min | about 5.7 min |
-| offset | 22 | 1.8 to 2.2 us | 4.9 to 9.9 min | about 3.2 min |
+| wake | 7 | 3.0 to 3.6 us | 8.2 to 12.5 min | about 3.6 min |
+| offset | 22 | 1.8 to 2.2 us | 5.1 to 6.6 min | about 2.8 min |
 
-These come from the signoff run of signoff/frontend.toml at a482e00, made while three more ngspice runs of make crossings shared the machine, so they are wall minutes under load and not CPU minutes. On a quiet core the wake deck at tt took 9.2 CPU minutes for 3.0 simulated microseconds, about 3.1 per microsecond, and `make channel` took 9 min 9 s of wall time (a run on the extracted core before the comparator's second stage was replaced; not rerun since).
+These come from the signoff run of signoff/frontend.toml at 001c1cf, with signoff/core.toml running beside it on two more jobs, so they are wall minutes with eight or more runs sharing the 8 cores, not CPU minutes; the spec check took 2267 s and the planted faults 291 s. At a482e00, with clk1 still on S2 and S3 and three more runs of make crossings beside it, the wake runs took 8.7 to 20.8 min and the offset runs 4.9 to 9.9 min. On a quiet core the wake deck at tt took 9.2 CPU minutes for 3.0 simulated microseconds, about 3.1 per microsecond, and `make channel` took 9 min 9 s of wall time (a run on the extracted core before the comparator's second stage was replaced; not rerun since).
 
 The `.ci/run` of commit 045691a on a clean clone, with an empty HOME and a copy of shared/ beside it, ended SIGNOFF PASS for signoff/core.toml (559 s) and SIGNOFF OPEN for signoff/frontend.toml (2941 s, of which 2587 s in its rows and 354 s in its planted faults), and took 49 min 15 s of wall time on 8 cores. The 45 minutes aimed at are not met. The earlier CI runs took 46 min 48 s (3ad22cc, schematic core) and 55 min 16 s (34b4970), and the first cut's 118 minutes. doc/notes (whole-channel CPU time) gives the runs behind these figures and the changes that were tried and not kept.
 
@@ -87,7 +87,7 @@ The input convention is I(iinp) minus I(iinn), ±2 uA at full scale. pd must be 
 | wef_comparator | spice/wef_comparator.spice | NMOS input quad of 20 um by 1 um on fixed-current tails under the clk1 switches, cross-coupled latch of 12 um (nmos at 0.25 um, pmos at 0.15 um), x nodes restored in track, second stage that conducts only once the latch nodes part, NAND SR latch and output buffers |
 | wef_bank | spice/wef_bank.spice | 63 repeated NMOS gate-capacitor units of 0.15 um by 0.39 um, bit k of 2^k units, source and drain on the true bit |
 | wef_core | spice/wef_core.spice | track-and-hold, comparator and both banks, the drawn cell (layout/wef_core.py, doc/layout.rst) |
-| wef_clockgen | spice/wef_clockgen.spice | four-phase TSPC clock generator with reset |
+| wef_clockgen | spice/wef_clockgen.spice | four-phase TSPC clock generator with reset: trk in S0, clk1 in S2 alone, so the comparator decides in S2 and resets in S3 while the switches are still open (doc/notes, wrong count-bit samples at the ±100 mV threshold) |
 | wef_logic | spice/wef_logic.spice | d_cosim instance of the calibration logic with kit standard cells at its inputs and outputs |
 | wef_top | spice/wef_top.spice | the macro, with the internal reset pd or, until ready, a low bias_ok |
 | wef_calctrl | rtl/wef_calctrl.sv | reset synchronizer, settle counter, search state machine, two counters 1 to 62, kit clock gate, latched loss of bias after ready |
