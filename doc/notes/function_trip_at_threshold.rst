@@ -11,11 +11,11 @@ The wake figure read the TIA difference where trk crosses vdd/2 on its way down.
 The input quad's gate charge and the 10 kOhm threshold source
 -------------------------------------------------------------
 
-When the x nodes and the tail have fallen, the four 20 um by 1 um input devices are in triode and their channels hold a charge close to that of the 300 fF hold capacitors. The hold nodes fall by about 180 mV in common mode, and their difference by a third, since the device with the higher gate holds more channel charge. The comparator reset in S0, at the same moment as track, so every track began by refilling that difference from the sources. The TIA refills it in the 4 ns, and the threshold pins through their 10 kOhm could not: the charge drawn each cycle left the pins 2.1 mV above the threshold source at ff_hot (0.2 uA through 10 kOhm), and the signal and threshold paths came out with gains some 6% apart.
+When the x nodes and the tail have fallen, the four 20 um by 1 um input devices are in triode and their channels hold a charge close to that of the 300 fF hold capacitors. The hold nodes fall by about 180 mV in common mode, and their difference by a third, since the device with the higher gate holds more channel charge. The comparator reset in S0, at the same moment as track, so every track began by refilling that difference from the sources. The TIA refills it in the 4 ns, and the threshold pins through their 10 kOhm could not: the charge drawn each cycle left the pins 2.1 mV above the threshold source at ff_hot (about 0.1 uA into each 10 kOhm), and the signal and threshold paths came out with gains some 6% apart.
 
 clk1 now covers S2 alone (a NAND of the two flip-flop states before the driver), so the first stage resets in S3 while the switches are still open. The input devices leave triode and give their channel charge back to the hold capacitors before track, and the sources refill only what the switches' own injection and the signal's step left. The decision still has the 4 ns of S2, against the 1.5 ns of decision_time. With the new moment of judgement, probes of the wake deck on the extracted core then tripped at 2.9 to 5.7 mV past +100 mV at ff_hot with +200 nA (6.0 to 8.6 before), −0.3 to 2.8 mV with −200 nA (3.0 to 5.9 before), and within the sample spacing at tt and ss_cold, with no wrong sample. The decision bench at ss_cold reads 1.43 ns on the extracted core, as before.
 
 What is left
 ------------
 
-Up to 3 mV of gain difference between the paths remains at ff_hot: the switches' channel charge, about 40 fF of 6 um by 0.5 um nmos and pmos against 300 fF, adds some 7% to each held difference, and the share that reaches the hold node depends on the source's impedance, which differs between the TIA and the 10 kOhm threshold source. A 1 pF capacitor on each threshold pin, tried on the bench with the former clock, moved the +100 mV trip at ff_hot from 3.0 to 8.6 mV past to 3.4 to 7.0 mV short of it, so the pins were not given capacitors.
+In the signoff run of signoff/frontend.toml at 001c1cf (extracted core) function_typical is met, and function has one wrong sample, at ff_hot with -200 nA, 4.3 mV past the -100 mV threshold; the trips lie between 2.9 and 5.7 mV past +100 mV at ff_hot with +200 nA and between 4.3 and 7.0 mV past -100 mV with -200 nA. At the reading moment the threshold pins stood within 1.2 mV of the threshold source and the signal hold nodes within 0.15 mV of the TIA (probe of the wake deck at ff_hot with +200 nA), so the rest lies after it. Up to 3 mV of gain difference between the paths remains at ff_hot: the switches' channel charge, about 40 fF of 6 um by 0.5 um nmos and pmos against 300 fF, adds some 7% to each held difference, and the share that reaches the hold node depends on the source's impedance, which differs between the TIA and the 10 kOhm threshold source. A 1 pF capacitor on each threshold pin, tried on the bench with the former clock, moved the +100 mV trip at ff_hot from 3.0 to 8.6 mV past to 3.4 to 7.0 mV short of it, so the pins were not given capacitors. A scratch copy of the threshold_cm deck with the p bank at codes 20 and 40 (ff_hot, former clock, extracted core) put the centre of the ±100 mV trip points 2.0 and 4.5 mV away from the trip at zero threshold, about 10% of the trim offset, which is about 1.3 mV for the codes 11 and 13 that ff_hot takes. Not tried yet: switches of half the channel charge, which halve both paths' share, and threshold gates that turn off on the same edge as the signal gates, where trk_ref now comes two gates later through the cal decode.
