@@ -18,4 +18,9 @@ clk1 now covers S2 alone (a NAND of the two flip-flop states before the driver),
 What is left
 ------------
 
-In the signoff run of signoff/frontend.toml at 001c1cf (extracted core) function_typical is met, and function has one wrong sample, at ff_hot with -200 nA, 4.3 mV past the -100 mV threshold; the trips lie between 2.9 and 5.7 mV past +100 mV at ff_hot with +200 nA and between 4.3 and 7.0 mV past -100 mV with -200 nA. At the reading moment the threshold pins stood within 1.2 mV of the threshold source and the signal hold nodes within 0.15 mV of the TIA (probe of the wake deck at ff_hot with +200 nA), so the rest lies after it. Up to 3 mV of gain difference between the paths remains at ff_hot: the switches' channel charge, about 40 fF of 6 um by 0.5 um nmos and pmos against 300 fF, adds some 7% to each held difference, and the share that reaches the hold node depends on the source's impedance, which differs between the TIA and the 10 kOhm threshold source. A 1 pF capacitor on each threshold pin, tried on the bench with the former clock, moved the +100 mV trip at ff_hot from 3.0 to 8.6 mV past to 3.4 to 7.0 mV short of it, so the pins were not given capacitors. A scratch copy of the threshold_cm deck with the p bank at codes 20 and 40 (ff_hot, former clock, extracted core) put the centre of the ±100 mV trip points 2.0 and 4.5 mV away from the trip at zero threshold, about 10% of the trim offset, which is about 1.3 mV for the codes 11 and 13 that ff_hot takes. Not tried yet: switches of half the channel charge, which halve both paths' share, and threshold gates that turn off on the same edge as the signal gates, where trk_ref now comes two gates later through the cal decode.
+In the signoff run of signoff/frontend.toml at 001c1cf (extracted core) function_typical is met, and function has one wrong sample, at ff_hot with -200 nA, 4.3 mV past the -100 mV threshold; the trips lie between 2.9 and 5.7 mV past +100 mV at ff_hot with +200 nA and between 4.3 and 7.0 mV past -100 mV with -200 nA. At the reading moment the threshold pins stood within 1.2 mV of the threshold source and the signal hold nodes within 0.15 mV of the TIA (probe of the wake deck at ff_hot with +200 nA), so the rest lies after it. Up to 3 mV of gain difference between the paths remains at ff_hot: the switches' channel charge, about 40 fF of 6 um by 0.5 um nmos and pmos against 300 fF, adds some 7% to each held difference, and the share that reaches the hold node depends on the source's impedance, which differs between the TIA and the 10 kOhm threshold source. A 1 pF capacitor on each threshold pin, tried on the bench with the former clock, moved the +100 mV trip at ff_hot from 3.0 to 8.6 mV past to 3.4 to 7.0 mV short of it, so the pins were not given capacitors. A scratch copy of the threshold_cm deck with the p bank at codes 20 and 40 (ff_hot, former clock, extracted core) put the centre of the ±100 mV trip points 2.0 and 4.5 mV away from the trip at zero threshold, about 10% of the trim offset, which is about 1.3 mV for the codes 11 and 13 that ff_hot takes. Threshold gates that turn off on the same edge as the signal gates, where trk_ref now comes two gates later through the cal decode, are not tried yet.
+
+Switches of half the channel charge, first look (not committed)
+---------------------------------------------------------------
+
+A scratch clone of 8185ff2 with the eight gates at 3 um by 0.5 um in the schematic and in the layout (layout redrawn and extracted with ``make layout extracted``) was run with ``signoff sim`` at single corners. The wake deck at ff_hot gave no wrong sample at either sign, with the trips between 3.8 mV short of and 2.7 mV past the threshold (2.9 to 7.0 mV past with the 6 um gates); tia_loop at ss_cold read 72.2 and 63.7 degrees; threshold_filter at tt read 1.16 mV. The decision bench at ss_cold gave no figure: q did not rise 1 mV above the bisected trip point (-1.82 mV) after a decision 2 mV below it, so the smaller gates leave more than 1 mV of the previous decision at ss_cold. A likely cause, not checked, is the first stage's reset kick, which now lands on the open hold nodes in S3 and has to be taken out in track through gates of twice the resistance. The change, with that bench mended or explained and every row run again, is the next attempt at the row function.
