@@ -80,8 +80,8 @@ def test_turn_off_spike_is_not_taken_for_signal(spike):
     table = channel()
     rises, moments = wake.samples(table["time"], table["xdut.trk"], table["xdut.trkb"], VDD)
     falls = crossings(table["time"], table["xdut.trk"], VDD / 2, False)
-    lead = np.array([falls[falls < rise][-1] for rise in rises]) - moments
-    assert np.all((lead > 0) & (lead < 0.7e-9))
+    ahead = np.array([falls[falls < rise][-1] for rise in rises]) - moments
+    assert np.all((ahead > 0) & (ahead < 0.7e-9))
     assert figures(channel(spike=spike))["func_errors"] == 0
 
 
