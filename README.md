@@ -18,7 +18,7 @@ wheelencoder-frontend is a hard macro in IHP SG13G2 that forms one count-track c
 
 ## Results
 
-Every figure below was made by one `signoff run signoff/frontend.toml` of commit 001c1cf, with the core taken from its extracted layout in every bench that holds it and the other blocks as schematics, logic co-simulated, and by `signoff run signoff/core.toml` of the same commit for the drawn core alone, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C). The commits after it change only signoff/pending and the documents. The worst figure over the corners, stray-light signs and mismatch samples of each row is given. Rows marked open are in signoff/pending with their reasons.
+Every figure below was made by one `signoff run signoff/frontend.toml` of commit 001c1cf, with the core taken from its extracted layout in every bench that holds it and the other blocks as schematics, logic co-simulated, and by `signoff run signoff/core.toml` of the same commit for the drawn core alone, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C). The commits after it change signoff/pending, the documents and the name of one variable in a test. The worst figure over the corners, stray-light signs and mismatch samples of each row is given. Rows marked open are in signoff/pending with their reasons.
 
 | Row | Worst figure | Limit | Worst at | Source | Status |
 |---|---|---|---|---|---|
