@@ -23,4 +23,4 @@ In the signoff run of signoff/frontend.toml at 001c1cf (extracted core) function
 Switches of half the channel charge, first look (not committed)
 ---------------------------------------------------------------
 
-A scratch clone of 8185ff2 with the eight gates at 3 um by 0.5 um in the schematic and in the layout (layout redrawn and extracted with ``make layout extracted``) was run with ``signoff sim`` at single corners. The wake deck at ff_hot gave no wrong sample at either sign, with the trips between 3.8 mV short of and 2.7 mV past the threshold (2.9 to 7.0 mV past with the 6 um gates); tia_loop at ss_cold read 72.2 and 63.7 degrees; threshold_filter at tt read 1.16 mV. The decision bench at ss_cold gave no figure: q did not rise 1 mV above the bisected trip point (-1.82 mV) after a decision 2 mV below it, so the smaller gates leave more than 1 mV of the previous decision at ss_cold. A likely cause, not checked, is the first stage's reset kick, which now lands on the open hold nodes in S3 and has to be taken out in track through gates of twice the resistance. The change, with that bench mended or explained and every row run again, is the next attempt at the row function.
+A scratch clone of 8185ff2 with the eight gates at 3 um by 0.5 um in the schematic and in the layout (layout redrawn and extracted with ``make layout extracted``) was run with ``signoff sim`` at single corners. The wake deck at ff_hot gave no wrong sample at either sign, with the trips between 3.8 mV short of and 2.7 mV past the threshold (2.9 to 7.0 mV past with the 6 um gates); tia_loop at ss_cold read 72.2 and 63.7 degrees; threshold_filter at tt read 1.16 mV. The decision bench at ss_cold gave no figure: q did not rise 1 mV above the bisected trip point (-1.82 mV) after a decision 2 mV below it, so the smaller gates leave more than 1 mV of the previous decision at ss_cold. A likely cause, not checked, is the first stage's reset kick, which now lands on the open hold nodes in S3 and has to be taken out in track through gates of twice the resistance. At tt and ff_hot the same bench read 1.07 and 1.16 ns, so the miss is at ss_cold alone, where the gates are weakest. The change, with that bench mended or explained and every row run again, is the next attempt at the row function.
