@@ -61,7 +61,7 @@ The whole-channel decks run with one ngspice thread each, at reltol 1e-3 and wit
 
 These come from the signoff run of signoff/frontend.toml at 001c1cf, with signoff/core.toml running beside it on two more jobs, so they are wall minutes with eight or more runs sharing the 8 cores, not CPU minutes; the spec check took 2267 s and the planted faults 291 s. At a482e00, with clk1 still on S2 and S3 and three more runs of make crossings beside it, the wake runs took 8.7 to 20.8 min and the offset runs 4.9 to 9.9 min. On a quiet core the wake deck at tt took 9.2 CPU minutes for 3.0 simulated microseconds, about 3.1 per microsecond, and `make channel` took 9 min 9 s of wall time (a run on the extracted core before the comparator's second stage was replaced; not rerun since).
 
-The `.ci/run` of commit ee75598 on a clean clone, with an empty HOME and a copy of shared/ beside it, ended SIGNOFF PASS for signoff/core.toml (524 s) and SIGNOFF OPEN for signoff/frontend.toml (2513 s, of which 2229 s in its rows and 283 s in its planted faults), with the same figures as the signoff run at 001c1cf, and took 42 min 6 s of wall time on 8 cores, within the 45 minutes aimed at and over the 30 that the specification aims at. The commits after it change README.md, one note in doc/notes and the name of one variable in tests/test_wake.py, whose tests were run again (53 passed). The earlier CI runs took 49 min 15 s (045691a, extracted core, clk1 on S2 and S3), 46 min 48 s (3ad22cc, schematic core) and 55 min 16 s (34b4970), and the first cut's 118 minutes. doc/notes (whole-channel CPU time) gives the runs behind these figures and the changes that were tried and not kept.
+The `.ci/run` of commit ee75598 on a clean clone, with an empty HOME and a copy of shared/ beside it, ended SIGNOFF PASS for signoff/core.toml (524 s) and SIGNOFF OPEN for signoff/frontend.toml (2513 s, of which 2229 s in its rows and 283 s in its planted faults), with the same figures as the signoff run at 001c1cf, and took 42 min 6 s of wall time on 8 cores, within the 45 minutes aimed at and over the 30 that the specification aims at. A second `.ci/run` in the same way on a clean clone of ed50912 (the commits after ee75598 change README.md, one note in doc/notes and the name of one variable in tests/test_wake.py) ended with the same verdicts, SIGNOFF PASS in 536 s and SIGNOFF OPEN in 2594 s, and took 43 min 27 s; the commit after it changes only this paragraph. The earlier CI runs took 49 min 15 s (045691a, extracted core, clk1 on S2 and S3), 46 min 48 s (3ad22cc, schematic core) and 55 min 16 s (34b4970), and the first cut's 118 minutes. doc/notes (whole-channel CPU time) gives the runs behind these figures and the changes that were tried and not kept.
 
 ## Ports
 
