@@ -22,12 +22,15 @@ set_output_delay -clock trk -max 8.0 [get_ports {dp[*] dn[*] cal byp ready}]
 set_output_delay -clock trk -min 0.0 [get_ports {dp[*] dn[*] cal byp ready}]
 
 # pd and bias_ok are asynchronous. Both assert the reset directly and its
-# release is retimed by the two-stage synchronizer on the gated clock.
+# release is retimed by the two-stage synchronizer on the gated clock. pd also
+# clears ready_q directly, which is set only in the release count, more than
+# thirty cycles after pd falls.
 set_false_path -from [get_ports {pd bias_ok}]
 
 # The flop that records a lost bias_ok is clocked by the fall of bias_ok and
-# cleared by pd, so it has no clock here and its data path is cut on purpose.
-# Its data is ready_q, which rises once per power-up and then holds until pd,
-# while bias_ok can only fall after ready for the loss to count.
-set_false_path -to [get_pins -of_objects [get_cells lost*] -filter "direction == input"]
+# cleared by pd, so it has no clock here and its paths are cut on purpose.
+# Its data is ready_q, which only pd clears and which has settled long before
+# bias_ok can fall after ready. Its output clears ready at once and holds the
+# search in reset, whose release the synchronizer retimes.
+set_false_path -to [get_pins lost*/D]
 set_false_path -from [get_cells lost*]

@@ -49,17 +49,19 @@ module wef_calctrl (
     logic       first_majority;
     logic       flip_majority;
 
-    // once ready, a low bias_ok no longer resets the search, since the LED is on by then
-    assign reset_n = ~pd & (bias_ok | ready_q);
+    // A low bias_ok resets the search from any power-up state. A loss after
+    // ready then holds the search in reset until the next power-down, so no
+    // second search starts with the LED on.
+    assign reset_n = ~pd & bias_ok & ~lost;
 
-    // a loss of bias after ready holds ready low until the next power-down
+    // ready_q is cleared by pd alone, so it is still steady when bias_ok falls
     always_ff @(negedge bias_ok or posedge pd)
         if (pd)
             lost <= 1'b0;
         else if (ready_q)
             lost <= 1'b1;
 
-    assign ready = ready_q & ~lost;
+    assign ready = ready_q & ~lost & bias_ok;
 
     // The gate is also held open by the reset itself, so the synchronizer and
     // every flop see clock edges while reset is asserted. Verilator starts with
@@ -102,7 +104,6 @@ module wef_calctrl (
             dp           <= CODE_FIRST;
             dn           <= CODE_FIRST;
             cal          <= 1'b1;
-            ready_q      <= 1'b0;
             byp          <= 1'b1;
             enable       <= 1'b1;
         end else begin
@@ -176,7 +177,6 @@ module wef_calctrl (
                     release_count <= release_count + 3'd1;
                     if (release_count == 3'(RELEASE_CYCLES - 1)) begin
                         release_count <= '0;
-                        ready_q       <= 1'b1;
                         state         <= DONE;
                     end
                 end
@@ -186,5 +186,11 @@ module wef_calctrl (
                 default: state <= SETTLE;
             endcase
         end
+
+    always_ff @(posedge gclk or posedge pd)
+        if (pd)
+            ready_q <= 1'b0;
+        else if (state == FINISH && release_count == 3'(RELEASE_CYCLES - 1))
+            ready_q <= 1'b1;
 
 endmodule

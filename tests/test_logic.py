@@ -20,17 +20,26 @@ def figure(log, name):
     return int(found[0])
 
 
-@pytest.fixture(scope="module")
-def log(tmp_path_factory):
+def simulate(folder, sources):
     iverilog = shutil.which("iverilog")
     vvp = shutil.which("vvp")
     if iverilog is None or vvp is None:
         pytest.fail("iverilog and vvp must be on PATH")
 
-    image = tmp_path_factory.mktemp("logic") / "tb_wef_calctrl.vvp"
-    subprocess.run([iverilog, "-g2012", "-o", str(image), *map(str, SOURCES)], check=True)
+    image = folder / "bench.vvp"
+    subprocess.run([iverilog, "-g2012", "-o", str(image), *map(str, sources)], check=True)
     run = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, timeout=120)
     return run.stdout + f"\nexit = {run.returncode}\n"
+
+
+@pytest.fixture(scope="module")
+def log(tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("logic"), SOURCES)
+
+
+@pytest.fixture(scope="module")
+def reset_log(tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("reset"), [ROOT / "tests" / "logic" / "tb_reset.sv", *SOURCES[1:]])
 
 
 def test_bench_completes(log):
@@ -53,3 +62,11 @@ def test_worst_noiseless_ready_edge(log):
     # the 70 ns bias start fits the 2 us of the wake time; noise adds four edges for each outvoted sample
     assert figure(log, "worst_ready_edge") == 105
     assert 0.07 + figure(log, "worst_ready_edge") * 0.016 <= 2.0
+
+
+def test_reset_from_unknown_state(reset_log):
+    assert re.search(r"^done$", reset_log, re.MULTILINE)
+    assert figure(reset_log, "reset_unknowns") == 0, "\n".join(
+        line for line in reset_log.splitlines() if line.startswith("FAIL")
+    )
+    assert figure(reset_log, "reset_failures") == 0

@@ -384,7 +384,8 @@ module tb_wef_calctrl;
         calibrate(81, '0, final_p, final_n);
         expect_codes(81, final_p, final_n);
 
-        // bias_ok lost for 140 ps after ready: ready falls and stays low, with no second search
+        // bias_ok lost for 140 ps after ready: ready falls and stays low, and the
+        // search is held in reset with no second search
         offset_half = 21;
         noise = '0;
         @(negedge clk);
@@ -399,8 +400,6 @@ module tb_wef_calctrl;
             @(negedge clk);
         if (ready !== 1'b1)
             fail("no ready before the bias loss");
-        final_p = dp;
-        final_n = dn;
         #2;
         bias_ok = 1'b0;
         #0.14;
@@ -408,17 +407,17 @@ module tb_wef_calctrl;
         held_low = 1'b1;
         repeat (100) begin
             @(negedge clk);
-            held_low &= (ready === 1'b0 && cal === 1'b0 && dp == final_p && dn == final_n);
+            held_low &= ({cal, ready, byp, dp, dn} === {1'b1, 1'b0, 1'b1, 6'd1, 6'd1});
         end
         bias_ok = 1'b0;
         repeat (3) @(negedge clk);
         bias_ok = 1'b1;
         repeat (3) begin
             @(negedge clk);
-            held_low &= (ready === 1'b0 && cal === 1'b0 && dp == final_p && dn == final_n);
+            held_low &= ({cal, ready, byp, dp, dn} === {1'b1, 1'b0, 1'b1, 6'd1, 6'd1});
         end
         if (!held_low)
-            fail("a lost bias_ok after ready did not hold ready low with the codes kept");
+            fail("a lost bias_ok after ready did not hold ready low and the search in reset");
         pd = 1'b1;
         released = 1'b0;
         #1;
