@@ -5,7 +5,7 @@ COSIM_FILES   := wef_calctrl_cosim.sv wef_calctrl.sv sg13g2_lgcp_1.sv
 COSIM_SOURCES := $(RTL_DIR)/wef_calctrl_cosim.sv $(RTL_DIR)/wef_calctrl.sv $(RTL_DIR)/sim/sg13g2_lgcp_1.sv
 COSIM_LIB     := $(COSIM_DIR)/wef_calctrl.so
 
-.PHONY: all cosim layout extracted layout-rules layout-image deps test channel crossings logic-flow clean
+.PHONY: all cosim layout extracted layout-rules layout-image deps test channel crossings logic logic-flow clean
 
 PDK_ROOT   ?= /opt/pdk
 LAYOUT_DIR := build/layout
@@ -69,7 +69,10 @@ channel: all
 clean:
 	rm -rf $(COSIM_DIR)
 
-# the logic through the stock OpenROAD flow, with its work folder under build/
+# the logic benches in Icarus and the logic through the stock OpenROAD flow, with their folders under build/
+logic:
+	SIGNOFF_DIR=$(CURDIR)/build/logic python3 -m measure.logic
+
 logic-flow:
 	SIGNOFF_DIR=$(CURDIR)/build/logic_flow python3 -m measure.logic_flow
 

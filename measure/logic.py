@@ -37,6 +37,8 @@ LEAST = {
         "disturbances": 24,
         "reached_last": 4,
         "residual_checks": 68,
+        "split_votes": 1,
+        "outvoted": 5,
         "edge_checks": 8500,
         "failures": None,
     },

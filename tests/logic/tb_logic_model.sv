@@ -43,6 +43,8 @@ module tb_logic_model;
     int disturbances = 0;
     int reached_last = 0;
     int residual_checks = 0;
+    int split_votes = 0;
+    int outvoted = 0;
     int seed = 20261226;
 
     // expected outputs, compared after every rise of trk
@@ -124,6 +126,7 @@ module tb_logic_model;
             ones += (dut.q === 1'b1);
         end
         direction = (ones >= 2);
+        split_votes += (ones == 1 || ones == 2);
         reference_step(direction, stopped);
 
         while (!stopped) begin
@@ -140,8 +143,10 @@ module tb_logic_model;
                     exp_cal = 1'b0;
                     stopped = 1'b1;
                     flipped = 1'b1;
-                end else
+                end else begin
+                    outvoted++;
                     reference_step(direction, stopped);
+                end
             end
         end
 
@@ -369,6 +374,8 @@ module tb_logic_model;
         $display("disturbances = %0d", disturbances);
         $display("reached_last = %0d", reached_last);
         $display("residual_checks = %0d", residual_checks);
+        $display("split_votes = %0d", split_votes);
+        $display("outvoted = %0d", outvoted);
         $display("edge_checks = %0d", edge_checks);
         $display("failures = %0d", failures);
         $display("done");
