@@ -66,7 +66,8 @@ module wef_calctrl (
     // The gate is also held open by the reset itself, so the synchronizer and
     // every flop see clock edges while reset is asserted. Verilator starts with
     // the reset already low and sees no edge, so it relies on those clocks.
-    assign gate = enable | ~sync_reset_n;
+    // A recorded loss closes the gate, since the search then stays in reset.
+    assign gate = (enable | ~sync_reset_n) & ~lost;
 
     sg13g2_lgcp_1 clock_gate (
         .GCLK(gclk),

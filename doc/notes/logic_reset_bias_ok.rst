@@ -10,6 +10,7 @@ The fix makes a low bias_ok reset the search in every state and moves the memory
 - The search is reset by pd, by a low bias_ok and by a recorded loss. A loss after ready therefore holds the search in reset until the next pd, and no second search starts.
 - ready_q is cleared by pd alone. It is steady when bias_ok falls, and the flop that records the loss has no race with the reset that the loss starts.
 - ready is the AND of ready_q, bias_ok and the absence of a recorded loss. It falls as soon as bias_ok falls, before the loss is recorded.
+- A recorded loss closes the clock gate, which the held reset would otherwise keep open, so the logic draws no clock power while it waits for pd.
 
 After a loss the outputs now hold their reset values (cal and byp high, both codes at 1, ready low) instead of keeping the codes. The flop that records the loss is cleared only by pd, so after a power-up with pd low it stays unknown, and ready can stay low until the first pd. The reset test therefore pulses pd before it releases the bias_ok cases, as the port table requires pd high at power-up.
 

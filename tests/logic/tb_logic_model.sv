@@ -282,6 +282,7 @@ module tb_logic_model;
     // a loss of bias after ready, either a short pulse or held, then pd
     task automatic lose_bias_after_ready(real lasting_ns);
         bit held_low;
+        int rises_before;
 
         after_ready = 1'b0;
         checking = 1'b0;
@@ -291,6 +292,7 @@ module tb_logic_model;
             fail("ready still high during the bias loss");
         bias_ok = 1'b1;
         held_low = 1'b1;
+        rises_before = gclk_rises;
         repeat (HELD_CYCLES) begin
             @(negedge dut.trk);
             held_low &= ({cal, ready, byp, dp, dn} === {1'b1, 1'b0, 1'b1, 6'd1, 6'd1});
@@ -298,6 +300,8 @@ module tb_logic_model;
         if (!held_low)
             fail($sformatf("a bias loss of %.2f ns after ready did not hold ready low and the search in reset",
                 lasting_ns));
+        if (gclk_rises != rises_before)
+            fail($sformatf("clock gate open after the bias loss, %0d gated edges", gclk_rises - rises_before));
     endtask
 
     real offset_mv;
