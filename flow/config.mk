@@ -16,6 +16,9 @@ export SETUP_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
 
+# no decap cells, whose gate leakage would outweigh the logic's own
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
 # the liberty fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100

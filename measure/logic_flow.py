@@ -2,7 +2,7 @@
 
 The flow's work folder lies in $SIGNOFF_DIR. Slack, antennas and power are
 read again from the routed database by flow/report.tcl, with the project SDC,
-the extracted parasitics and each Liberty corner loaded on its own.
+the extracted parasitics and one Liberty corner in each session.
 """
 
 import json
@@ -21,6 +21,11 @@ PLATFORM = "ihp-sg13g2"
 DESIGN = "wef_calctrl"
 CORES = 2
 SCENES = ("slow", "fast")
+LIBERTY = {
+    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+    "typ": "sg13g2_stdcell_typ_1p20V_25C.lib",
+}
 
 # the lost flop has no clock on purpose (flow/wef_calctrl.sdc), so these are
 # the only pins that check_setup may list
@@ -153,23 +158,24 @@ def main():
         WEF_RESULTS=str(results),
         WEF_REPORTS=str(reports),
         WEF_SDC_FILE=str(FLOW / "wef_calctrl.sdc"),
-        PLATFORM_DIR=str(Path(flow_home) / "platforms" / PLATFORM),
     )
-    run(["openroad", "-exit", "-no_init", str(FLOW / "report.tcl")], work / "report.log", env)
-
-    wrong = unexpected_warnings(parse_setup_warnings((reports / "wef_check_setup.rpt").read_text()))
-    if wrong:
-        raise SystemExit("constraints leave paths untimed:\n  " + "\n  ".join(wrong))
+    for corner, liberty in LIBERTY.items():
+        env.update(WEF_CORNER=corner, WEF_LIBERTY=str(Path(flow_home) / "platforms" / PLATFORM / "lib" / liberty))
+        run(["openroad", "-exit", "-no_init", str(FLOW / "report.tcl")], work / f"report_{corner}.log", env)
+        wrong = unexpected_warnings(parse_setup_warnings((reports / f"wef_check_setup_{corner}.rpt").read_text()))
+        if wrong:
+            raise SystemExit(f"constraints leave paths untimed at the {corner} corner:\n  " + "\n  ".join(wrong))
 
     slacks = {}
     for scene in SCENES:
         for delay in ("max", "min"):
             slacks[scene, delay] = parse_slack_table((reports / f"wef_slack_{scene}_{delay}.rpt").read_text())
     powers = {
-        name: parse_power_total((reports / f"wef_power_{name}.rpt").read_text())
-        for name in ("calibration", "ready", "ready_slow")
+        "calibration": parse_power_total((reports / "wef_power_calibration_typ.rpt").read_text()),
+        "ready": parse_power_total((reports / "wef_power_ready_typ.rpt").read_text()),
+        "ready_slow": parse_power_total((reports / "wef_power_ready_slow.rpt").read_text()),
     }
-    antennas = parse_antennas((work / "report.log").read_text())
+    antennas = max(parse_antennas((work / f"report_{corner}.log").read_text()) for corner in LIBERTY)
     drc_errors = route_drc_errors(json.loads((logs / "5_2_route.json").read_text()))
 
     for (scene, delay), groups in sorted(slacks.items()):
