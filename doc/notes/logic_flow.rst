@@ -32,7 +32,7 @@ The flop that records a lost bias_ok is clocked by the fall of bias_ok and clear
 Results
 -------
 
-From `signoff sim signoff/frontend.toml logic_flow --corner tt` at COMMIT, routed layout with the flow's extracted parasitics. Each corner is timed in its own OpenROAD session.
+From `signoff sim signoff/frontend.toml logic_flow --corner tt` at 4bcd798, routed layout with the flow's extracted parasitics. Each corner is timed in its own OpenROAD session.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,7 @@ Power comes from Liberty at the typical corner (1.20 V, 25 C) with the routed pa
 
 The fill holds no decap cells. The platform's default fill places decap_4 and decap_8, whose gate leakage (327 nW at the typical corner in the first run) was six times that of the logic. Power is read with one Liberty corner loaded, since with the slow, fast and typical corners in one session OpenROAD reported 175 nW of typical leakage for a block whose cells sum to 381 nW.
 
-The flow took 107 s of wall time and 132 s of CPU time (user and system of every child process) with NUM_CORES of 2, while other benches ran on the same 8 cores (load average about 5). The three report sessions add about 5 s.
+The flow took 107 s of wall time and 131 s of CPU time (user and system of every child process) with NUM_CORES of 2, while other benches ran on the same 8 cores (load average about 6), and the whole bench took 110 s of wall time.
 
 Waveform lost after global routing
 ----------------------------------
