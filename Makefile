@@ -5,7 +5,7 @@ COSIM_FILES   := wef_calctrl_cosim.sv wef_calctrl.sv sg13g2_lgcp_1.sv
 COSIM_SOURCES := $(RTL_DIR)/wef_calctrl_cosim.sv $(RTL_DIR)/wef_calctrl.sv $(RTL_DIR)/sim/sg13g2_lgcp_1.sv
 COSIM_LIB     := $(COSIM_DIR)/wef_calctrl.so
 
-.PHONY: all cosim layout extracted layout-rules layout-image deps test channel crossings logic logic-flow clean
+.PHONY: all cosim layout extracted layout-rules layout-image deps test channel crossings clean
 
 PDK_ROOT   ?= /opt/pdk
 LAYOUT_DIR := build/layout
@@ -68,6 +68,8 @@ channel: all
 
 clean:
 	rm -rf $(COSIM_DIR)
+
+.PHONY: logic logic-flow
 
 # the logic benches in Icarus and the logic through the stock OpenROAD flow, with their folders under build/
 logic:
