@@ -15,3 +15,5 @@ The fix makes a low bias_ok reset the search in every state and moves the memory
 After a loss the outputs now hold their reset values (cal and byp high, both codes at 1, ready low) instead of keeping the codes. The flop that records the loss is cleared only by pd, so after a power-up with pd low it stays unknown, and ready can stay low until the first pd. The reset test therefore pulses pd before it releases the bias_ok cases, as the port table requires pd high at power-up.
 
 With the fix the reset test reports no unknown output in any of the six cases, and the RTL testbench's case of a 140 ps loss after ready checks that ready and the search stay at their reset values for 100 cycles until pd.
+
+The change moves nothing before a loss. The wake bench at tt on the extracted core, with the logic of e2e1709 co-simulated (`signoff sim signoff/frontend.toml wake --corner tt --at istray=2e-7`, and with -2e-7, at ff3d08c), calibrated to codes 22 and 1 and to 1 and 20, with ready at 1.085 us and 1.053 us, no wrong sample of 129 and 0.656 mW of active power at either sign. Each run took about 16 minutes of wall time beside other benches. The whole channel was not run after a loss of bias, so the analog blocks with cal and byp high after a loss have not been simulated.
