@@ -5,7 +5,7 @@ COSIM_FILES   := wef_calctrl_cosim.sv wef_calctrl.sv sg13g2_lgcp_1.sv
 COSIM_SOURCES := $(RTL_DIR)/wef_calctrl_cosim.sv $(RTL_DIR)/wef_calctrl.sv $(RTL_DIR)/sim/sg13g2_lgcp_1.sv
 COSIM_LIB     := $(COSIM_DIR)/wef_calctrl.so
 
-.PHONY: all cosim layout extracted layout-rules layout-image deps test channel crossings clean
+.PHONY: all cosim layout extracted layout-rules layout-image deps test channel crossings clean model model-records
 
 PDK_ROOT   ?= /opt/pdk
 LAYOUT_DIR := build/layout
@@ -72,3 +72,19 @@ clean:
 # each block's shortest bench at the corners between the sign-off ones, outside CI
 crossings: all
 	python3 crossings/run.py
+
+# the model bench at one corner; its run folder keeps the model's parameter file
+MODEL_CORNER ?= tt
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model: all
+	signoff sim signoff/frontend.toml model --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER)
+
+# edge-position error over encoder periods and calibrations under noise, from each corner's own
+# model bench run, which is made first where its parameter file is missing
+model-records: all
+	for corner in $(MODEL_CORNERS); do \
+		test -f build/model/$$corner/spec/model/$$corner/model_params.txt || \
+		signoff sim signoff/frontend.toml model --corner $$corner --out build/model/$$corner || exit 1; \
+	done
+	python3 -m measure.model_records build/model doc/model_records.csv

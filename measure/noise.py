@@ -256,6 +256,32 @@ def write_decks(folder, header, netlist):
     return tia, comparator
 
 
+def decision_noise(folder, tia_log, comparator_log, temp_c):
+    """Noise powers of one decision and the readings behind them, from the two decks' runs."""
+    found = read_figures(tia_log, ["tia_bw", "hold_bw", "rf_low"] + [f"cap_{node}" for node in HOLD_NODES])
+    ktc = ktc_variance(temp_c, [found[f"cap_{node}"] for node in HOLD_NODES])
+
+    # rhigh must add its thermal noise, or the tia part reads low
+    freqs, density = read_spectrum(folder / "rf_noise.txt")
+    rf_thermal = math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) * found["rf_low"])
+    rf_ratio = density[-1] / rf_thermal
+    if not 0.5 < rf_ratio < 2:
+        raise ValueError(f"rhigh gives {rf_ratio:.3g} of its thermal noise in .noise")
+
+    tia_top = min(found["tia_bw"], found["hold_bw"])
+    freqs, density = read_spectrum(folder / "tia_noise.txt")
+    tia = band_variance(freqs, density, LOW_HZ, tia_top)
+    # the noise-gain peak past the closed-loop bandwidth still reaches the hold capacitors,
+    # so the band up to the hold bandwidth is printed beside the figure
+    tia_to_hold_bw = band_variance(freqs, density, LOW_HZ, found["hold_bw"])
+
+    tail_ua = read_figures(comparator_log, ["tail_ua"])["tail_ua"]
+    freqs, density = read_spectrum(folder / "comparator_noise.txt")
+    comparator = band_variance(freqs, density, LOW_HZ, 1 / (2 * INTEGRATION_S))
+    return {"ktc": ktc, "comparator": comparator, "tia": tia, "tia_to_hold_bw": tia_to_hold_bw,
+            "rf_ratio": rf_ratio, "tail_ua": tail_ua, **found}
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -271,42 +297,19 @@ def main():
     try:
         with ThreadPoolExecutor(max_workers=trim.WORKERS) as pool:
             logs = list(pool.map(trim.simulate, [tia_deck, comparator_deck] + trip_decks))
-        tia_log, comparator_log = logs[:2]
-
-        found = read_figures(tia_log, ["tia_bw", "hold_bw", "rf_low"] + [f"cap_{node}" for node in HOLD_NODES])
-        ktc = ktc_variance(temp_c, [found[f"cap_{node}"] for node in HOLD_NODES])
-
-        # rhigh must add its thermal noise, or the tia part reads low
-        freqs, density = read_spectrum(folder / "rf_noise.txt")
-        rf_thermal = math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) * found["rf_low"])
-        rf_ratio = density[-1] / rf_thermal
-
-        tia_top = min(found["tia_bw"], found["hold_bw"])
-        freqs, density = read_spectrum(folder / "tia_noise.txt")
-        tia = band_variance(freqs, density, LOW_HZ, tia_top)
-        # the noise-gain peak past the closed-loop bandwidth still reaches the hold capacitors,
-        # so the band up to the hold bandwidth is printed beside the figure
-        tia_to_hold_bw = band_variance(freqs, density, LOW_HZ, found["hold_bw"])
-
-        tail_ua = read_figures(comparator_log, ["tail_ua"])["tail_ua"]
-        freqs, density = read_spectrum(folder / "comparator_noise.txt")
-        comparator = band_variance(freqs, density, LOW_HZ, 1 / (2 * INTEGRATION_S))
-
+        found = decision_noise(folder, logs[0], logs[1], temp_c)
         trips = {pair: 1e3 * trim.trip_from_log(text, vdd) for pair, text in zip(STEP_PAIRS, logs[2:])}
-        figures = noise_figures(ktc, comparator, tia, smallest_step(trips))
+        figures = noise_figures(found["ktc"], found["comparator"], found["tia"], smallest_step(trips))
     except (RuntimeError, ValueError) as failure:
         print(f"noise: {failure}", file=sys.stderr)
-        return 1
-    if not 0.5 < rf_ratio < 2:
-        print(f"noise: rhigh gives {rf_ratio:.3g} of its thermal noise in .noise", file=sys.stderr)
         return 1
 
     print(f"hold_cap_ff = {1e15 * min(found[f'cap_{node}'] for node in HOLD_NODES):.2f}")
     print(f"tia_bw_mhz = {found['tia_bw'] / 1e6:.2f}")
     print(f"hold_bw_mhz = {found['hold_bw'] / 1e6:.2f}")
-    print(f"tail_ua = {tail_ua:.2f}")
-    print(f"rhigh_noise_ratio = {rf_ratio:.3f}")
-    print(f"tia_to_hold_bw_mv = {1e3 * math.sqrt(tia_to_hold_bw):.4f}")
+    print(f"tail_ua = {found['tail_ua']:.2f}")
+    print(f"rhigh_noise_ratio = {found['rf_ratio']:.3f}")
+    print(f"tia_to_hold_bw_mv = {1e3 * math.sqrt(found['tia_to_hold_bw']):.4f}")
     for (dp, dn), trip in trips.items():
         print(f"trip_{dp}_{dn}_mv = {trip:.4f}")
     for name, value in figures.items():

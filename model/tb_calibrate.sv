@@ -28,14 +28,23 @@ module tb_calibrate;
     int  calibrations = 1;
     int  timeouts = 0;
     real released;
+    real spread = 0.0;
+    real offset = 0.0;
+    int  spread_seed = 1;
 
     initial begin
         #0.5;
         if (!dut.loaded)
             $fatal(1, "tb_calibrate: no +model_params file");
         void'($value$plusargs("calibrations=%d", calibrations));
+        void'($value$plusargs("spread=%f", spread));
+        void'($value$plusargs("spread_seed=%d", spread_seed));
+        offset = dut.comparator.offset_v;
 
+        // each calibration may take its own comparator offset, uniform within the spread
         for (int run = 1; run <= calibrations; run++) begin
+            if (spread > 0.0)
+                dut.set_offset(offset + spread * ($dist_uniform(spread_seed, -1000000, 1000000) / 1.0e6));
             pd = 1'b1;
             bias_ok = 1'b0;
             #(POWER_DOWN_NS);
@@ -49,8 +58,8 @@ module tb_calibrate;
             join_any
             disable fork;
             if (ready === 1'b1)
-                $display("calibration %0d dp %0d dn %0d residual_mv %.4f ready_ns %.1f",
-                    run, dp, dn, 1e3 * dut.residual(), $realtime - released);
+                $display("calibration %0d dp %0d dn %0d residual_mv %.4f ready_ns %.1f offset_mv %.4f",
+                    run, dp, dn, 1e3 * dut.residual(), $realtime - released, 1e3 * dut.comparator.offset_v);
             else begin
                 timeouts++;
                 $display("calibration %0d timeout dp %0d dn %0d", run, dp, dn);

@@ -6,7 +6,9 @@ module tb_encoder;
     localparam real LIT_A = 1.0e-6;
     localparam real SWING_A = 2.0e-6;
     localparam real THRESHOLD_V = 0.1;
-    localparam real PERIOD_NS = 2000.0;
+    // 500 kHz detuned by 0.5%, so that the crossings walk through every phase of the 16 ns
+    // comparator cycle instead of meeting it at one phase in every period
+    localparam real PERIOD_NS = 2000.0 + 16.0 * 0.6180339887;
     localparam real PI = 3.14159265358979;
 
     logic       clk = 1'b0;
