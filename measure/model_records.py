@@ -90,6 +90,18 @@ def calibration_statistics(noisy, noiseless, limit_mv=RESIDUAL_LIMIT_MV):
     }
 
 
+def early_estimate(step_v, noise_v):
+    """Share of calibrations that stop one step early, as the noise budget counts them.
+
+    A decision one whole step short of the flip errs with Q(step / noise), and a candidate
+    flip stands on three of five such decisions.
+    """
+    if not step_v > 0 or not noise_v > 0:
+        raise ValueError(f"step {step_v:g} V and noise {noise_v:g} V must both be positive")
+    wrong = 0.5 * math.erfc(step_v / noise_v / math.sqrt(2))
+    return sum(math.comb(5, k) * wrong ** k * (1 - wrong) ** (5 - k) for k in range(3, 6))
+
+
 def commit():
     try:
         text = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
@@ -112,9 +124,15 @@ def record_corner(corner, parameters, folder):
     folder.mkdir(parents=True, exist_ok=True)
     encoder = model.compile_model(folder, "encoder")
     calibrate = model.compile_model(folder, "calibrate")
+    values, trip_p, trip_n = model.read_parameters(parameters)
     rows = []
     for stray in model.STRAYS:
         seed = 1 if stray > 0 else 2
+        x = values["tia_gain_ohm"] * stray + values["tia_offset_v"]
+        bank_p = x > trip_p[model.CODE_FIRST]
+        table = trip_p if bank_p else trip_n
+        flip = model.stop_code(table, x, bank_p)
+        step = abs(table[flip] - table[flip - 1])
         text = model.run_model(encoder, parameters, f"+istray={stray:g}", "+noise", f"+seed={seed}", f"+periods={PERIODS}")
         (folder / f"encoder_{stray:g}.log").write_text(text)
         codes = re.search(r"(?m)^calibration dp (\d+) dn (\d+) residual_mv (\S+)$", text)
@@ -131,20 +149,22 @@ def record_corner(corner, parameters, folder):
         (folder / f"calibrations_{stray:g}.log").write_text(noisy_text)
         figures = calibration_statistics(model.parse_calibrations(noisy_text), noiseless)
         rows.append({"record": "calibrations", "corner": corner, "stray_na": round(stray * 1e9), "count": figures["calibrations"],
+                     "step_mv": 1e3 * step, "estimate_early": early_estimate(step, values["noise_rms_v"]),
                      **{key: figures[key] for key in ("over_noisy", "over_noiseless", "early", "late",
                                                        "worst_noisy_mv", "worst_noiseless_mv")}})
     return rows
 
 
 COLUMNS = ["record", "corner", "stray_na", "count", "dp", "dn", "mean_ns", "sigma_ns", "min_ns", "max_ns", "missed", "extra",
-           "over_noisy", "over_noiseless", "early", "late", "worst_noisy_mv", "worst_noiseless_mv", "noise_mv", "commit"]
+           "over_noisy", "over_noiseless", "early", "late", "worst_noisy_mv", "worst_noiseless_mv", "step_mv", "noise_mv",
+           "estimate_early", "commit"]
 
 
 def format_row(row):
     def text(value):
         if value is None:
             return ""
-        return f"{value:.4f}" if isinstance(value, float) else str(value)
+        return f"{value:.4g}" if isinstance(value, float) else str(value)
     return ",".join(text(row.get(name)) for name in COLUMNS)
 
 
@@ -153,6 +173,8 @@ def main(arguments=None):
     parser.add_argument("runs", help="folder of the model bench's runs, one subfolder a corner")
     parser.add_argument("out", help="CSV file to write")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--source", default="signoff sim signoff/frontend.toml model --corner CORNER",
+                        help="where the parameter files came from, for the file's first line")
     options = parser.parse_args(arguments)
     revision = commit()
     rows, failures = [], []
@@ -171,7 +193,7 @@ def main(arguments=None):
                 rows += [{**row, "noise_mv": noise_mv, "commit": revision} for row in job.result()]
             except (RuntimeError, ValueError, subprocess.TimeoutExpired) as failure:
                 failures.append(f"{corner}: {failure}")
-    lines = [f"# make model-records at {revision}; parameters from signoff sim signoff/frontend.toml model --corner CORNER",
+    lines = [f"# python3 -m measure.model_records at {revision}; parameters from {options.source}",
              *(f"# failed: {failure}" for failure in failures), ",".join(COLUMNS), *map(format_row, rows)]
     Path(options.out).write_text("\n".join(lines) + "\n")
     for failure in failures:
