@@ -87,4 +87,6 @@ model-records: all
 		test -f build/model/$$corner/spec/model/$$corner/model_params.txt || \
 		signoff sim signoff/frontend.toml model --corner $$corner --out build/model/$$corner || exit 1; \
 	done
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q --root-user-action=ignore matplotlib
 	python3 -m measure.model_records build/model doc/model_records.csv
+	python3 -m measure.plot_model_edges build/model doc/model_edges.png

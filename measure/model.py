@@ -30,8 +30,8 @@ STRAYS = (2e-7, -2e-7)
 DARK_A = 0.1e-6
 CODE_FIRST, CODE_LAST = 1, 62
 
-# first guess of the move of one count, before two trips of the bank are known
-STEP_GUESS_V = 0.85e-3
+# first guess of the move of one count, before two trips of a bank are known
+STEP_GUESS_V = 1.0e-3
 MAX_TRIPS = 8
 
 # clk1 to q of the decision bench, which this bench does not rerun; it moves edges, not codes
@@ -151,7 +151,7 @@ def stop_code(trips, x, bank_p):
     return CODE_LAST
 
 
-def next_probe(measured, x, sign):
+def next_probe(measured, x, sign, step_guess=STEP_GUESS_V):
     """The code to measure next, or None once the flip lies between two measured neighbours.
 
     measured maps codes to trips of the moving bank; the flip is the first code from 2 on
@@ -173,7 +173,7 @@ def next_probe(measured, x, sign):
         slope = (measured[high] - measured[low]) / (high - low)
     else:
         codes = sorted(measured)
-        slope = (measured[codes[-1]] - measured[codes[-2]]) / (codes[-1] - codes[-2]) if len(codes) > 1 else sign * STEP_GUESS_V
+        slope = (measured[codes[-1]] - measured[codes[-2]]) / (codes[-1] - codes[-2]) if len(codes) > 1 else sign * step_guess
     if sign * slope <= 0:
         raise ValueError("the measured trips move the wrong way")
     estimate = low + (x - measured[low]) / slope
@@ -341,12 +341,12 @@ def environment():
         raise RuntimeError(f"{missing} is not set") from None
 
 
-def search_bank(folder, header, netlist, vdd, x, base):
+def search_bank(folder, header, netlist, vdd, x, base, step_guess=STEP_GUESS_V):
     """Measured trips of the bank that a calibration at input x moves, around its flip."""
     bank_p = x > base
     sign = 1 if bank_p else -1
     measured = {CODE_FIRST: base}
-    while (code := next_probe(measured, x, sign)) is not None:
+    while (code := next_probe(measured, x, sign, step_guess)) is not None:
         if len(measured) > MAX_TRIPS:
             raise ValueError(f"no flip found in {MAX_TRIPS} trips")
         pair = (code, CODE_FIRST) if bank_p else (CODE_FIRST, code)
@@ -360,10 +360,14 @@ def block_runs(folder, header, netlist, vdd, temp_c):
     tia = tia_parameters(trim.simulate(tia_deck(folder, header, netlist)))
     base = trim.trip_from_log(trim.simulate(trim.write_deck(folder, CODE_FIRST, CODE_FIRST, header, netlist)), vdd)
     banks = {"p": {CODE_FIRST: base}, "n": {CODE_FIRST: base}}
+    step_guess = STEP_GUESS_V
     for stray in STRAYS:
         x = tia["tia_gain_ohm"] * stray + tia["tia_offset_v"]
-        bank_p, measured = search_bank(folder, header, netlist, vdd, x, base)
+        bank_p, measured = search_bank(folder, header, netlist, vdd, x, base, step_guess)
         banks["p" if bank_p else "n"].update(measured)
+        # the banks mirror each other, so the mean step of the first search starts the second
+        far = max(measured)
+        step_guess = abs(measured[far] - base) / (far - CODE_FIRST)
     tia_noise, comparator_noise = noise.write_decks(folder, header, netlist)
     found = noise.decision_noise(folder, trim.simulate(tia_noise), trim.simulate(comparator_noise), temp_c)
     rms = math.sqrt(found["ktc"] + found["comparator"] + found["tia"])
