@@ -84,9 +84,7 @@ whole channel from the pd-high operating point to ready, stray light {stray:g} A
 .include {header}
 .include {netlist}
 .include {stdcells}
-.include {logic}
-.include {top}
-.include {drivers}
+{includes}
 .param tclk=4n trel=20n
 
 vmacro vdd 0 {{vdd}}
@@ -308,18 +306,37 @@ def tia_parameters(text):
             "tia_bandwidth_hz": found["bw"], "ac_gain_ohm": 1e3 * found["z_low_kohm"]}
 
 
+def channel_files(wake_text, netlist_text):
+    """The files that the wake bench includes, less those whose subcircuits the netlist already defines."""
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist_text)}
+    files = []
+    for name in re.findall(r"(?im)^\s*\.include\s+(\S+)", wake_text):
+        path = (ROOT / "benches" / name).resolve()
+        if not path.is_file():
+            raise ValueError(f"the wake bench includes {name}, which is missing")
+        own = {found.lower() for found in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", path.read_text())}
+        if not own & defined:
+            files.append(path)
+    if not files:
+        raise ValueError("the wake bench includes nothing beside the netlist's cells")
+    return files
+
+
 def calibration_deck(folder, header, netlist, stray, vdd):
+    """The whole channel as the wake bench has it, with $ROOT resolved in each included file."""
     folder = Path(folder)
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    logic = folder / "wef_logic.spice"
-    logic.write_text((ROOT / "spice" / "wef_logic.spice").read_text().replace("$ROOT", str(ROOT)))
+    includes = []
+    for path in channel_files((ROOT / "benches" / "wake.sp").read_text(), Path(netlist).read_text()):
+        copy = folder / f"channel_{path.name}"
+        copy.write_text(path.read_text().replace("$ROOT", str(ROOT)))
+        includes.append(f".include {copy}")
     name = "pos" if stray > 0 else "neg"
     (folder / name).mkdir(exist_ok=True)
     path = folder / name / "calibration.sp"
     path.write_text(CALIBRATION_DECK.format(
-        header=header, netlist=netlist, stdcells=stdcells, logic=logic, top=ROOT / "spice" / "wef_top.spice",
-        drivers=ROOT / "benches" / "drivers.spice", stray=stray, current_p=DARK_A + stray, current_n=DARK_A,
-        vectors=" ".join(CALIBRATION_VECTORS), half=vdd / 2))
+        header=header, netlist=netlist, stdcells=stdcells, includes="\n".join(includes), stray=stray,
+        current_p=DARK_A + stray, current_n=DARK_A, vectors=" ".join(CALIBRATION_VECTORS), half=vdd / 2))
     return path
 
 

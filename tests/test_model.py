@@ -204,3 +204,13 @@ def test_spice_codes_read_at_ready(tmp_path):
     (tmp_path / "calibration.dat").write_text("\n".join(rows).replace(f"{vdd:.9g}", "0") + "\n")
     with pytest.raises(MeasureError):
         model.spice_codes(tmp_path, vdd)
+
+
+def test_channel_files_are_the_wake_bench_includes_beside_the_cells():
+    wake = (model.ROOT / "benches" / "wake.sp").read_text()
+    netlist = "\n".join(f".subckt {cell} vdd vss\n.ends" for cell in ("wef_bias", "wef_tia", "WEF_CORE", "wef_clockgen"))
+    names = [path.name for path in model.channel_files(wake, netlist)]
+    assert {"wef_logic.spice", "wef_top.spice", "drivers.spice"} <= set(names)
+    assert not {"wef_bias.spice", "wef_tia.spice", "wef_core.spice", "wef_clockgen.spice"} & set(names)
+    with pytest.raises(ValueError):
+        model.channel_files(wake + ".include ../spice/wef_absent.spice\n", netlist)
