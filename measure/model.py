@@ -1,12 +1,4 @@
-"""The real-number model of the channel against the transistors at one corner.
-
-Block runs give the model its parameters: the TIA's transimpedance, output
-offset and bandwidth, the trip point of each bank's codes around the flip of
-a dark calibration, and the noise of one decision. The model then calibrates
-without noise at both signs of stray light, and the whole channel on
-transistors does the same from pd release to ready. code_error is the largest
-difference of any final code.
-"""
+"""The real-number model against the transistors: final trim codes of a noiseless dark calibration at one corner."""
 
 import math
 import os

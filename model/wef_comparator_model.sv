@@ -61,7 +61,7 @@ module wef_comparator_model (
         code_valid = (^code !== 1'bx) && code >= CODE_FIRST && code <= CODE_LAST;
     endfunction
 
-    // each bank moves the trip on its own; both tables hold the code (1, 1)
+    // each bank moves the trip on its own, and both tables hold codes 1 and 1
     function automatic real trip(input logic [5:0] code_p, input logic [5:0] code_n);
         trip = trip_p[code_p] + trip_n[code_n] - trip_p[CODE_FIRST] + offset_v;
     endfunction
