@@ -46,7 +46,8 @@ def edge_statistics(edges, periods):
     """Mean, spread and extremes of the edge error of each direction, the first period left out.
 
     The first period starts from the dark calibration, so the TIA is still settling on the
-    lit signal. A period with no edge of a direction is missed, one with more has extra edges.
+    lit signal. A period with no edge of a direction is missed. Where noise makes Q chatter,
+    the edge nearest the ideal crossing is the period's edge and the others are extra.
     """
     if periods < 2:
         raise ValueError("an edge record needs two periods at least")
@@ -57,7 +58,7 @@ def edge_statistics(edges, periods):
             found = by_period.get(period, [])
             missed += not found
             extra += max(len(found) - 1, 0)
-            errors += found[:1]
+            errors += [min(found, key=abs)] if found else []
         if len(errors) < 2:
             raise ValueError(f"fewer than two {direction} edges")
         mean = sum(errors) / len(errors)

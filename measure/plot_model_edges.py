@@ -14,7 +14,7 @@ from measure import model_records  # noqa: E402
 
 def errors_of(log):
     edges = model_records.parse_edges(Path(log).read_text())
-    return {direction: [error for period, found in by_period.items() if period > 0 for error in found[:1]]
+    return {direction: [min(found, key=abs) for period, found in by_period.items() if period > 0 and found]
             for direction, by_period in edges.items()}
 
 

@@ -9,8 +9,8 @@ edge rise 1 26.0
 edge fall 1 24.0
 edge rise 2 30.0
 edge fall 2 28.0
+edge rise 3 -950.0
 edge rise 3 28.0
-edge rise 3 29.0
 rises 5
 falls 3
 done
@@ -19,7 +19,7 @@ done
 
 def test_edges_parsed_by_direction_and_period():
     edges = model_records.parse_edges(LOG)
-    assert edges["rise"][3] == [28.0, 29.0]
+    assert edges["rise"][3] == [-950.0, 28.0]
     assert edges["fall"][2] == [28.0]
 
 
