@@ -109,7 +109,7 @@ The command bench ``model_tia`` runs the TIA deck alone and prints gain_kohm, of
 Agreement with the transistors
 ------------------------------
 
-The figures below come from ``signoff sim signoff/frontend.toml model --corner CORNER`` in a scratch copy of c0e889d whose trip decks force the codes through the macro's per-bit drivers, with the core extracted and the other blocks as schematics. The model's codes are the model's, and the transistors' codes come from the whole channel on transistors.
+The figures below come from ``signoff sim signoff/frontend.toml model --corner CORNER`` in a scratch merge of cacf2f7 with e4401c6, whose trip decks force the codes through the macro's per-bit drivers and whose noise bench integrates the TIA's noise through the hold response. The core is extracted and the other blocks are schematics. The model's codes are the model's, and the transistors' codes come from the whole channel on transistors.
 
 .. list-table::
    :header-rows: 1
@@ -132,12 +132,12 @@ The figures below come from ``signoff sim signoff/frontend.toml model --corner C
    * - ss_cold
      - +200 nA
      - 37, 1
-     - 36, 1
+     - 35, 1
      - 2
    * - ss_cold
      - -200 nA
      - 1, 33
-     - 1, 35
+     - 1, 33
      - 2
    * - ff_hot
      - +200 nA
@@ -150,7 +150,7 @@ The figures below come from ``signoff sim signoff/frontend.toml model --corner C
      - 1, 11
      - 0
 
-model_agreement is met at tt and ff_hot and missed at ss_cold, where the comparator's trip during the search lies 1.2 to 2.1 mV away from the trip decks' (doc/notes, model codes two off at ss_cold). The trip decks of this configuration force the codes with tie cells, and with them the bench reads 7 codes at tt (doc/notes, model codes seven off).
+model_agreement is met at tt and ff_hot and missed at ss_cold, where the comparator's trip during the search lies 1 to 2 mV away from the trip decks' (doc/notes, model codes two off at ss_cold). A scratch copy of c0e889d with per-bit drivers of one size in the trip decks gave the same codes at tt and ff_hot, and 2 codes at ss_cold the other way round (dp 36 against 37, dn 35 against 33). The trip decks of this branch alone force the codes with tie cells, and with them the bench reads 7 codes at tt (doc/notes, model codes seven off).
 
 .. list-table::
    :header-rows: 1
@@ -165,22 +165,22 @@ model_agreement is met at tt and ff_hot and missed at ss_cold, where the compara
      - 99.6 kOhm
      - 11.3 MHz
      - 0.7 uV
-     - 0.46 mV
+     - 0.74 mV
      - -1.25 mV
    * - ss_cold
      - 145.0 kOhm
      - 7.04 MHz
      - 1.4 uV
-     - 0.35 mV
+     - 0.57 mV
      - -1.69 mV
    * - ff_hot
      - 59.2 kOhm
      - 20.6 MHz
      - 3.8 uV
-     - 0.63 mV
+     - 0.93 mV
      - -1.21 mV
 
-The output offset is systematic alone, since the model bench draws no mismatch. The bandwidths are also the project row tia_bandwidth, from ``signoff sim signoff/frontend.toml model_tia`` at 73d8570 at each corner, schematic TIA with the extracted core as load.
+The output offset is systematic alone, since the model bench draws no mismatch. The bandwidths are also the project row tia_bandwidth, from ``signoff sim signoff/frontend.toml model_tia`` at 73d8570 at each corner, schematic TIA with the extracted core as load. The noise is the noise bench's estimate as that merge computes it, and it is 0.46, 0.35 and 0.63 mV with the TIA's noise integrated up to its closed-loop bandwidth alone.
 
 Each run of the model bench took two ngspice processes, one for the two whole-channel calibrations and one for the block runs in turn. The times were taken while other simulations shared the 8 cores.
 
@@ -192,26 +192,26 @@ Each run of the model bench took two ngspice processes, one for the two whole-ch
      - CPU time
      - Trip decks
    * - tt
-     - 10.4 min
-     - 20.7 min
-     - 7
+     - 10.9 min
+     - 21.3 min
+     - 6
    * - ss_cold
-     - 13.3 min
-     - 21.8 min
-     - 7
+     - 13.2 min
+     - 19.7 min
+     - 6
    * - ff_hot
-     - 9.0 min
-     - 15.2 min
-     - 7
+     - 9.5 min
+     - 15.7 min
+     - 6
 
-Two thirds of the CPU time is in the two whole-channel calibrations (5 to 6 CPU minutes each) and the trip decks (about 70 s each). Since these runs, the second bank's search starts from the first bank's mean step, which saves one trip deck when replayed on the trips measured at tt. model_tia takes about 30 s.
+At tt about 11 of the 21 CPU minutes are in the two whole-channel calibrations and about 7 in the trip decks (about 70 s each). model_tia takes about 30 s.
 
 Records
 -------
 
-``make model-records`` runs the model bench at each corner where its parameter file is missing, then two records at each corner and stray sign, with the decision noise on. The results are in doc/model_records.csv, whose first line names the command, the commit and where the parameters came from. The run at 73d8570 took its parameters from the model bench runs above.
+``make model-records`` runs the model bench at each corner where its parameter file is missing, then two records at each corner and stray sign, with the decision noise on. The results are in doc/model_records.csv, whose first line names the command, the commit and where the parameters came from. The run at 4bec086 took its parameters from the model bench runs above.
 
-The encoder record calibrates once and then runs 2,000 periods of a full-scale sine with the threshold at +100 mV on the rising half and -100 mV on the falling half, as the wake bench does. The period is 2009.9 ns (497.5 kHz), detuned from 500 kHz so that the threshold crossings walk through every phase of the 16 ns comparator cycle. Each edge of Q is timed against the moment at which the transimpedance times the input difference crosses the threshold, and the first period, in which the TIA still settles from the dark, is left out.
+The encoder record calibrates once and then runs 2,000 periods of a full-scale sine with the threshold at +100 mV on the rising half and -100 mV on the falling half, as the wake bench does. The period is 2009.9 ns (497.5 kHz), detuned from 500 kHz so that the threshold crossings walk through every phase of the 16 ns comparator cycle. Each edge of Q is timed against the moment at which the transimpedance times the input difference crosses the threshold. The first period, in which the TIA still settles from the dark, is left out, and where noise makes Q chatter the edge nearest the ideal crossing stands for its period and the others count as extra.
 
 .. image:: model_edges.png
    :width: 100%
@@ -223,24 +223,24 @@ The encoder record calibrates once and then runs 2,000 periods of a full-scale s
      - Mean delay, rise and fall over both signs
      - Spread, rms
      - Range
-     - Missed or extra edges
+     - Extra edges in 2 x 1,999 periods
    * - tt
-     - 26.8 to 28.9 ns
-     - 4.7 ns
-     - 17.0 to 39.0 ns
+     - 26.7 to 29.0 ns
+     - 4.8 ns
+     - 15.4 to 40.1 ns
      - none
    * - ss_cold
-     - 35.8 to 37.2 ns
-     - 4.6 ns
-     - 26.7 to 45.9 ns
+     - 35.8 to 37.1 ns
+     - 4.7 ns
+     - 26.6 to 46.5 ns
      - none
    * - ff_hot
-     - 18.5 to 24.2 ns
-     - 5.6 ns
-     - 1.6 to 43.1 ns
-     - none
+     - 18.6 to 24.3 ns
+     - 6.5 to 6.7 ns
+     - -0.3 to 45.5 ns
+     - 4 rising and 4 falling at +200 nA, 7 and 7 at -200 nA
 
-The delay is the TIA's lag, the wait for the next sample (0 to 16 ns), the 4 ns from the sample to clk1 and the decision time. At ff_hot the transimpedance of 59 kOhm takes the full-scale swing only to ±118 mV, so the sine crosses ±100 mV near its peak at 0.20 mV/ns, and the residual offset and the noise move the edges further there. The residual of the calibration that starts each record differs between the stray signs, which splits the mean of rising and falling edges.
+No period missed an edge. The delay is the TIA's lag, the wait for the next sample (0 to 16 ns), the 4 ns from the sample to clk1 and the decision time. At ff_hot the transimpedance of 59 kOhm takes the full-scale swing only to ±118 mV, so the sine crosses ±100 mV near its peak at 0.20 mV/ns, and the residual offset and the noise move the edges further there and make Q chatter. The residual of the calibration that starts each record differs between the stray signs, which splits the mean of rising and falling edges.
 
 The calibration record runs 1,000 calibrations with noise at each corner and stray sign, each with a comparator offset drawn uniformly within ±1 mV so that the input falls anywhere within a step, and the same 1,000 without noise.
 
@@ -257,54 +257,54 @@ The calibration record runs 1,000 calibrations with noise at each corner and str
      - Step at the flip, noise
    * - tt
      - +200 nA
-     - 37
+     - 106
      - 0
-     - 71
-     - 164
-     - 2.10 mV
-     - 1.06 mV, 0.46 mV
+     - 88
+     - 262
+     - 2.56 mV
+     - 1.06 mV, 0.74 mV
    * - tt
      - -200 nA
-     - 25
+     - 86
      - 0
-     - 66
-     - 172
-     - 2.19 mV
-     - 1.06 mV, 0.46 mV
+     - 120
+     - 291
+     - 3.16 mV
+     - 1.06 mV, 0.74 mV
    * - ss_cold
      - +200 nA
-     - 9
+     - 33
      - 0
-     - 65
-     - 168
-     - 1.77 mV
-     - 0.92 mV, 0.35 mV
+     - 107
+     - 264
+     - 2.49 mV
+     - 0.92 mV, 0.57 mV
    * - ss_cold
      - -200 nA
-     - 8
+     - 45
      - 0
-     - 46
-     - 167
-     - 1.65 mV
-     - 0.92 mV, 0.35 mV
-   * - ff_hot
-     - +200 nA
-     - 92
-     - 0
-     - 70
-     - 244
-     - 2.87 mV
-     - 1.14 mV, 0.63 mV
-   * - ff_hot
-     - -200 nA
      - 81
+     - 263
+     - 2.16 mV
+     - 0.92 mV, 0.57 mV
+   * - ff_hot
+     - +200 nA
+     - 162
      - 0
-     - 82
-     - 260
-     - 2.58 mV
-     - 1.14 mV, 0.63 mV
+     - 109
+     - 302
+     - 3.13 mV
+     - 1.14 mV, 0.93 mV
+   * - ff_hot
+     - -200 nA
+     - 141
+     - 0
+     - 121
+     - 331
+     - 2.86 mV
+     - 1.14 mV, 0.93 mV
 
-The noise budget counts an early stop from a decision one whole step short of the flip, wrong with Q(step/noise), confirmed by three of five. At these steps and noises that gives 1 in 84,000 calibrations at tt, 1 in 1.1 million at ss_cold and 1 in 2,600 at ff_hot (the estimate_early column). The model stops early far more often, because the code before the flip usually lies less than a step short of the input. Most residuals past 1.5 mV come from late stops, which the estimate leaves out: at the flip code a single decision that noise turns moves the search on to the next code, since only decisions against the search's direction are voted, and the residual then grows by one step.
+The noise budget counts an early stop from a decision one whole step short of the flip, wrong with Q(step/noise), confirmed by three of five. At these steps and noises that gives 1 in 260 calibrations at tt, 1 in 790 at ss_cold and 1 in 91 at ff_hot (the estimate_early column), against 1 in 8,000 with the noise at half a step. The model stops early far more often, because the code before the flip usually lies less than a step short of the input. Most residuals past 1.5 mV come from late stops, which the estimate leaves out: at the flip code a single decision that noise turns moves the search on to the next code, since only decisions against the search's direction are voted, and the residual then grows by one step.
 
 What the model leaves out
 -------------------------
