@@ -26,7 +26,7 @@ CODE_FIRST, CODE_LAST = 1, 62
 STEP_GUESS_V = 1.0e-3
 MAX_TRIPS = 8
 
-# clk1 to q of the decision bench, which this bench does not rerun; it moves edges, not codes
+# clk1 to q near the decision bench's figure, which this bench does not rerun since it moves edges and not codes
 DECISION_NS = 1.1
 
 PARAMETERS = ("tia_gain_ohm", "tia_bandwidth_hz", "tia_offset_v", "noise_rms_v", "decision_ns")
@@ -168,7 +168,7 @@ def next_probe(measured, x, sign, step_guess=STEP_GUESS_V):
         raise ValueError("the measured trips move the wrong way")
     estimate = low + (x - measured[low]) / slope
     probe = math.ceil(estimate - 1e-9)
-    # the flip code and the one before it are both measured, so a probe past the estimate comes second
+    # an estimate on a code already measured tries the code below it, kept inside the bracket
     if probe in measured:
         probe -= 1
     top = high - 1 if high is not None else CODE_LAST
