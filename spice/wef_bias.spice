@@ -35,8 +35,11 @@ xok_sink1 okn vdd ok2 vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98
 xok_sink2 ok2 vdd ok3 vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xok_sink3 ok3 vdd vss vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xok_pd okn pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* okb falls only once both the reference and the replica loop carry current
 xok_i1p okb okn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xok_i1n okb okn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xok_i1pf okb fo_okn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xok_i1n okb okn ok_mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xok_i1nf ok_mid fo_okn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xok_i2p bias_ok okb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xok_i2n bias_ok okb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -62,6 +65,22 @@ xfo_b4 fo_g fo_g fo_s vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u 
 xfo_pd fo_g pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xfo_swc fo_sc pd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xfo_out icmp fo_p fo_sc vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* replica loop start-up
+* the loop also rests with no current, and at ss_cold it left that state only after microseconds;
+* a copy of icmp against a 0.4 uA sink tells that the loop runs, and until then xfo_kick pulls fo_p low
+xfo_oksw fo_ok1 pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfo_okm fo_okn fo_p fo_ok1 vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice xfo_out, over the sink at ff_hot where icmp is least
+xfo_sink1 fo_okn vdd fo_ok2 vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfo_sink2 fo_ok2 vdd fo_ok3 vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfo_sink3 fo_ok3 vdd vss vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfo_okpd fo_okn pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* nor of fo_okn and pd, so the kick is off in power-down
+xfo_deadp1 fo_dead1 pd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfo_deadp2 fo_dead fo_okn fo_dead1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfo_deadn1 fo_dead pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfo_deadn2 fo_dead fo_okn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfo_kick fo_p fo_dead vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * estimated wire loads
 cw_pbias pbias vss 5f
