@@ -5,6 +5,7 @@ decision time of the comparator core at 1 mV past its own trip point
 .include ../spice/wef_bank.spice
 .include ../spice/wef_core.spice
 .include ../spice/wef_clockgen.spice
+.include ../spice/wef_codedrive.spice
 
 .param vdd=1.2
 .param vid_pre=0 vid_fin=0
@@ -38,14 +39,16 @@ rthn th vthn 10k
 cthp vthp 0 10p
 cthn vthn 0 10p
 
-* codes 1 and 1, cal low
+* codes 1 and 1 through the macro's own bit drivers, cal low
 xhi one vdd 0 sg13g2_tiehi
 xlo zero vdd 0 sg13g2_tielo
+xcodes vdd 0 one zero zero zero zero zero one zero zero zero zero zero
++ dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 wef_codedrive
 * bias, running
 xbias vdd 0 zero ibias vocm bias_ok icmp wef_bias
 
 xcore vdd 0 tiap tian vthp vthn trk trkb zero zero clk1 clks icmp
-+ one zero zero zero zero zero one zero zero zero zero zero q qb wef_core
++ dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 q qb wef_core
 
 * macro output loads: each pin with 5 fF, and q into the logic's input buffer
 cq q 0 5f

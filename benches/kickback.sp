@@ -6,6 +6,7 @@ kickback of the comparator core at the tia output and at the hold nodes at the e
 .include ../spice/wef_bank.spice
 .include ../spice/wef_core.spice
 .include ../spice/wef_clockgen.spice
+.include ../spice/wef_codedrive.spice
 
 .param vdd=1.2
 .param vcm={0.58*vdd}
@@ -40,8 +41,11 @@ ipd_ap iinp_a 0 0.1u
 ipd_an iinn_a 0 0.1u
 cpd_ap iinp_a 0 2p
 cpd_an iinn_a 0 2p
+* codes 1 and 1 through each core's own bit drivers
+xcodes_a vdd 0 one zero zero zero zero zero one zero zero zero zero zero
++ dp0_a dp1_a dp2_a dp3_a dp4_a dp5_a dn0_a dn1_a dn2_a dn3_a dn4_a dn5_a wef_codedrive
 xcore_a vdd 0 tiap_a tian_a vthp vthn trk trkb zero pd clk1 clks icmp_a
-+ one zero zero zero zero zero one zero zero zero zero zero q_a qb_a wef_core
++ dp0_a dp1_a dp2_a dp3_a dp4_a dp5_a dn0_a dn1_a dn2_a dn3_a dn4_a dn5_a q_a qb_a wef_core
 xload_qa q_load_a q_a vdd 0 sg13g2_inv_1
 xload_qba qb_load_a qb_a vdd 0 sg13g2_inv_1
 
@@ -52,8 +56,10 @@ ipd_ip iinp_i 0 0.1u
 ipd_in iinn_i 0 0.1u
 cpd_ip iinp_i 0 2p
 cpd_in iinn_i 0 2p
+xcodes_i vdd 0 one zero zero zero zero zero one zero zero zero zero zero
++ dp0_i dp1_i dp2_i dp3_i dp4_i dp5_i dn0_i dn1_i dn2_i dn3_i dn4_i dn5_i wef_codedrive
 xcore_i vdd 0 tiap_i tian_i vthp vthn trk trkb zero pd zero zero icmp_i
-+ one zero zero zero zero zero one zero zero zero zero zero q_i qb_i wef_core
++ dp0_i dp1_i dp2_i dp3_i dp4_i dp5_i dn0_i dn1_i dn2_i dn3_i dn4_i dn5_i q_i qb_i wef_core
 xload_qi q_load_i q_i vdd 0 sg13g2_inv_1
 xload_qbi qb_load_i qb_i vdd 0 sg13g2_inv_1
 

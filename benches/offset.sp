@@ -6,6 +6,7 @@ offset: whole channel, trip points with the trim at its reset codes and after a 
 .include ../spice/wef_bank.spice
 .include ../spice/wef_core.spice
 .include ../spice/wef_clockgen.spice
+.include ../spice/wef_codedrive.spice
 .include ../spice/wef_logic.spice
 .include ../spice/wef_top.spice
 .include drivers.spice

@@ -6,6 +6,7 @@ powerdown: supply current of the macro with pd high and clk running
 .include ../spice/wef_bank.spice
 .include ../spice/wef_core.spice
 .include ../spice/wef_clockgen.spice
+.include ../spice/wef_codedrive.spice
 .include ../spice/wef_logic.spice
 .include ../spice/wef_top.spice
 .include drivers.spice

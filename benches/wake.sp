@@ -6,6 +6,7 @@ wake: whole channel from the pd-high operating point, or from a supply ramp with
 .include ../spice/wef_bank.spice
 .include ../spice/wef_core.spice
 .include ../spice/wef_clockgen.spice
+.include ../spice/wef_codedrive.spice
 .include ../spice/wef_logic.spice
 .include ../spice/wef_top.spice
 .include drivers.spice

@@ -10,8 +10,12 @@ kT/C. Three parts add as powers:
 - the comparator's input-referred noise during integration, from .noise of the
   first stage held at the start of its integration and integrated over an
   equivalent noise bandwidth of 1/(2 T_int).
-- the TIA's differential output noise, integrated up to the lower of the hold
-  bandwidth and the closed-loop TIA bandwidth.
+- the TIA's differential output noise as the hold capacitors see it: its
+  density weighed by the track-and-hold's transfer from the TIA output to the
+  hold nodes, integrated to the top of the sweep, well past the hold bandwidth.
+  The noise-gain peak of the photodiode capacitance against the feedback
+  capacitance lies past the TIA's closed-loop bandwidth and reaches the hold
+  capacitors up to their own bandwidth.
 """
 
 import math
@@ -31,7 +35,6 @@ INTEGRATION_S = 0.3e-9
 # noise below 1 kHz is a drift of the offset over many decisions, not noise of one
 LOW_HZ = 1e3
 
-STEP_PAIRS = ((1, 1), (2, 1), (1, 2))
 HOLD_NODES = ("inp", "inn", "refp", "refn")
 
 TIA_DECK = """\
@@ -76,6 +79,8 @@ set wr_singlescale
 set wr_vecnames
 ac dec 40 1k 10g
 
+let hold_gain = mag((v(xhold.inp) - v(xhold.inn)) / (v(out_p) - v(out_n)))
+wrdata hold_gain.txt hold_gain
 let tia_z = mag(v(out_p) - v(out_n))
 let tia_rel = tia_z / tia_z[0]
 meas ac tia_bw when tia_rel=0.7071 fall=last
@@ -185,6 +190,48 @@ def band_variance(freqs, density, low, high):
     return sum(0.5 * (p0 + p1) * (f1 - f0) for (f0, p0), (f1, p1) in zip(points, points[1:]))
 
 
+def held_variance(freqs, density, gain_freqs, gain, low):
+    """Integral from low to the top of the sweep of density^2 weighed by gain^2, in V^2.
+
+    The transfer is taken at the spectrum's frequencies, with gain^2 linear in
+    log frequency between its own points, and it must cover the whole spectrum.
+    """
+    if len(gain_freqs) != len(gain) or len(gain_freqs) < 2:
+        raise ValueError("a transfer needs frequencies and gains in pairs, two at least")
+    if any(b <= a for a, b in zip(gain_freqs, gain_freqs[1:])) or gain_freqs[0] <= 0:
+        raise ValueError("transfer frequencies must be positive and rise")
+    if any(not math.isfinite(g) or g < 0 for g in gain):
+        raise ValueError("transfer gain is negative or not finite")
+    if len(freqs) != len(density) or len(freqs) < 2:
+        raise ValueError("a spectrum needs frequencies and densities in pairs, two at least")
+    if freqs[0] < gain_freqs[0] * (1 - 1e-9) or freqs[-1] > gain_freqs[-1] * (1 + 1e-9):
+        raise ValueError(f"transfer {gain_freqs[0]:g} to {gain_freqs[-1]:g} Hz does not cover "
+                         f"the spectrum {freqs[0]:g} to {freqs[-1]:g} Hz")
+    logs = [math.log10(f) for f in gain_freqs]
+    power_gain = [g * g for g in gain]
+
+    def gain_at(f):
+        x = math.log10(f)
+        for i in range(1, len(logs)):
+            if x <= logs[i]:
+                share = max(0.0, (x - logs[i - 1]) / (logs[i] - logs[i - 1]))
+                return math.sqrt(power_gain[i - 1] + share * (power_gain[i] - power_gain[i - 1]))
+        return gain[-1]
+
+    weighed = [d * gain_at(f) for f, d in zip(freqs, density)]
+    return band_variance(freqs, weighed, low, freqs[-1])
+
+
+def read_columns(path, name):
+    """Frequencies and values of a two-column wrdata file whose header names the value."""
+    path = Path(path)
+    if path.is_file():
+        words = path.read_text().split(None, 2)
+        if len(words) < 2 or words[1] != name:
+            raise ValueError(f"{path} does not hold {name}")
+    return read_spectrum(path)
+
+
 def noise_figures(ktc_v2, comparator_v2, tia_v2, step_min_mv):
     """Total rms noise in mV, its parts, and its ratio to the smallest step."""
     parts = {"ktc_mv": ktc_v2, "comparator_mv": comparator_v2, "tia_mv": tia_v2}
@@ -200,13 +247,8 @@ def noise_figures(ktc_v2, comparator_v2, tia_v2, step_min_mv):
 
 
 def smallest_step(trips):
-    """Smallest first-carry step of either bank, signed toward correction."""
-    try:
-        base = trips[(1, 1)]
-        steps = (trips[(2, 1)] - base, base - trips[(1, 2)])
-    except KeyError as missing:
-        raise ValueError(f"no trip point for codes {missing}") from None
-    return min(steps)
+    """Smallest step over the trim bench's carries of either bank, signed toward correction."""
+    return min(trim.carry_steps(trips).values())
 
 
 def read_figures(text, names):
@@ -267,7 +309,8 @@ def main():
         print(f"noise: {missing} is not set", file=sys.stderr)
         return 2
     tia_deck, comparator_deck = write_decks(folder, header, netlist)
-    trip_decks = [trim.write_deck(folder, dp, dn, header, netlist) for dp, dn in STEP_PAIRS]
+    step_pairs = trim.code_pairs()
+    trip_decks = [trim.write_deck(folder, dp, dn, header, netlist) for dp, dn in step_pairs]
     try:
         with ThreadPoolExecutor(max_workers=trim.WORKERS) as pool:
             logs = list(pool.map(trim.simulate, [tia_deck, comparator_deck] + trip_decks))
@@ -281,18 +324,19 @@ def main():
         rf_thermal = math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) * found["rf_low"])
         rf_ratio = density[-1] / rf_thermal
 
-        tia_top = min(found["tia_bw"], found["hold_bw"])
         freqs, density = read_spectrum(folder / "tia_noise.txt")
-        tia = band_variance(freqs, density, LOW_HZ, tia_top)
-        # the noise-gain peak past the closed-loop bandwidth still reaches the hold capacitors,
-        # so the band up to the hold bandwidth is printed beside the figure
-        tia_to_hold_bw = band_variance(freqs, density, LOW_HZ, found["hold_bw"])
+        gain_freqs, gain = read_columns(folder / "hold_gain.txt", "hold_gain")
+        if freqs[-1] < 10 * found["hold_bw"]:
+            raise ValueError(f"the noise sweep ends at {freqs[-1]:g} Hz, short of ten hold bandwidths")
+        tia = held_variance(freqs, density, gain_freqs, gain, LOW_HZ)
+        # the former band, up to the closed-loop bandwidth alone, for comparison
+        tia_to_tia_bw = band_variance(freqs, density, LOW_HZ, min(found["tia_bw"], found["hold_bw"]))
 
         tail_ua = read_figures(comparator_log, ["tail_ua"])["tail_ua"]
         freqs, density = read_spectrum(folder / "comparator_noise.txt")
         comparator = band_variance(freqs, density, LOW_HZ, 1 / (2 * INTEGRATION_S))
 
-        trips = {pair: 1e3 * trim.trip_from_log(text, vdd) for pair, text in zip(STEP_PAIRS, logs[2:])}
+        trips = {pair: 1e3 * trim.trip_from_log(text, vdd) for pair, text in zip(step_pairs, logs[2:])}
         figures = noise_figures(ktc, comparator, tia, smallest_step(trips))
     except (RuntimeError, ValueError) as failure:
         print(f"noise: {failure}", file=sys.stderr)
@@ -306,16 +350,16 @@ def main():
     print(f"hold_bw_mhz = {found['hold_bw'] / 1e6:.2f}")
     print(f"tail_ua = {tail_ua:.2f}")
     print(f"rhigh_noise_ratio = {rf_ratio:.3f}")
-    print(f"tia_to_hold_bw_mv = {1e3 * math.sqrt(tia_to_hold_bw):.4f}")
-    for (dp, dn), trip in trips.items():
-        print(f"trip_{dp}_{dn}_mv = {trip:.4f}")
+    print(f"tia_to_tia_bw_mv = {1e3 * math.sqrt(tia_to_tia_bw):.4f}")
+    for (side, low, high), step in trim.carry_steps(trips).items():
+        print(f"step_{side}_{low}_{high}_mv = {step:.4f}")
     for name, value in figures.items():
         if name != "noise_to_step" or figures["step_min_mv"] > 0:
             print(f"{name} = {value:.4f}")
 
     # a negative ratio would pass a lone max, so a step the wrong way gives no ratio
     if figures["step_min_mv"] <= 0:
-        print(f"noise: the first carry moves the trip {figures['step_min_mv']:.4f} mV, the wrong way", file=sys.stderr)
+        print(f"noise: a carry moves the trip {figures['step_min_mv']:.4f} mV, the wrong way", file=sys.stderr)
         return 1
     return 0
 

@@ -18,7 +18,7 @@ from pathlib import Path
 
 FIRST_CODE = 1
 LAST_CODE = 62
-CARRY_STEPS = ((1, 2), (31, 32), (61, 62))
+CARRY_STEPS = ((1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (61, 62))
 WINDOW_MV = 90.0
 HALVINGS = 12
 WORKERS = 2
@@ -58,18 +58,27 @@ def trip_from_ramp(inputs, decisions):
     return 0.5 * (inputs[i - 1] + inputs[i])
 
 
+def carry_steps(trips):
+    """Signed step of each carry of each bank, keyed by bank side and codes."""
+    steps = {}
+    try:
+        for low, high in CARRY_STEPS:
+            steps[("p", low, high)] = trips[(high, FIRST_CODE)] - trips[(low, FIRST_CODE)]
+            steps[("n", low, high)] = trips[(FIRST_CODE, low)] - trips[(FIRST_CODE, high)]
+    except KeyError as missing:
+        raise ValueError(f"no trip point for codes {missing}") from None
+    return steps
+
+
 def trim_figures(trips):
-    """Signed reach, mean step and largest step, in the unit of trips."""
+    """Signed reach, mean step, largest and smallest step, in the unit of trips."""
     try:
         base = trips[(FIRST_CODE, FIRST_CODE)]
         range_pos = trips[(LAST_CODE, FIRST_CODE)] - base
         range_neg = base - trips[(FIRST_CODE, LAST_CODE)]
-        steps = []
-        for low, high in CARRY_STEPS:
-            steps.append(trips[(high, FIRST_CODE)] - trips[(low, FIRST_CODE)])
-            steps.append(trips[(FIRST_CODE, low)] - trips[(FIRST_CODE, high)])
     except KeyError as missing:
         raise ValueError(f"no trip point for codes {missing}") from None
+    steps = carry_steps(trips).values()
     counts = 2 * (LAST_CODE - FIRST_CODE)
     return {
         "range_pos_mv": range_pos,
@@ -85,6 +94,7 @@ trip point of the core at codes {dp} and {dn}
 .include {header}
 .include {netlist}
 .include {stdcells}
+.include {drivers}
 .param vcm={{0.58*vdd}}
 .csparam vdd_cs={{vdd}}
 .csparam vcm_cs={{vcm}}
@@ -107,15 +117,14 @@ vth th 0 {{vcm}}
 rthp th vthp 10k
 rthn th vthn 10k
 
-* forced codes, each bank from its own tie cells as each code bit has its own driver in the macro
+* forced codes through the macro's own bit drivers
 xlow zero vdd 0 sg13g2_tielo
-xhigh_p one_p vdd 0 sg13g2_tiehi
-xlow_p zero_p vdd 0 sg13g2_tielo
-xhigh_n one_n vdd 0 sg13g2_tiehi
-xlow_n zero_n vdd 0 sg13g2_tielo
+xhigh one vdd 0 sg13g2_tiehi
+xcodes vdd 0 {dp_nets} {dn_nets}
++ dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 wef_codedrive
 xbias vdd 0 zero ibias vocm bias_ok icmp wef_bias
 xcore vdd 0 tiap tian vthp vthn trk trkb zero zero clk1 clks icmp
-+ {dp_nets} {dn_nets} q qb wef_core
++ dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 q qb wef_core
 cq q 0 5f
 cqb qb 0 5f
 xload_q q_logic q vdd 0 sg13g2_buf_1
@@ -172,14 +181,18 @@ def deck_body():
     return BISECT.format(halvings=HALVINGS, run=indent(RUN, 2))
 
 
+# the bit drivers are no listed cell, so the decks include them as wef_logic has them
+DRIVERS = Path(__file__).resolve().parent.parent / "spice" / "wef_codedrive.spice"
+
+
 def write_deck(folder, dp, dn, header, netlist):
-    def nets(code, side):
-        return " ".join(f"one_{side}" if bit else f"zero_{side}" for bit in code_bits(code))
+    def nets(code):
+        return " ".join("one" if bit else "zero" for bit in code_bits(code))
 
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     text = BENCH.format(
-        dp=dp, dn=dn, header=header, netlist=netlist, stdcells=stdcells,
-        dp_nets=nets(dp, "p"), dn_nets=nets(dn, "n"),
+        dp=dp, dn=dn, header=header, netlist=netlist, stdcells=stdcells, drivers=DRIVERS,
+        dp_nets=nets(dp), dn_nets=nets(dn),
         start_low=f"{-WINDOW_MV * 1e-3:.6g}", start_high=f"{WINDOW_MV * 1e-3:.6g}",
         declare=DECLARE, body=deck_body())
     path = Path(folder) / f"trip_{dp}_{dn}.sp"
@@ -249,6 +262,8 @@ def main():
         return 1
     for (dp, dn), trip in trips.items():
         print(f"trip_{dp}_{dn}_mv = {trip:.4f}")
+    for (side, low, high), step in carry_steps(trips).items():
+        print(f"step_{side}_{low}_{high}_mv = {step:.4f}")
     for name, value in trim_figures(trips).items():
         print(f"{name} = {value:.4f}")
     return 0

@@ -26,38 +26,16 @@ adac [cal_d ready_d byp_d dp0_d dp1_d dp2_d dp3_d dp4_d dp5_d dn0_d dn1_d dn2_d 
 + [cal_l ready_l byp_l dp0_l dp1_l dp2_l dp3_l dp4_l dp5_l dn0_l dn1_l dn2_l dn3_l dn4_l dn5_l] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p)
 
-* output drivers
+* output drivers, the code bits through the banks' own drivers
 xout_cal cal cal_l vdd vss sg13g2_buf_1 ; gate of the cal switch only
 xout_byp byp byp_l vdd vss sg13g2_buf_1 ; two rf bypass gates
 xout_ready ready ready_l vdd vss sg13g2_buf_2 ; macro output pin
-xout_dp0 dp0 dp0_l vdd vss sg13g2_buf_2 ; bank source and drain, up to 32 units a bit
-xout_dp1 dp1 dp1_l vdd vss sg13g2_buf_2
-xout_dp2 dp2 dp2_l vdd vss sg13g2_buf_2
-xout_dp3 dp3 dp3_l vdd vss sg13g2_buf_2
-xout_dp4 dp4 dp4_l vdd vss sg13g2_buf_2
-xout_dp5 dp5 dp5_l vdd vss sg13g2_buf_2
-xout_dn0 dn0 dn0_l vdd vss sg13g2_buf_2
-xout_dn1 dn1 dn1_l vdd vss sg13g2_buf_2
-xout_dn2 dn2 dn2_l vdd vss sg13g2_buf_2
-xout_dn3 dn3 dn3_l vdd vss sg13g2_buf_2
-xout_dn4 dn4 dn4_l vdd vss sg13g2_buf_2
-xout_dn5 dn5 dn5_l vdd vss sg13g2_buf_2
+xcodes vdd vss dp0_l dp1_l dp2_l dp3_l dp4_l dp5_l dn0_l dn1_l dn2_l dn3_l dn4_l dn5_l
++ dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 wef_codedrive
 
 * estimated wire loads
 cw_cal cal vss 5f
 cw_ready ready vss 5f
 cw_byp byp vss 10f
-cw_dp0 dp0 vss 5f
-cw_dp1 dp1 vss 5f
-cw_dp2 dp2 vss 5f
-cw_dp3 dp3 vss 5f
-cw_dp4 dp4 vss 5f
-cw_dp5 dp5 vss 5f
-cw_dn0 dn0 vss 5f
-cw_dn1 dn1 vss 5f
-cw_dn2 dn2 vss 5f
-cw_dn3 dn3 vss 5f
-cw_dn4 dn4 vss 5f
-cw_dn5 dn5 vss 5f
 
 .ends wef_logic

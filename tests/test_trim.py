@@ -85,3 +85,27 @@ def test_garbled_or_missing_log_raises():
         trim.parse_log("decision 0.1 1.2\n")
     with pytest.raises(ValueError):
         trim.trip_from_log("decision 0.1 1.2\ndecision 0.2 1.2\n", 1.2)
+
+
+def test_backwards_carry_gives_a_negative_smallest_step():
+    # bit 5 alone weighs less than bits 0 to 4 together, so 31 to 32 moves the trip back 0.4 mV
+    trips = linear_trips(1.0, 1.0)
+    for dp in (32, 61, 62):
+        trips[(dp, 1)] -= 1.4
+    figures = trim.trim_figures(trips)
+    assert figures["step_min_mv"] == pytest.approx(-0.4)
+    assert trim.carry_steps(trips)[("p", 31, 32)] == pytest.approx(-0.4)
+    assert figures["step_max_mv"] == pytest.approx(1.0)
+    # the same on the other bank, where a backwards carry raises the trip
+    trips = linear_trips(1.0, 1.0)
+    for dn in (16, 31, 32, 61, 62):
+        trips[(1, dn)] += 1.3
+    assert trim.carry_steps(trips)[("n", 15, 16)] == pytest.approx(-0.3)
+    assert trim.trim_figures(trips)["step_min_mv"] == pytest.approx(-0.3)
+
+
+def test_every_carry_has_its_codes():
+    pairs = set(trim.code_pairs())
+    assert len(pairs) == 23
+    for low, high in trim.CARRY_STEPS:
+        assert {(low, 1), (high, 1), (1, low), (1, high)} <= pairs
