@@ -35,6 +35,9 @@ INTEGRATION_S = 0.3e-9
 # noise below 1 kHz is a drift of the offset over many decisions, not noise of one
 LOW_HZ = 1e3
 
+# the first carry is the smallest step of either bank, since the step grows as a higher code
+# leaves the latch node lighter; the trim bench checks every carry
+STEP_PAIRS = ((1, 1), (2, 1), (1, 2))
 HOLD_NODES = ("inp", "inn", "refp", "refn")
 
 TIA_DECK = """\
@@ -247,8 +250,13 @@ def noise_figures(ktc_v2, comparator_v2, tia_v2, step_min_mv):
 
 
 def smallest_step(trips):
-    """Smallest step over the trim bench's carries of either bank, signed toward correction."""
-    return min(trim.carry_steps(trips).values())
+    """Smallest first-carry step of either bank, signed toward correction."""
+    try:
+        base = trips[(1, 1)]
+        steps = (trips[(2, 1)] - base, base - trips[(1, 2)])
+    except KeyError as missing:
+        raise ValueError(f"no trip point for codes {missing}") from None
+    return min(steps)
 
 
 def read_figures(text, names):
@@ -309,8 +317,7 @@ def main():
         print(f"noise: {missing} is not set", file=sys.stderr)
         return 2
     tia_deck, comparator_deck = write_decks(folder, header, netlist)
-    step_pairs = trim.code_pairs()
-    trip_decks = [trim.write_deck(folder, dp, dn, header, netlist) for dp, dn in step_pairs]
+    trip_decks = [trim.write_deck(folder, dp, dn, header, netlist) for dp, dn in STEP_PAIRS]
     try:
         with ThreadPoolExecutor(max_workers=trim.WORKERS) as pool:
             logs = list(pool.map(trim.simulate, [tia_deck, comparator_deck] + trip_decks))
@@ -336,7 +343,7 @@ def main():
         freqs, density = read_spectrum(folder / "comparator_noise.txt")
         comparator = band_variance(freqs, density, LOW_HZ, 1 / (2 * INTEGRATION_S))
 
-        trips = {pair: 1e3 * trim.trip_from_log(text, vdd) for pair, text in zip(step_pairs, logs[2:])}
+        trips = {pair: 1e3 * trim.trip_from_log(text, vdd) for pair, text in zip(STEP_PAIRS, logs[2:])}
         figures = noise_figures(ktc, comparator, tia, smallest_step(trips))
     except (RuntimeError, ValueError) as failure:
         print(f"noise: {failure}", file=sys.stderr)
@@ -351,15 +358,15 @@ def main():
     print(f"tail_ua = {tail_ua:.2f}")
     print(f"rhigh_noise_ratio = {rf_ratio:.3f}")
     print(f"tia_to_tia_bw_mv = {1e3 * math.sqrt(tia_to_tia_bw):.4f}")
-    for (side, low, high), step in trim.carry_steps(trips).items():
-        print(f"step_{side}_{low}_{high}_mv = {step:.4f}")
+    for (dp, dn), trip in trips.items():
+        print(f"trip_{dp}_{dn}_mv = {trip:.4f}")
     for name, value in figures.items():
         if name != "noise_to_step" or figures["step_min_mv"] > 0:
             print(f"{name} = {value:.4f}")
 
     # a negative ratio would pass a lone max, so a step the wrong way gives no ratio
     if figures["step_min_mv"] <= 0:
-        print(f"noise: a carry moves the trip {figures['step_min_mv']:.4f} mV, the wrong way", file=sys.stderr)
+        print(f"noise: the first carry moves the trip {figures['step_min_mv']:.4f} mV, the wrong way", file=sys.stderr)
         return 1
     return 0
 

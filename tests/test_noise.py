@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from measure import noise, trim
+from measure import noise
 
 
 def test_ktc_of_four_300_ff_nodes():
@@ -59,23 +59,13 @@ def test_figures_add_as_powers():
         noise.noise_figures(1e-8, -1e-8, 1e-8, 0.6)
 
 
-def carry_trips(step_p, step_n):
-    trips = {}
-    for dp, dn in trim.code_pairs():
-        trips[(dp, dn)] = step_p * (dp - 1) - step_n * (dn - 1)
-    return trips
-
-
 def test_smallest_step_in_either_order():
-    assert noise.smallest_step(carry_trips(0.6, 0.9)) == pytest.approx(0.6)
-    assert noise.smallest_step(carry_trips(0.9, 0.6)) == pytest.approx(0.6)
-    # one carry of one bank that moves the trip the wrong way gives a negative step
-    trips = carry_trips(0.9, 0.9)
-    trips[(1, 32)] += 1.5
-    assert noise.smallest_step(trips) == pytest.approx(-0.6)
-    del trips[(1, 2)]
+    assert noise.smallest_step({(1, 1): 0.0, (2, 1): 0.6, (1, 2): -0.9}) == pytest.approx(0.6)
+    assert noise.smallest_step({(1, 1): 0.0, (2, 1): 0.9, (1, 2): -0.6}) == pytest.approx(0.6)
+    # a bank that moves the trip the wrong way gives a negative step
+    assert noise.smallest_step({(1, 1): 0.0, (2, 1): 0.6, (1, 2): 0.6}) == pytest.approx(-0.6)
     with pytest.raises(ValueError):
-        noise.smallest_step(trips)
+        noise.smallest_step({(1, 1): 0.0, (2, 1): 0.6})
 
 
 def test_read_figures():
