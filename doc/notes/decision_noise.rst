@@ -1,7 +1,7 @@
 Noise of one decision
 =====================
 
-Transients are noiseless, so the noise bench (measure/noise.py) estimates the rms noise of one decision from .noise and kT/C and sets it against the smallest trim step, the first carry (code 1 to 2) of either bank, found with the trim bench's trip search. Three parts add as powers. The four hold nodes each hold an independent kT/C sample, and their capacitance is read in hold by an AC probe. The comparator's input-referred noise comes from .noise of the first stage at the start of integration (clk1 high, drains and latch nodes at vdd, tails from the bias) over an equivalent noise bandwidth of 1/(2 T_int), with T_int taken as 0.3 ns. The TIA's differential output noise, with 2 pF photodiodes and the track-and-hold in track, is integrated up to the lower of the hold and closed-loop TIA bandwidths. The rf resistor alone gives exactly its thermal noise in the same deck, so rhigh is noisy in .noise.
+Transients are noiseless, so the noise bench (measure/noise.py) estimates the rms noise of one decision from .noise and kT/C and sets it against the smallest trim step, the first carry (code 1 to 2) of either bank, found with the trim bench's trip search. Three parts add as powers. The four hold nodes each hold an independent kT/C sample, and their capacitance is read in hold by an AC probe. The comparator's input-referred noise comes from .noise of the first stage at the start of integration (clk1 high, drains and latch nodes at vdd, tails from the bias) over an equivalent noise bandwidth of 1/(2 T_int), with T_int taken as 0.3 ns. The TIA's differential output noise, with 2 pF photodiodes and the track-and-hold in track, is weighed by the track-and-hold's own transfer from the TIA output to the hold nodes, read from the same deck's AC run, and integrated to 10 GHz, far past the hold bandwidth. The rf resistor alone gives exactly its thermal noise in the same deck, so rhigh is noisy in .noise.
 
 ========== ======= ========== ======= ======== ========== ========== ==============
 Corner     kT/C    comparator TIA     noise    step_min   ratio      TIA to hold bw

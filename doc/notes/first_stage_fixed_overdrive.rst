@@ -6,7 +6,7 @@ The first cut ran the input quad from clocked switch tails with both gate common
 Design
 ------
 
-Each tail is now a current source (80 um by 0.5 um) below its clk1 switch. Its gate is the diode ``xtail_bias`` in wef_comparator, fed with the current ``icmp`` from wef_bias. In wef_bias a replica of the input device (``xfo_a``, 0.3 um by 1 um) runs at twice the voltage of the tap ``fo_s``, because ``xfo_b`` is four such devices in parallel carrying the same current with its source on the tap. The tap is an rhigh divider at about vdd/11. Its own resistance of about 7 kOhm adds the replica current to the tap voltage, which raises the overdrive at ss_cold, where the replica current is largest. The loop needs no start-up circuit, since ``xfo_a`` conducts with its gate one tap voltage above its threshold when no current flows.
+Each tail is now a current source (80 um by 0.5 um) below its clk1 switch. Its gate is the diode ``xtail_bias`` in wef_comparator, fed with the current ``icmp`` from wef_bias. In wef_bias a replica of the input device (``xfo_a``, 0.3 um by 1 um) runs at twice the voltage of the tap ``fo_s``, because ``xfo_b`` is four such devices in parallel carrying the same current with its source on the tap. The tap is an rhigh divider at about vdd/11. Its own resistance of about 7 kOhm adds the replica current to the tap voltage, which raises the overdrive at ss_cold, where the replica current is largest. The loop also has a state with no current, which it can take a long time to leave, so it has a start-up circuit (doc/notes, start-up of the comparator's tail reference).
 
 The pair is 20 um by 1 um for the lower threshold of the long device, and the tail current is some 58 to 147 uA, so the tail keeps its headroom under the lowest threshold common mode at ss_cold (0.576 V). The operating point of one pair on one tail is printed by the design-aid bench ``first_stage`` (``signoff sim signoff/frontend.toml first_stage --corner C``, schematic):
 
