@@ -24,5 +24,5 @@ ss_cold   57.48          57.79          1.14         0.79         0.92, 0.97
 ff_hot    77.61          78.00          1.54         1.10         1.27, 1.27
 ========= ============== ============== ============ ============ ================================
 
-(``signoff sim signoff/frontend.toml trim --corner C`` at e4401c6, extracted core, trip points to 0.044 mV.) Every carry now moves the trip forward, the first carry is the smallest at each corner, and the step grows toward the last carry as a higher code leaves the latch node lighter. The stronger drivers raised the ranges by about 3% over buf_2 on every bit. The largest step misses the 1.35 mV of the row trim_step at tt (1.36 mV, the p bank's 61 to 62) and at ff_hot (1.54 mV). With 57.5 mV of range at ss_cold against 40 mV, a lighter unit could bring it under 1.35 mV at every corner, but the unit was not changed here.
+(``signoff sim signoff/frontend.toml trim --corner C`` at e4401c6, extracted core, trip points to 0.044 mV.) Every carry now moves the trip forward, the first carry is the smallest at each corner, and the step grows toward the last carry as a higher code leaves the latch node lighter. The largest step misses the 1.35 mV of the row trim_step at tt (1.36 mV, the p bank's 61 to 62) and at ff_hot (1.54 mV). With 57.5 mV of range at ss_cold against 40 mV, a lighter unit could bring it under 1.35 mV at every corner, but the unit was not changed here.
 
