@@ -9,7 +9,8 @@ module tb_calibrate;
 
     logic       clk = 1'b0;
     logic       pd = 1'b0;
-    logic       bias_ok = 1'b0;
+    // the bench starts running and then powers down, so the first pd is an edge of the reset
+    logic       bias_ok = 1'b1;
     real        iinp = DARK_A;
     real        iinn = DARK_A;
     real        vth = 0.0;
