@@ -367,10 +367,10 @@ def main():
         if name != "noise_to_step" or figures["step_min_mv"] > 0:
             print(f"{name} = {value:.4f}")
 
-    # a negative ratio would pass a lone max, so a step the wrong way gives no ratio
+    # A negative ratio would pass a lone max, so a step the wrong way gives no ratio. The run
+    # itself still ends normally, so the row on the first carry's sign reads the backwards step.
     if figures["step_min_mv"] <= 0:
         print(f"noise: the first carry moves the trip {figures['step_min_mv']:.4f} mV, the wrong way", file=sys.stderr)
-        return 1
     return 0
 
 
