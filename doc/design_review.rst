@@ -54,7 +54,7 @@ Review of the plan
      - A supply ramp with pd low leaves the logic unreset, with a closed clock gate and random codes. The settle count also started before the bias was up.
      - degrades margin
      - bias_ok joins pd as the internal reset until ready, and the settle count starts after it.
-     - Icarus reset test with bias_ok low in ``tests/test_logic.py``; bias_start bench from a supply ramp (row bias_startup). The signoff row logic_reset is not built, and the whole-channel run from a supply ramp is recorded under A2.
+     - Icarus reset test from the unknown state, held by pd or by a low bias_ok (row logic_reset); bias_start bench from a supply ramp (row bias_startup). The whole-channel run from a supply ramp is recorded under A2.
    * - 9
      - Minimum-length switches at ss_cold track a threshold near 0.575 V with a 5 to 9 ns time constant against a 4 ns track phase.
      - degrades margin
@@ -131,8 +131,8 @@ Review of the first cut
    * - R7
      - A 140 ps low pulse on bias_ok after ready reset the logic and started a second search with the LED on.
      - blocks function after a supply disturbance
-     - After ready a lost bias_ok clears ready and holds it low until the next pd release, with no second search. The internal reset of TIA and clock generator is pd or, until ready, a low bias_ok.
-     - Icarus bench case in ``tests/test_logic.py`` (140 ps pulse after ready, then a held loss; ready stays low, codes and cal unchanged, a pd pulse recovers).
+     - After ready a lost bias_ok clears ready and holds it low until the next pd release, with no second search. The internal reset of TIA and clock generator is pd or, until ready, a low bias_ok. The first form masked the logic's reset with ready_q, which left every output unknown from an unknown power-up state, so a recorded loss now holds the search in reset until pd, with its outputs at their reset values (doc/notes, reset of the logic by a low bias_ok from an unknown state).
+     - Icarus bench case in ``tests/test_logic.py`` (140 ps pulse after ready, then a held loss; ready stays low and the search stays in reset for 100 cycles, a pd pulse recovers); logic bench around the model (row logic_bench).
    * - R8
      - The whole CI took 118 of its 120 minutes. ngspice drops trtol from 7 to 1 for the whole circuit beside any XSPICE device, which doubled the timepoints of the whole-channel decks.
      - blocks every landing
@@ -234,3 +234,53 @@ Second review of the plan
      - blocks edge accuracy
      - Current-source tails hold each pair's gm whatever its gate common mode (see R4).
      - threshold_cm bench (project row threshold_cm_error); function rows, since the wake bench now judges every decision to 3 mV.
+
+Review of the drawn core
+------------------------
+
+The channel with the drawn and extracted core was read as a design review: the netlists, benches, measurements, logic, layout script, sign-off configurations and documents, with short runs of the trim, bias_start and decision benches at single corners. The findings below are faults that the rows did not show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The benches that force codes drove every bit from one shared tie cell, where the macro gives each bit its own buffer and wire. With a buf_2 on every bit, as the logic then had it, the p bank's carry from 31 to 32 moved the trip 0.35 mV backwards at tt, while the tie-cell bench read +0.97 mV.
+     - wrong figures on trim_step and noise_to_step, hides a non-monotonic carry
+     - Each bit's buffer is sized to its units (buf_1 for bits 0 and 1, then buf_2 to buf_16), in one subcircuit, wef_codedrive, that the logic and every bench that forces codes instantiate (doc/notes, backwards carry with one buffer a code bit).
+     - trim bench at every corner over the carries 1 to 2, 3 to 4, 7 to 8, 15 to 16, 31 to 32 and 61 to 62 (project row trim_step_min, and trim_step); ``tests/test_trim.py`` fails on a backwards carry.
+   * - D2
+     - The replica loop that makes icmp had a zero-current state and no start-up device. From a 1 us supply ramp with pd low at ss_cold icmp stayed at zero to the end of the bench while bias_ok was high, so a search would have run on dead tails.
+     - blocks bias_startup in truth
+     - A copy of the loop current against a 0.4 uA sink drives a kick device on the loop until it runs, and bias_ok waits for both the reference current and icmp (doc/notes, start-up of the comparator's tail reference).
+     - bias_start at every corner, with icmp loaded as the extracted core loads it and timed after the release and after the ramp (row bias_startup); powerdown at ff_hot (row powerdown_current).
+   * - D3
+     - The noise bench integrated the TIA's output noise only to its closed-loop bandwidth, while the noise-gain peak of the photodiodes reaches the hold capacitors up to their own bandwidth.
+     - flattering figure on an open row
+     - The TIA's density is weighed by the track-and-hold's own transfer and integrated far past the hold bandwidth; the step comes from trip decks with the macro's drivers.
+     - noise bench at every corner (project row noise_to_step, still open); ``tests/test_noise.py`` with a spectrum that peaks above the closed-loop bandwidth.
+   * - D4
+     - The wake figure ignores samples within 3 mV of the threshold, so a trip error of 5 mV at plus or minus 100 mV is caught only at some phases of the clock.
+     - flattering figure on function and function_typical
+     - Not built yet. A trip of the calibrated channel at each threshold, found by halving, is planned with a project row at 1.5 mV.
+     - nothing yet.
+   * - D5
+     - The layout document and the README gave device counts, decision times and sizes from earlier layouts.
+     - stale document
+     - Both now give the figures of a named run.
+     - reading.
+   * - D6
+     - The specification names a dual-clock comparator with a NOR SR latch. The comparator precharges its second stage with clk1, leaves clks unused and holds Q in a NAND latch.
+     - departs from the specification
+     - Not built yet. The README states the departure.
+     - nothing yet.
+   * - D7
+     - The planted fault bank_inverted_bit patched the core's schematic, which no bench simulates since the core is extracted, so it could move no figure.
+     - fault that cannot be caught
+     - It is replaced by bank_bits_reversed, a slip in the layout script's bit wiring (bank_p takes its code bus in reverse order, in layout and schematic alike, so LVS still matches). An inverted bit would need inverters drawn in the core, which has none. Both bank faults are aimed at the project row trim_direction, the sign of each bank's first carry, which the noise bench reads from three trip points a corner.
+     - the faults bank_bits_reversed and bank_codes_swapped in signoff/frontend.toml.

@@ -34,4 +34,4 @@ ff_hot     0.258   0.401      0.797   0.929    1.099      0.845      0.409      
 First carry at ff_hot
 ---------------------
 
-At ff_hot the trip point at codes 1 and 1 reads 1.60 mV, above both neighbours: -0.59 mV at codes 2 and 1, and 0.77 mV at codes 1 and 2. The p bank's first carry therefore moves the trip 2.2 mV the wrong way. The earlier reading of the same pattern was put down to the shared tie cells, but the bench now ties each bank on its own and the pattern stays. It is not the integration error either, since reltol 1e-4 moved the two trips by 0.04 mV and 0.18 mV (1.56 mV and -0.77 mV, the same trip decks rerun with the tighter tolerance). The cause is not known. Because a negative ratio would pass a lone max, the bench prints no ratio at that corner and exits with an error. In the run at e4401c6 above, after the comparator's memory was removed and with the macro's bit drivers, the first carry moves the trip 1.10 mV the right way at ff_hot on both banks.
+At ff_hot the trip point at codes 1 and 1 reads 1.60 mV, above both neighbours: -0.59 mV at codes 2 and 1, and 0.77 mV at codes 1 and 2. The p bank's first carry therefore moves the trip 2.2 mV the wrong way. The earlier reading of the same pattern was put down to the shared tie cells, but the bench now ties each bank on its own and the pattern stays. It is not the integration error either, since reltol 1e-4 moved the two trips by 0.04 mV and 0.18 mV (1.56 mV and -0.77 mV, the same trip decks rerun with the tighter tolerance). The cause is not known. Because a negative ratio would pass a lone max, the bench prints no ratio where the first carry goes backwards. It now ends that run normally, so the project row trim_direction reads the backwards step, and noise_to_step is left without a value. In the run at e4401c6 above, after the comparator's memory was removed and with the macro's bit drivers, the first carry moves the trip 1.10 mV the right way at ff_hot on both banks.
