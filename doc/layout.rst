@@ -50,7 +50,7 @@ Each row of bands 1 to 4 is a table in layout/wef_core.py. A matched pair is one
 Banks
 -----
 
-Each bank is one cell of 7 rows of 9 units (0.15 um by 0.28 um) inside a ring of dummy units, drawn for the left side and mirrored for the right. The units of one bit that are neighbours in a row are the fingers of one device. Bit 0 takes the centre slot and the other bits take point-symmetric pairs of slots, grouped by row so that a row holds at most three bits.
+Each bank is one cell of 7 rows of 9 units (0.15 um by 0.39 um) inside a ring of dummy units, drawn for the left side and mirrored for the right. The units of one bit that are neighbours in a row are the fingers of one device. Bit 0 takes the centre slot and the other bits take point-symmetric pairs of slots, grouped by row so that a row holds at most three bits.
 
 .. list-table::
    :header-rows: 1
@@ -99,42 +99,38 @@ The layout is compared with build/layout/wef_core_schematic.spice, which is the 
 Results
 -------
 
-Figures from `signoff run signoff/core.toml` (DRC, LVS, extraction and the decision bench at each corner, all on the extracted core) and `signoff extract signoff/core.toml wef_core`.
+Figures from `signoff extract signoff/core.toml wef_core` at 5dd531c (layout/wef_core.py and the core's netlists are those of d3ddf39), which runs the extraction and netgen's match, read from its extracted netlist, and from `signoff sim signoff/frontend.toml decision --corner C` on the extracted core at e4401c6. DRC was last run by the `signoff run signoff/core.toml` of the CI run recorded in the README.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
      - Result
-   * - DRC, the kit's KLayout deck
-     - no violation
-   * - LVS
-     - 192 devices and 27 ports match
+   * - LVS (netgen, after parallel devices are merged)
+     - 105 devices and 52 nets match uniquely
+   * - Schematic devices
+     - 192 (126 bank units, 38 in the comparator, 28 in the track-and-hold)
    * - Area
-     - 6200 um2 (33.5 um by 185.1 um)
+     - 6772 um2 (35.9 um by 188.5 um)
    * - Extracted devices
-     - 298 against the schematic's 192 (62 dummies, 44 further fingers)
-   * - Extracted wiring capacitance (wef_core.wiring_fF)
-     - 553 fF
+     - 311, of which 62 are dummies with every terminal on one net; the whole-channel benches take the other 249 (`make extracted`)
+   * - Extracted capacitors, summed
+     - 574.5 fF
    * - Wiring on lp and ln
-     - 23.0 fF and 22.8 fF
+     - 27.1 fF and 26.8 fF
    * - Wiring on xn and xp
-     - 19.5 fF and 19.7 fF
+     - 21.6 fF and 21.8 fF
    * - Wiring on setb and resetb
-     - 9.7 fF and 9.8 fF
-   * - Wiring on latch and latchb
-     - 7.2 fF and 7.3 fF
+     - 10.4 fF each
    * - Wiring on q and qb
-     - 2.8 fF each
+     - 3.3 fF and 3.1 fF
    * - Coupling of clk1 to lp and to ln
      - 0.11 fF each
    * - Coupling of clk1 to xn and to xp
      - 0.010 fF and 0.009 fF
    * - decision.time_ns at tt, ss_cold, ff_hot
-     - 1.31 ns, 1.77 ns, 1.38 ns
+     - 1.05 ns, 1.41 ns, 1.15 ns
    * - decision.trip_mv at tt, ss_cold, ff_hot
-     - -2.0 mV, -1.8 mV, -2.2 mV
+     - -2.1 mV, -1.9 mV, -2.3 mV
 
-Against the former layout, lp and ln carry 3.8 fF more and xn and xp 2.2 fF more. Most of it lies inside the drawn devices: the first-stage latch is twice as wide, and each second-stage nmos has its drain (setb or resetb) beside its source on a latch node, which adds about 2.2 fF between lp and resetb and between ln and setb. The banks are unchanged, and in the former layout's extraction their own gate wiring made up roughly half of each latch node's wiring.
-
-The decision time meets its 1.5 ns limit at tt and ff_hot and misses it at ss_cold, where lp and ln dwell near 0.5 V before they part, and their wiring adds to that dwell (see the note on the decision time with the NAND latch).
+The wiring figures sum every extracted capacitor on the net, devices' own overlap included. The decision time meets its 1.5 ns limit at every corner, with the least margin at ss_cold, where lp and ln dwell near 0.5 V before they part (see the note on the decision time with the NAND latch).
