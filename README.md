@@ -81,18 +81,43 @@ The input convention is I(iinp) minus I(iinn), ±2 uA at full scale. pd must be 
 
 | Cell | File | Contents |
 |---|---|---|
-| wef_bias | spice/wef_bias.spice | beta-multiplier reference on rhigh with start-up, bias_ok current comparator, vocm divider at 0.58 vdd, and icmp, the comparator's tail reference from a replica of its input device held at a fixed overdrive |
+| wef_bias | spice/wef_bias.spice | beta-multiplier reference on rhigh with start-up, vocm divider at 0.58 vdd, icmp, the comparator's tail reference from a replica of its input device held at a fixed overdrive, with a start-up kick of its own, and bias_ok once both the reference current and icmp flow |
 | wef_tia | spice/wef_tia.spice | two-stage Miller OTA with a self-cascoded tail, degenerated resistive CMFB, 100 kOhm rhigh feedback, reset clamps, an Rf bypass wide enough that the inputs follow the outputs before it opens, and a start-up branch |
 | wef_trackhold | spice/wef_trackhold.spice | four transmission gates of 6 um by 0.5 um with 300 fF cap_cmim hold capacitors; during calibration the threshold gates sample while byp is high and then stay open while the cal gate holds REF+ and REF- shorted |
-| wef_comparator | spice/wef_comparator.spice | NMOS input quad of 20 um by 1 um on fixed-current tails under the clk1 switches, cross-coupled latch of 12 um (nmos at 0.25 um, pmos at 0.15 um), x nodes restored in track, second stage that conducts only once the latch nodes part, NAND SR latch and output buffers |
+| wef_comparator | spice/wef_comparator.spice | NMOS input quad of 20 um by 1 um on fixed-current tails under the clk1 switches, cross-coupled latch of 12 um (nmos at 0.25 um, pmos at 0.15 um), x nodes restored in track, second stage that conducts only once the latch nodes part, NAND SR latch and output buffers (see below for the departure from the specification) |
 | wef_bank | spice/wef_bank.spice | 63 repeated NMOS gate-capacitor units of 0.15 um by 0.39 um, bit k of 2^k units, source and drain on the true bit |
 | wef_core | spice/wef_core.spice | track-and-hold, comparator and both banks, the drawn cell (layout/wef_core.py, doc/layout.rst) |
 | wef_clockgen | spice/wef_clockgen.spice | four-phase TSPC clock generator with reset: trk in S0, clk1 in S2 alone, so the comparator decides in S2 and resets in S3 while the switches are still open (doc/notes, wrong count-bit samples at the ±100 mV threshold) |
-| wef_logic | spice/wef_logic.spice | d_cosim instance of the calibration logic with kit standard cells at its inputs and outputs |
+| wef_codedrive | spice/wef_codedrive.spice | the code bits' drivers into the banks, each kit buffer sized to its bit's units (buf_1 for bits 0 and 1, then buf_2 to buf_16), with their wire loads; every bench that forces codes drives the banks through it |
+| wef_logic | spice/wef_logic.spice | d_cosim instance of the calibration logic with kit standard cells at its inputs and outputs and wef_codedrive on the codes |
 | wef_top | spice/wef_top.spice | the macro, with the internal reset pd or, until ready, a low bias_ok |
-| wef_calctrl | rtl/wef_calctrl.sv | reset synchronizer, settle counter, search state machine, two counters 1 to 62, kit clock gate, latched loss of bias after ready |
+| wef_calctrl | rtl/wef_calctrl.sv | reset synchronizer, settle counter, search state machine, two counters 1 to 62, kit clock gate, latched loss of bias after ready that holds the search in reset until pd |
+| wef_channel_model | model/ | real-number SystemVerilog model of the channel around the RTL itself (doc/model.rst) |
 
 The calibration takes the first decision as a majority of three and a candidate flip as a majority of three out of five at the same code, so that a noisy decision neither ends the search nor sets its direction. ready rises eight comparator cycles (128 ns) after cal falls, so that a threshold filtered by 10 kOhm and 10 pF on each pin has recovered from the one charge share at the end of calibration. After ready a lost bias_ok clears ready and holds it low until the next pd release, and starts no second search, since the LED is on by then.
+
+The comparator departs from the specification in two ways. Its second stage is precharged by clk1, and clks, which the clock generator still makes, is not used inside it; and Q is held in a NAND SR latch, where the specification names a NOR latch. The NAND latch came in with the redesign that removed the comparator's memory of its last decision and brought the decision time on the extracted core within 1.5 ns at ss_cold (doc/notes, comparator memory of its last decision, and decision time with the NAND latch). A second stage reset on clks with a NOR latch has not been built or measured since, so the measured reason for keeping the present form is not yet on record.
+
+After ready a lost bias_ok clears ready and sets the logic's outputs to their reset values (cal and byp high, both codes at 1) until the next pd, so the channel must be powered down and woken again to calibrate. A low bias_ok resets the logic in every state, which also resets it from any power-up state (doc/notes, reset of the logic by a low bias_ok from an unknown state).
+
+## Calibration logic
+
+rtl/wef_calctrl.sv goes through the kit's stock OpenROAD flow on sg13g2_stdcell by the command bench logic_flow (measure/logic_flow.py, flow/), with trk as a 62.5 MHz clock that is high for 4 ns, the codes, cal and byp due 8 ns after its rise, when clk1 rises, and q arriving from the comparator up to 9.5 ns after it. pd and bias_ok are asynchronous and reach the flops through the reset synchronizer, and the flop that records a lost bias_ok has its paths cut with a written reason in flow/wef_calctrl.sdc. The figures below come from `signoff sim signoff/frontend.toml logic_flow --corner tt` at 4bcd798, on the routed block with the flow's parasitics and Liberty timing and power.
+
+| Figure | Value | Condition |
+|---|---|---|
+| route violations | 0 | detailed routing and antenna check |
+| worst setup slack | 4.70 ns | slow Liberty corner (1.08 V, 125 C), 5% derate |
+| worst hold slack | 0.097 ns | fast Liberty corner (1.32 V, -40 C), 5% derate |
+| power while calibrating | 177 uW | typical Liberty corner, 62.5 MHz clock, q toggling every second cycle |
+| power after ready | 6.7 uW | typical, clock gate closed |
+| leakage | 54 nW at typical, 241 nW at slow (125 C) | Liberty |
+
+The logic's leakage is given apart from the analog power-down current of the powerdown bench, and the logic's power is not part of the active_power row, whose whole-channel deck co-simulates the logic without power. The routed logic has no LVS: the stock flow's `make lvs` for ihp-sg13g2 writes "LVS not supported on this platform" and compares nothing (doc/notes, calibration logic through the stock OpenROAD flow). The command bench logic runs the reset test in Icarus from the unknown state, the RTL against its reference search and the RTL inside the channel model with random offsets, stray light, noise, pd pulses and bias losses (measure/logic.py).
+
+## Model
+
+model/ holds a real-number SystemVerilog model of the channel that runs in Icarus around the RTL itself. The command bench model makes its parameters at each corner from block runs (the TIA's gain, bandwidth and offset, the trip points that the search meets with the macro's own bit drivers, and the decision noise from .noise), calibrates the noiseless model and the whole channel on transistors at both stray signs, and prints code_error. doc/model.rst describes the model and its equations, and `make model-records` runs its long records, edge-position error over thousands of encoder periods and 1,000 calibrations under noise a corner and stray sign, whose last results are in doc/model.rst and doc/model_records.csv.
 
 ## Getting started
 
