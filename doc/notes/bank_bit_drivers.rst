@@ -27,4 +27,4 @@ ff_hot    77.61          78.00          1.54         1.10         1.27, 1.27
 (``signoff sim signoff/frontend.toml trim --corner C`` at e4401c6, extracted core, trip points to 0.044 mV.) Every carry now moves the trip forward, the first carry is the smallest at each corner, and the step grows toward the last carry as a higher code leaves the latch node lighter. The largest step misses the 1.35 mV of the row trim_step at tt (1.36 mV, the p bank's 61 to 62) and at ff_hot (1.54 mV). With 57.5 mV of range at ss_cold against 40 mV, a lighter unit could bring it under 1.35 mV at every corner, but the unit was not changed here.
 
 
-The larger cells leak more. At ff_hot the twelve drivers draw 1.21 uA with every input low and 0.76 uA with every input high, against 0.46 and 0.31 uA for twelve buf_2 (operating point of the drivers alone at the ff_hot models, scratch deck). The powerdown bench reads 4.37 uA at ff_hot against the 5 uA limit (``signoff sim signoff/frontend.toml powerdown --corner ff_hot`` at e4401c6, extracted core), where the signoff run at 001c1cf read 3.54 uA, so most of the rise is the drivers' leakage and the rest the tail reference's start-up circuit.
+The larger cells leak more. At ff_hot the twelve drivers draw 1.21 uA with every input low and 0.76 uA with every input high, against 0.46 and 0.31 uA for twelve buf_2 (operating point of the drivers alone at the ff_hot models, scratch deck). The powerdown bench reads 4.37 uA at ff_hot against the 5 uA limit (``signoff sim signoff/frontend.toml powerdown --corner ff_hot`` at e4401c6, extracted core), where the signoff run at 001c1cf read 3.54 uA, so most of the rise of 0.83 uA is the drivers' leakage (0.75 uA with the inputs low).
