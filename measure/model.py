@@ -26,10 +26,19 @@ CODE_FIRST, CODE_LAST = 1, 62
 STEP_GUESS_V = 1.0e-3
 MAX_TRIPS = 8
 
+# the trip decks lead the input this far past the probe before the last track phase, so the
+# decision before the trip has the sign that the search repeats; each trip is bisected over
+# twice NEAR_V around its estimate first
+LEAD_V = 10e-3
+NEAR_V = 6e-3
+NEAR_HALVINGS = 7
+
 # clk1 to q near the decision bench's figure, which this bench does not rerun since it moves edges and not codes
 DECISION_NS = 1.1
 
 PARAMETERS = ("tia_gain_ohm", "tia_bandwidth_hz", "tia_offset_v", "noise_rms_v", "decision_ns")
+# a parameter file without it leaves the held threshold free of the decision before it
+OPTIONAL = ("kick_v",)
 
 TIA_DECK = """\
 tia of the model: transimpedance, output offset and bandwidth at the hold capacitors
@@ -41,7 +50,8 @@ vth vth 0 {{vcm}}
 
 * 2 pF photodiodes in the dark, stray light on iinp alone, the track-and-hold in track as load
 xbias vdd 0 0 ibias vocm ok icmp wef_bias
-xtia vdd 0 in_p in_n out_p out_n vocm ibias 0 0 wef_tia
+xtia vdd 0 in_p in_n out_p out_n vocm ibias 0 bypass wef_tia
+vbypass bypass 0 0
 cpd_p in_p 0 2p
 cpd_n in_n 0 2p
 ipd_p in_p 0 dc {dark} ac 1
@@ -54,11 +64,20 @@ set num_threads=1
 alter istray dc = {stray_pos}
 op
 let out_pos_mv = 1e3 * (v(xhold.inp) - v(xhold.inn))
+let cm_pos_mv = 1e3 * (v(out_p) + v(out_n)) / 2
 print out_pos_mv
+print cm_pos_mv
 alter istray dc = {stray_neg}
 op
 let out_neg_mv = 1e3 * (v(xhold.inp) - v(xhold.inn))
+let cm_neg_mv = 1e3 * (v(out_p) + v(out_n)) / 2
 print out_neg_mv
+print cm_neg_mv
+alter vbypass dc = {vdd}
+op
+let cm_bypass_mv = 1e3 * (v(out_p) + v(out_n)) / 2
+print cm_bypass_mv
+alter vbypass dc = 0
 alter istray dc = 0
 ac dec 40 1k 1g
 let z = mag(v(xhold.inp) - v(xhold.inn))
@@ -198,7 +217,7 @@ def fill_table(measured):
 
 
 def write_parameters(path, values, table_p, table_n):
-    lines = [f"{name} {values[name]:.9g}" for name in PARAMETERS]
+    lines = [f"{name} {values[name]:.9g}" for name in PARAMETERS + OPTIONAL if name in values]
     lines += [f"trip_p {code} {table_p[code]:.9g}" for code in range(CODE_FIRST, CODE_LAST + 1)]
     lines += [f"trip_n {code} {table_n[code]:.9g}" for code in range(CODE_FIRST, CODE_LAST + 1)]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -217,7 +236,7 @@ def read_parameters(path):
         try:
             if words[0] in tables and len(words) == 3:
                 tables[words[0]][int(words[1])] = float(words[2])
-            elif words[0] in PARAMETERS and len(words) == 2:
+            elif words[0] in PARAMETERS + OPTIONAL and len(words) == 2:
                 values[words[0]] = float(words[1])
             else:
                 raise ValueError
@@ -281,21 +300,24 @@ def model_calibration(image, parameters, stray):
     return dp, dn, residual_mv, ready_ns
 
 
-def tia_deck(folder, header, netlist):
+def tia_deck(folder, header, netlist, vdd):
     path = Path(folder) / "model_tia.sp"
     path.write_text(TIA_DECK.format(header=header, netlist=netlist, dark=f"{DARK_A:g}", codes=" ".join(["0"] * 12),
-                                    stray_pos=f"{STRAYS[0]:g}", stray_neg=f"{STRAYS[1]:g}"))
+                                    stray_pos=f"{STRAYS[0]:g}", stray_neg=f"{STRAYS[1]:g}", vdd=f"{vdd:g}"))
     return path
 
 
 def tia_parameters(text):
     """Transimpedance in ohm, output offset in V and bandwidth in Hz from the TIA deck's log."""
-    found = noise.read_figures(text, ["out_pos_mv", "out_neg_mv", "bw", "z_low_kohm"])
+    found = noise.read_figures(text, ["out_pos_mv", "out_neg_mv", "bw", "z_low_kohm", "cm_pos_mv", "cm_neg_mv",
+                                      "cm_bypass_mv"])
     gain = (found["out_pos_mv"] - found["out_neg_mv"]) * 1e-3 / (STRAYS[0] - STRAYS[1])
     if not gain > 0 or not found["bw"] > 0:
         raise ValueError(f"the TIA gives {gain:g} ohm and {found['bw']:g} Hz")
     return {"tia_gain_ohm": gain, "tia_offset_v": 0.5e-3 * (found["out_pos_mv"] + found["out_neg_mv"]),
-            "tia_bandwidth_hz": found["bw"], "ac_gain_ohm": 1e3 * found["z_low_kohm"]}
+            "tia_bandwidth_hz": found["bw"], "ac_gain_ohm": 1e3 * found["z_low_kohm"],
+            "common_mode_v": {STRAYS[0]: 1e-3 * found["cm_pos_mv"], STRAYS[1]: 1e-3 * found["cm_neg_mv"]},
+            "bypass_common_mode_v": 1e-3 * found["cm_bypass_mv"]}
 
 
 def channel_files(wake_text, netlist_text):
@@ -350,7 +372,27 @@ def environment():
         raise RuntimeError(f"{missing} is not set") from None
 
 
-def search_bank(folder, header, netlist, vdd, x, base, step_guess=STEP_GUESS_V):
+def conditions(tia, stray):
+    """The trip decks' operating point for the search at one stray sign."""
+    x = tia["tia_gain_ohm"] * stray + tia["tia_offset_v"]
+    common_mode = tia["common_mode_v"][stray]
+    return {"common_mode": common_mode, "bypass_shift": tia["bypass_common_mode_v"] - common_mode,
+            "lead": math.copysign(LEAD_V, x)}
+
+
+def calibration_trip(folder, header, netlist, vdd, dp, dn, setting, estimate):
+    """Trip at the search's operating point, bisected near the estimate and over the whole window if it lies outside."""
+    name = f"trip_{dp}_{dn}_{'pos' if setting['lead'] > 0 else 'neg'}"
+    try:
+        deck = trim.write_deck(folder, dp, dn, header, netlist, calibrating=True, name=name,
+                               window=(estimate - NEAR_V, estimate + NEAR_V), halvings=NEAR_HALVINGS, **setting)
+        return trim.trip_from_log(trim.simulate(deck), vdd)
+    except ValueError:
+        deck = trim.write_deck(folder, dp, dn, header, netlist, calibrating=True, name=name, **setting)
+        return trim.trip_from_log(trim.simulate(deck), vdd)
+
+
+def search_bank(folder, header, netlist, vdd, x, base, setting, step_guess=STEP_GUESS_V):
     """Measured trips of the bank that a calibration at input x moves, around its flip."""
     bank_p = x > base
     sign = 1 if bank_p else -1
@@ -358,29 +400,55 @@ def search_bank(folder, header, netlist, vdd, x, base, step_guess=STEP_GUESS_V):
     while (code := next_probe(measured, x, sign, step_guess)) is not None:
         if len(measured) > MAX_TRIPS:
             raise ValueError(f"no flip found in {MAX_TRIPS} trips")
+        below = max(c for c in measured if c < code)
+        above = [c for c in measured if c > code]
+        if above:
+            slope = (measured[min(above)] - measured[below]) / (min(above) - below)
+        elif len(measured) > 1:
+            slope = (measured[below] - base) / (below - CODE_FIRST)
+        else:
+            slope = sign * step_guess
         pair = (code, CODE_FIRST) if bank_p else (CODE_FIRST, code)
-        deck = trim.write_deck(folder, *pair, header, netlist)
-        measured[code] = trim.trip_from_log(trim.simulate(deck), vdd)
+        measured[code] = calibration_trip(folder, header, netlist, vdd, *pair, setting,
+                                          measured[below] + slope * (code - below))
     return bank_p, measured
 
 
 def block_runs(folder, header, netlist, vdd, temp_c):
-    """TIA, trips around each flip and decision noise, one simulation at a time."""
-    tia = tia_parameters(trim.simulate(tia_deck(folder, header, netlist)))
-    base = trim.trip_from_log(trim.simulate(trim.write_deck(folder, CODE_FIRST, CODE_FIRST, header, netlist)), vdd)
-    banks = {"p": {CODE_FIRST: base}, "n": {CODE_FIRST: base}}
+    """TIA, trips around each flip at the search's operating point and decision noise, one simulation at a time."""
+    tia = tia_parameters(trim.simulate(tia_deck(folder, header, netlist, vdd)))
+    settings = {stray: conditions(tia, stray) for stray in STRAYS}
+    bases = {stray: calibration_trip(folder, header, netlist, vdd, CODE_FIRST, CODE_FIRST, settings[stray], 0.0)
+             for stray in STRAYS}
+    banks = {"p": {}, "n": {}}
     step_guess = STEP_GUESS_V
     for stray in STRAYS:
         x = tia["tia_gain_ohm"] * stray + tia["tia_offset_v"]
-        bank_p, measured = search_bank(folder, header, netlist, vdd, x, base, step_guess)
-        banks["p" if bank_p else "n"].update(measured)
+        bank_p, measured = search_bank(folder, header, netlist, vdd, x, bases[stray], settings[stray], step_guess)
+        banks["p" if bank_p else "n"] = measured
         # the banks mirror each other, so the mean step of the first search starts the second
         far = max(measured)
-        step_guess = abs(measured[far] - base) / (far - CODE_FIRST)
+        if far > CODE_FIRST:
+            step_guess = abs(measured[far] - bases[stray]) / (far - CODE_FIRST)
     tia_noise, comparator_noise = noise.write_decks(folder, header, netlist)
     found = noise.decision_noise(folder, trim.simulate(tia_noise), trim.simulate(comparator_noise), temp_c)
     rms = math.sqrt(found["ktc"] + found["comparator"] + found["tia"])
-    return tia, banks, rms
+    return tia, settings, bases, banks, rms
+
+
+def kick_free(banks, bases):
+    """Both banks' tables without the step of the held threshold that the decision before each trip left.
+
+    The p bank's trips follow decisions of 1 and the n bank's decisions of 0, so the two trips at
+    codes 1 and 1 differ by kick_v, and each table moves by half of it towards their mean.
+    """
+    kick = bases[STRAYS[0]] - bases[STRAYS[1]]
+    middle = 0.5 * (bases[STRAYS[0]] + bases[STRAYS[1]])
+    tables = {"p": {code: trip - kick / 2 for code, trip in banks["p"].items()},
+              "n": {code: trip + kick / 2 for code, trip in banks["n"].items()}}
+    for table in tables.values():
+        table[CODE_FIRST] = middle
+    return kick, tables
 
 
 def transistor_runs(folder, header, netlist, vdd):
@@ -398,18 +466,19 @@ def main_model():
     with ThreadPoolExecutor(max_workers=trim.WORKERS) as pool:
         spice_run = pool.submit(transistor_runs, folder, header, netlist, vdd)
         blocks = pool.submit(block_runs, folder, header, netlist, vdd, temp_c)
-        tia, banks, rms = blocks.result()
+        tia, settings, bases, banks, rms = blocks.result()
         spice = spice_run.result()
 
-    tables = {}
-    for side, bank in banks.items():
+    for side, stray in (("p", STRAYS[0]), ("n", STRAYS[1])):
         # a bank that neither sign moves still needs a slope, from its far end
-        if len(bank) < 2:
+        if len(banks[side]) < 2:
             pair = (CODE_LAST, CODE_FIRST) if side == "p" else (CODE_FIRST, CODE_LAST)
-            bank[CODE_LAST] = trim.trip_from_log(trim.simulate(trim.write_deck(folder, *pair, header, netlist)), vdd)
-        tables[side] = fill_table(bank)
+            banks[side] = {CODE_FIRST: bases[stray], CODE_LAST: calibration_trip(
+                folder, header, netlist, vdd, *pair, settings[stray], bases[stray])}
+    kick, measured = kick_free(banks, bases)
+    tables = {side: fill_table(bank) for side, bank in measured.items()}
     values = {name: tia[name] for name in ("tia_gain_ohm", "tia_bandwidth_hz", "tia_offset_v")}
-    values.update(noise_rms_v=rms, decision_ns=DECISION_NS)
+    values.update(noise_rms_v=rms, decision_ns=DECISION_NS, kick_v=kick)
     parameters = folder / "model_params.txt"
     write_parameters(parameters, values, tables["p"], tables["n"])
 
@@ -432,17 +501,21 @@ def main_model():
     print(f"tia_offset_mv = {1e3 * values['tia_offset_v']:.4f}")
     print(f"tia_bw_mhz = {1e-6 * values['tia_bandwidth_hz']:.4f}")
     print(f"noise_mv = {1e3 * rms:.4f}")
+    print(f"kick_mv = {1e3 * kick:.4f}")
+    for stray in STRAYS:
+        name = "pos" if stray > 0 else "neg"
+        print(f"common_mode_{name}_mv = {1e3 * settings[stray]['common_mode']:.4f}")
+    print(f"bypass_shift_mv = {1e3 * settings[STRAYS[0]]['bypass_shift']:.4f}")
     for side, bank in banks.items():
         for code, trip in sorted(bank.items()):
-            if code != CODE_FIRST or side == "p":
-                pair = (code, CODE_FIRST) if side == "p" else (CODE_FIRST, code)
-                print(f"trip_{pair[0]}_{pair[1]}_mv = {1e3 * trip:.4f}")
+            pair = (code, CODE_FIRST) if side == "p" else (CODE_FIRST, code)
+            print(f"trip_{pair[0]}_{pair[1]}_{side}_mv = {1e3 * trip:.4f}")
     return 0
 
 
 def main_tia():
-    header, netlist, folder, _, _ = environment()
-    tia = tia_parameters(trim.simulate(tia_deck(folder, header, netlist)))
+    header, netlist, folder, vdd, _ = environment()
+    tia = tia_parameters(trim.simulate(tia_deck(folder, header, netlist, vdd)))
     print(f"gain_kohm = {1e-3 * tia['tia_gain_ohm']:.4f}")
     print(f"ac_gain_kohm = {1e-3 * tia['ac_gain_ohm']:.4f}")
     print(f"offset_mv = {1e3 * tia['tia_offset_v']:.4f}")

@@ -111,8 +111,8 @@ xclock vdd 0 clk rst clk1 clks trk trkb wef_clockgen
 * input through 1 kohm, about the closed-loop output of the tia, and threshold through 10 kohm
 vsp sp 0 {{vcm}}
 vsn sn 0 {{vcm}}
-rsp sp tiap 1k
-rsn sn tian 1k
+{input_leads}rsp {input_p} tiap 1k
+rsn {input_n} tian 1k
 vth th 0 {{vcm}}
 rthp th vthp 10k
 rthn th vthn 10k
@@ -123,7 +123,7 @@ xhigh one vdd 0 sg13g2_tiehi
 xcodes vdd 0 {dp_nets} {dn_nets}
 + dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 wef_codedrive
 xbias vdd 0 zero ibias vocm bias_ok icmp wef_bias
-xcore vdd 0 tiap tian vthp vthn trk trkb zero zero clk1 clks icmp
+{flags}xcore vdd 0 tiap tian vthp vthn trk trkb {cal} {byp} clk1 clks icmp
 + dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 q qb wef_core
 cq q 0 5f
 cqb qb 0 5f
@@ -148,8 +148,8 @@ let vn = vcm_cs - xmid/2
 alter vsp dc = $&vp
 alter vsn dc = $&vn
 * q is read near the end of the clk1 phase, well after the slowest decision
-tran 50p 12n
-meas tran q_run find v(q) at=11.9n
+tran 50p {stop:g}n
+meas tran q_run find v(q) at={read:g}n
 let qv = q_run
 echo "decision $&xmid $&q_run"
 """
@@ -177,25 +177,75 @@ def indent(text, spaces):
     return "".join(" " * spaces + line + "\n" for line in text.splitlines())
 
 
-def deck_body():
-    return BISECT.format(halvings=HALVINGS, run=indent(RUN, 2))
+def deck_body(halvings=HALVINGS, cycles=0):
+    stop = 12 + CYCLE_NS * cycles
+    return BISECT.format(halvings=halvings, run=indent(RUN.format(stop=stop, read=stop - 0.1), 2))
 
+
+# calibration's own conditions: the logic's cal and byp through its output buffers, byp falling
+# just after a rise of trk as the logic clocks it, and the input led past the probe until the
+# last track phase, so that the decisions before the last one have the sign that the search repeats
+CYCLE_NS = 16
+FLAGS = """\
+vcal_src cal_src 0 {{vdd}}
+xcal_buf cal cal_src vdd 0 sg13g2_buf_1
+vbyp_src byp_src 0 pwl(0 {{vdd}} {byp_fall:g}n {{vdd}} {byp_edge:g}n 0)
+xbyp_buf byp byp_src vdd 0 sg13g2_buf_1
+cw_cal cal 0 5f
+cw_byp byp 0 15f
+"""
+LEADS = """\
+vlead_p sp_lead sp pwl(0 {early_p:g} {byp_fall:g}n {early_p:g} {byp_edge:g}n {late_p:g} {release:g}n {late_p:g} {edge:g}n 0)
+vlead_n sn_lead sn pwl(0 {early_n:g} {byp_fall:g}n {early_n:g} {byp_edge:g}n {late_n:g} {release:g}n {late_n:g} {edge:g}n 0)
+"""
 
 # the bit drivers are no listed cell, so the decks include them as wef_logic has them
 DRIVERS = Path(__file__).resolve().parent.parent / "spice" / "wef_codedrive.spice"
 
 
-def write_deck(folder, dp, dn, header, netlist):
+def write_deck(folder, dp, dn, header, netlist, common_mode=None, calibrating=False, cycles=2, lead=0.0,
+               bypass_shift=0.0, window=None, halvings=HALVINGS, name=None):
+    """The trip deck of one code pair.
+
+    By default the input pair and both threshold pins sit at 0.58 vdd, cal and byp are low and
+    one decision is bisected over the whole window. common_mode sets the input pair's common
+    mode in volts. calibrating holds cal high and byp high for the first cycle, then low, and
+    takes the decision after cycles more, with the input lead volts past the probe before the
+    last track phase, and its common mode bypass_shift volts higher while byp is high, as the
+    tia's output sits with its feedback bypassed. window is the (low, high) range of the
+    bisection in volts.
+    """
     def nets(code):
         return " ".join("one" if bit else "zero" for bit in code_bits(code))
 
+    low, high = window if window is not None else (-WINDOW_MV * 1e-3, WINDOW_MV * 1e-3)
+    if not low < high:
+        raise ValueError(f"window {low:g} to {high:g} V is empty")
+    if calibrating and cycles < 1:
+        raise ValueError("a calibrating deck needs one cycle at least after byp falls")
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if calibrating:
+        # trk rises near 13.6 ns and every 16 ns after it, and the logic's byp follows about 0.3 ns later
+        byp_fall = 13.8
+        release = 12 + CYCLE_NS * (cycles - 1) - 1
+        flags = FLAGS.format(byp_fall=byp_fall, byp_edge=byp_fall + 0.05)
+        leads = LEADS.format(
+            early_p=bypass_shift + lead / 2, early_n=bypass_shift - lead / 2, late_p=lead / 2, late_n=-lead / 2,
+            byp_fall=byp_fall, byp_edge=byp_fall + 0.05, release=release, edge=release + 0.05) \
+            if lead or bypass_shift else ""
+        cal, byp, run_cycles = "cal", "byp", cycles
+    else:
+        flags, leads, cal, byp, run_cycles = "", "", "zero", "zero", 0
     text = BENCH.format(
         dp=dp, dn=dn, header=header, netlist=netlist, stdcells=stdcells, drivers=DRIVERS,
-        dp_nets=nets(dp), dn_nets=nets(dn),
-        start_low=f"{-WINDOW_MV * 1e-3:.6g}", start_high=f"{WINDOW_MV * 1e-3:.6g}",
-        declare=DECLARE, body=deck_body())
-    path = Path(folder) / f"trip_{dp}_{dn}.sp"
+        dp_nets=nets(dp), dn_nets=nets(dn), flags=flags, cal=cal, byp=byp, input_leads=leads,
+        input_p="sp_lead" if leads else "sp", input_n="sn_lead" if leads else "sn",
+        start_low=f"{low:.6g}", start_high=f"{high:.6g}",
+        declare=DECLARE, body=deck_body(halvings, run_cycles))
+    if common_mode is not None:
+        text = text.replace("vcm_cs + xmid/2", f"{common_mode:.6g} + xmid/2").replace(
+            "vcm_cs - xmid/2", f"{common_mode:.6g} - xmid/2")
+    path = Path(folder) / f"{name or f'trip_{dp}_{dn}'}.sp"
     path.write_text(text)
     return path
 

@@ -146,7 +146,9 @@ module wef_channel_model (
                 end else if (name == "decision_ns") begin
                     comparator.decision_ns = value;
                     seen[4] = 1'b1;
-                end else
+                end else if (name == "kick_v")
+                    comparator.kick_v = value;
+                else
                     $fatal(1, "model: unknown parameter %s in %s", name, path);
             end
         end

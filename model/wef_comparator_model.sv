@@ -22,6 +22,9 @@ module wef_comparator_model (
     real offset_v = 0.0;
     real noise_rms_v = 0.0;
     real decision_ns = 1.0;
+    // step of held_ref between a decision of 1 and one of 0 before it, with the cal gate closed
+    real kick_v = 0.0;
+    logic last = 1'b0;
     bit  noise_on = 1'b0;
     int  seed = 1;
 
@@ -75,10 +78,11 @@ module wef_comparator_model (
         if (!code_valid(dp) || !code_valid(dn))
             decision = 1'bx;
         else begin
-            margin = held - held_ref - trip(dp, dn);
+            margin = held - held_ref - trip(dp, dn) - kick_v * (last ? 0.5 : -0.5);
             if (noise_on)
                 margin += noise_rms_v * gaussian();
             decision = margin > 0.0;
+            last = decision;
         end
         q <= #(decision_ns) decision;
     end
