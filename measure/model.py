@@ -26,12 +26,32 @@ CODE_FIRST, CODE_LAST = 1, 62
 STEP_GUESS_V = 1.0e-3
 MAX_TRIPS = 8
 
-# the trip decks lead the input this far past the probe before the last track phase, so the
-# decision before the trip has the sign that the search repeats; each trip is bisected over
-# twice NEAR_V around its estimate first
-LEAD_V = 10e-3
-NEAR_V = 6e-3
-NEAR_HALVINGS = 7
+
+# trips at the search's operating point are bisected over twice the width around their estimate,
+# down to about RESOLUTION_V, and over the trim bench's whole window if the flip lies outside
+RESOLUTION_V = 0.1e-3
+WIDTH_FIRST_V = 3e-3
+WIDTH_GUESSED_V = 1.5e-3
+WIDTH_MEASURED_V = 0.5e-3
+
+# the codes before the last decision, which make it follow a decision of 1 or of 0 for any input
+# near the trip at codes 1 and 1, and the search's own codes around its flip
+PREVIOUS_ONE = (CODE_FIRST, CODE_LAST)
+PREVIOUS_ZERO = (CODE_LAST, CODE_FIRST)
+PREVIOUS_SEARCH = (CODE_FIRST, CODE_FIRST)
+
+KICK_BODY = """\
+let vp = {common_mode:.6g} + ({x:.6g})/2
+let vn = {common_mode:.6g} - ({x:.6g})/2
+alter vsp dc = $&vp
+alter vsn dc = $&vn
+save v(xcore.refp) v(xcore.refn)
+tran 50p {stop:g}n
+meas tran q_one find v(q) at={read_one:g}n
+meas tran q_zero find v(q) at={read_zero:g}n
+meas tran ref_one find v(xcore.refp,xcore.refn) at={before_zero:g}n
+meas tran ref_zero find v(xcore.refp,xcore.refn) at={before_next:g}n
+"""
 
 # clk1 to q near the decision bench's figure, which this bench does not rerun since it moves edges and not codes
 DECISION_NS = 1.1
@@ -50,8 +70,7 @@ vth vth 0 {{vcm}}
 
 * 2 pF photodiodes in the dark, stray light on iinp alone, the track-and-hold in track as load
 xbias vdd 0 0 ibias vocm ok icmp wef_bias
-xtia vdd 0 in_p in_n out_p out_n vocm ibias 0 bypass wef_tia
-vbypass bypass 0 0
+xtia vdd 0 in_p in_n out_p out_n vocm ibias 0 0 wef_tia
 cpd_p in_p 0 2p
 cpd_n in_n 0 2p
 ipd_p in_p 0 dc {dark} ac 1
@@ -73,11 +92,6 @@ let out_neg_mv = 1e3 * (v(xhold.inp) - v(xhold.inn))
 let cm_neg_mv = 1e3 * (v(out_p) + v(out_n)) / 2
 print out_neg_mv
 print cm_neg_mv
-alter vbypass dc = {vdd}
-op
-let cm_bypass_mv = 1e3 * (v(out_p) + v(out_n)) / 2
-print cm_bypass_mv
-alter vbypass dc = 0
 alter istray dc = 0
 ac dec 40 1k 1g
 let z = mag(v(xhold.inp) - v(xhold.inn))
@@ -300,24 +314,22 @@ def model_calibration(image, parameters, stray):
     return dp, dn, residual_mv, ready_ns
 
 
-def tia_deck(folder, header, netlist, vdd):
+def tia_deck(folder, header, netlist):
     path = Path(folder) / "model_tia.sp"
     path.write_text(TIA_DECK.format(header=header, netlist=netlist, dark=f"{DARK_A:g}", codes=" ".join(["0"] * 12),
-                                    stray_pos=f"{STRAYS[0]:g}", stray_neg=f"{STRAYS[1]:g}", vdd=f"{vdd:g}"))
+                                    stray_pos=f"{STRAYS[0]:g}", stray_neg=f"{STRAYS[1]:g}"))
     return path
 
 
 def tia_parameters(text):
     """Transimpedance in ohm, output offset in V and bandwidth in Hz from the TIA deck's log."""
-    found = noise.read_figures(text, ["out_pos_mv", "out_neg_mv", "bw", "z_low_kohm", "cm_pos_mv", "cm_neg_mv",
-                                      "cm_bypass_mv"])
+    found = noise.read_figures(text, ["out_pos_mv", "out_neg_mv", "bw", "z_low_kohm", "cm_pos_mv", "cm_neg_mv"])
     gain = (found["out_pos_mv"] - found["out_neg_mv"]) * 1e-3 / (STRAYS[0] - STRAYS[1])
     if not gain > 0 or not found["bw"] > 0:
         raise ValueError(f"the TIA gives {gain:g} ohm and {found['bw']:g} Hz")
     return {"tia_gain_ohm": gain, "tia_offset_v": 0.5e-3 * (found["out_pos_mv"] + found["out_neg_mv"]),
             "tia_bandwidth_hz": found["bw"], "ac_gain_ohm": 1e3 * found["z_low_kohm"],
-            "common_mode_v": {STRAYS[0]: 1e-3 * found["cm_pos_mv"], STRAYS[1]: 1e-3 * found["cm_neg_mv"]},
-            "bypass_common_mode_v": 1e-3 * found["cm_bypass_mv"]}
+            "common_mode_v": {STRAYS[0]: 1e-3 * found["cm_pos_mv"], STRAYS[1]: 1e-3 * found["cm_neg_mv"]}}
 
 
 def channel_files(wake_text, netlist_text):
@@ -372,83 +384,100 @@ def environment():
         raise RuntimeError(f"{missing} is not set") from None
 
 
-def conditions(tia, stray):
-    """The trip decks' operating point for the search at one stray sign."""
-    x = tia["tia_gain_ohm"] * stray + tia["tia_offset_v"]
-    common_mode = tia["common_mode_v"][stray]
-    return {"common_mode": common_mode, "bypass_shift": tia["bypass_common_mode_v"] - common_mode,
-            "lead": math.copysign(LEAD_V, x)}
-
-
-def calibration_trip(folder, header, netlist, vdd, dp, dn, setting, estimate):
-    """Trip at the search's operating point, bisected near the estimate and over the whole window if it lies outside."""
-    name = f"trip_{dp}_{dn}_{'pos' if setting['lead'] > 0 else 'neg'}"
+def calibration_trip(folder, header, netlist, vdd, pair, common_mode, previous, estimate, width):
+    """Trip at the search's operating point, the decisions before it at the codes previous."""
+    name = f"trip_{pair[0]}_{pair[1]}_after_{previous[0]}_{previous[1]}"
+    halvings = max(3, math.ceil(math.log2(2 * width / RESOLUTION_V)))
     try:
-        deck = trim.write_deck(folder, dp, dn, header, netlist, calibrating=True, name=name,
-                               window=(estimate - NEAR_V, estimate + NEAR_V), halvings=NEAR_HALVINGS, **setting)
+        deck = trim.write_deck(folder, *pair, header, netlist, common_mode=common_mode, calibrating=True,
+                               previous=previous, window=(estimate - width, estimate + width), halvings=halvings,
+                               name=name)
         return trim.trip_from_log(trim.simulate(deck), vdd)
     except ValueError:
-        deck = trim.write_deck(folder, dp, dn, header, netlist, calibrating=True, name=name, **setting)
+        deck = trim.write_deck(folder, *pair, header, netlist, common_mode=common_mode, calibrating=True,
+                               previous=previous, name=name)
         return trim.trip_from_log(trim.simulate(deck), vdd)
 
 
-def search_bank(folder, header, netlist, vdd, x, base, setting, step_guess=STEP_GUESS_V):
+def kick_deck(folder, header, netlist, common_mode, x):
+    """A decision of 1 at codes 1 and 62 and one of 0 at 62 and 1, with the held threshold difference after each."""
+    cycle = trim.CYCLE_NS
+    # decisions at clk1 near 37.25 ns and 53.25 ns, q read at the end of each clk1 phase
+    body = KICK_BODY.format(common_mode=common_mode, x=x, stop=12 + 3.6 * cycle, read_one=12 + 2 * cycle - 0.1,
+                            read_zero=12 + 3 * cycle - 0.1, before_zero=5.0 + 3 * cycle, before_next=5.0 + 4 * cycle)
+    return trim.write_deck(folder, *PREVIOUS_ZERO, header, netlist, common_mode=common_mode, calibrating=True,
+                           previous=PREVIOUS_ONE, body=body, name="kick")
+
+
+def kick_from_log(text, vdd):
+    """Held threshold difference after a decision of 1 less that after a decision of 0, in V."""
+    found = noise.read_figures(text, ["q_one", "q_zero", "ref_one", "ref_zero"])
+    if not (found["q_one"] > vdd / 2 > found["q_zero"]):
+        raise ValueError(f"the kick deck decided {found['q_one']:g} V and {found['q_zero']:g} V, not 1 and 0")
+    return found["ref_one"] - found["ref_zero"]
+
+
+def search_bank(folder, header, netlist, vdd, x, base, common_mode, step_guess=None):
     """Measured trips of the bank that a calibration at input x moves, around its flip."""
     bank_p = x > base
     sign = 1 if bank_p else -1
     measured = {CODE_FIRST: base}
-    while (code := next_probe(measured, x, sign, step_guess)) is not None:
+    while (code := next_probe(measured, x, sign, step_guess or STEP_GUESS_V)) is not None:
         if len(measured) > MAX_TRIPS:
             raise ValueError(f"no flip found in {MAX_TRIPS} trips")
         below = max(c for c in measured if c < code)
         above = [c for c in measured if c > code]
         if above:
-            slope = (measured[min(above)] - measured[below]) / (min(above) - below)
+            slope, width = (measured[min(above)] - measured[below]) / (min(above) - below), WIDTH_MEASURED_V
         elif len(measured) > 1:
-            slope = (measured[below] - base) / (below - CODE_FIRST)
+            slope, width = (measured[below] - base) / (below - CODE_FIRST), WIDTH_MEASURED_V
+        elif step_guess:
+            slope, width = sign * step_guess, WIDTH_GUESSED_V
         else:
-            slope = sign * step_guess
+            slope, width = sign * STEP_GUESS_V, WIDTH_FIRST_V
         pair = (code, CODE_FIRST) if bank_p else (CODE_FIRST, code)
-        measured[code] = calibration_trip(folder, header, netlist, vdd, *pair, setting,
-                                          measured[below] + slope * (code - below))
+        measured[code] = calibration_trip(folder, header, netlist, vdd, pair, common_mode, PREVIOUS_SEARCH,
+                                          measured[below] + slope * (code - below), width)
     return bank_p, measured
 
 
 def block_runs(folder, header, netlist, vdd, temp_c):
     """TIA, trips around each flip at the search's operating point and decision noise, one simulation at a time."""
-    tia = tia_parameters(trim.simulate(tia_deck(folder, header, netlist, vdd)))
-    settings = {stray: conditions(tia, stray) for stray in STRAYS}
-    bases = {stray: calibration_trip(folder, header, netlist, vdd, CODE_FIRST, CODE_FIRST, settings[stray], 0.0)
-             for stray in STRAYS}
+    tia = tia_parameters(trim.simulate(tia_deck(folder, header, netlist)))
+    common_mode = tia["common_mode_v"]
+    base_one = calibration_trip(folder, header, netlist, vdd, (CODE_FIRST, CODE_FIRST), common_mode[STRAYS[0]],
+                                PREVIOUS_ONE, 0.0, WIDTH_FIRST_V)
+    kick = kick_from_log(trim.simulate(kick_deck(folder, header, netlist, common_mode[STRAYS[0]], base_one)), vdd)
+    bases = {True: base_one, False: base_one - kick}
     banks = {"p": {}, "n": {}}
-    step_guess = STEP_GUESS_V
+    step_guess = None
     for stray in STRAYS:
         x = tia["tia_gain_ohm"] * stray + tia["tia_offset_v"]
-        bank_p, measured = search_bank(folder, header, netlist, vdd, x, bases[stray], settings[stray], step_guess)
+        bank_p, measured = search_bank(folder, header, netlist, vdd, x, bases[x > base_one], common_mode[stray],
+                                       step_guess)
         banks["p" if bank_p else "n"] = measured
         # the banks mirror each other, so the mean step of the first search starts the second
         far = max(measured)
         if far > CODE_FIRST:
-            step_guess = abs(measured[far] - bases[stray]) / (far - CODE_FIRST)
+            step_guess = abs(measured[far] - measured[CODE_FIRST]) / (far - CODE_FIRST)
     tia_noise, comparator_noise = noise.write_decks(folder, header, netlist)
     found = noise.decision_noise(folder, trim.simulate(tia_noise), trim.simulate(comparator_noise), temp_c)
     rms = math.sqrt(found["ktc"] + found["comparator"] + found["tia"])
-    return tia, settings, bases, banks, rms
+    return tia, bases, kick, banks, rms
 
 
-def kick_free(banks, bases):
+def kick_free(banks, bases, kick):
     """Both banks' tables without the step of the held threshold that the decision before each trip left.
 
-    The p bank's trips follow decisions of 1 and the n bank's decisions of 0, so the two trips at
-    codes 1 and 1 differ by kick_v, and each table moves by half of it towards their mean.
+    The p bank's trips follow decisions of 1 and the n bank's decisions of 0, so each table moves
+    by half of kick_v towards the trip that neither decision would leave.
     """
-    kick = bases[STRAYS[0]] - bases[STRAYS[1]]
-    middle = 0.5 * (bases[STRAYS[0]] + bases[STRAYS[1]])
+    middle = bases[True] - kick / 2
     tables = {"p": {code: trip - kick / 2 for code, trip in banks["p"].items()},
               "n": {code: trip + kick / 2 for code, trip in banks["n"].items()}}
     for table in tables.values():
         table[CODE_FIRST] = middle
-    return kick, tables
+    return tables
 
 
 def transistor_runs(folder, header, netlist, vdd):
@@ -466,17 +495,17 @@ def main_model():
     with ThreadPoolExecutor(max_workers=trim.WORKERS) as pool:
         spice_run = pool.submit(transistor_runs, folder, header, netlist, vdd)
         blocks = pool.submit(block_runs, folder, header, netlist, vdd, temp_c)
-        tia, settings, bases, banks, rms = blocks.result()
+        tia, bases, kick, banks, rms = blocks.result()
         spice = spice_run.result()
 
     for side, stray in (("p", STRAYS[0]), ("n", STRAYS[1])):
         # a bank that neither sign moves still needs a slope, from its far end
         if len(banks[side]) < 2:
             pair = (CODE_LAST, CODE_FIRST) if side == "p" else (CODE_FIRST, CODE_LAST)
-            banks[side] = {CODE_FIRST: bases[stray], CODE_LAST: calibration_trip(
-                folder, header, netlist, vdd, *pair, settings[stray], bases[stray])}
-    kick, measured = kick_free(banks, bases)
-    tables = {side: fill_table(bank) for side, bank in measured.items()}
+            base = bases[side == "p"]
+            banks[side] = {CODE_FIRST: base, CODE_LAST: calibration_trip(
+                folder, header, netlist, vdd, pair, tia["common_mode_v"][stray], PREVIOUS_SEARCH, base, 0.1)}
+    tables = {side: fill_table(bank) for side, bank in kick_free(banks, bases, kick).items()}
     values = {name: tia[name] for name in ("tia_gain_ohm", "tia_bandwidth_hz", "tia_offset_v")}
     values.update(noise_rms_v=rms, decision_ns=DECISION_NS, kick_v=kick)
     parameters = folder / "model_params.txt"
@@ -504,8 +533,7 @@ def main_model():
     print(f"kick_mv = {1e3 * kick:.4f}")
     for stray in STRAYS:
         name = "pos" if stray > 0 else "neg"
-        print(f"common_mode_{name}_mv = {1e3 * settings[stray]['common_mode']:.4f}")
-    print(f"bypass_shift_mv = {1e3 * settings[STRAYS[0]]['bypass_shift']:.4f}")
+        print(f"common_mode_{name}_mv = {1e3 * tia['common_mode_v'][stray]:.4f}")
     for side, bank in banks.items():
         for code, trip in sorted(bank.items()):
             pair = (code, CODE_FIRST) if side == "p" else (CODE_FIRST, code)
@@ -514,8 +542,8 @@ def main_model():
 
 
 def main_tia():
-    header, netlist, folder, vdd, _ = environment()
-    tia = tia_parameters(trim.simulate(tia_deck(folder, header, netlist, vdd)))
+    header, netlist, folder, _, _ = environment()
+    tia = tia_parameters(trim.simulate(tia_deck(folder, header, netlist)))
     print(f"gain_kohm = {1e-3 * tia['tia_gain_ohm']:.4f}")
     print(f"ac_gain_kohm = {1e-3 * tia['ac_gain_ohm']:.4f}")
     print(f"offset_mv = {1e3 * tia['tia_offset_v']:.4f}")

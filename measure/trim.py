@@ -111,8 +111,8 @@ xclock vdd 0 clk rst clk1 clks trk trkb wef_clockgen
 * input through 1 kohm, about the closed-loop output of the tia, and threshold through 10 kohm
 vsp sp 0 {{vcm}}
 vsn sn 0 {{vcm}}
-{input_leads}rsp {input_p} tiap 1k
-rsn {input_n} tian 1k
+rsp sp tiap 1k
+rsn sn tian 1k
 vth th 0 {{vcm}}
 rthp th vthp 10k
 rthn th vthn 10k
@@ -183,8 +183,8 @@ def deck_body(halvings=HALVINGS, cycles=0):
 
 
 # calibration's own conditions: the logic's cal and byp through its output buffers, byp falling
-# just after a rise of trk as the logic clocks it, and the input led past the probe until the
-# last track phase, so that the decisions before the last one have the sign that the search repeats
+# just after a rise of trk as the logic clocks it, and the codes of the decision before the last
+# one, switched just after the last rise of trk as the logic switches them
 CYCLE_NS = 16
 FLAGS = """\
 vcal_src cal_src 0 {{vdd}}
@@ -194,54 +194,55 @@ xbyp_buf byp byp_src vdd 0 sg13g2_buf_1
 cw_cal cal 0 5f
 cw_byp byp 0 15f
 """
-LEADS = """\
-vlead_p sp_lead sp pwl(0 {early_p:g} {byp_fall:g}n {early_p:g} {byp_edge:g}n {late_p:g} {release:g}n {late_p:g} {edge:g}n 0)
-vlead_n sn_lead sn pwl(0 {early_n:g} {byp_fall:g}n {early_n:g} {byp_edge:g}n {late_n:g} {release:g}n {late_n:g} {edge:g}n 0)
-"""
+CODE_SOURCE = "vcode_{name} {name} 0 pwl(0 {before} {switch:g}n {before} {edge:g}n {after})\n"
+
 
 # the bit drivers are no listed cell, so the decks include them as wef_logic has them
 DRIVERS = Path(__file__).resolve().parent.parent / "spice" / "wef_codedrive.spice"
 
 
-def write_deck(folder, dp, dn, header, netlist, common_mode=None, calibrating=False, cycles=2, lead=0.0,
-               bypass_shift=0.0, window=None, halvings=HALVINGS, name=None):
+def write_deck(folder, dp, dn, header, netlist, common_mode=None, calibrating=False, bypass_cycles=2, cycles=2,
+               previous=None, window=None, halvings=HALVINGS, body=None, name=None):
     """The trip deck of one code pair.
 
     By default the input pair and both threshold pins sit at 0.58 vdd, cal and byp are low and
     one decision is bisected over the whole window. common_mode sets the input pair's common
-    mode in volts. calibrating holds cal high and byp high for the first cycle, then low, and
-    takes the decision after cycles more, with the input lead volts past the probe before the
-    last track phase, and its common mode bypass_shift volts higher while byp is high, as the
-    tia's output sits with its feedback bypassed. window is the (low, high) range of the
-    bisection in volts.
+    mode in volts. calibrating holds cal high and byp high for bypass_cycles, then low, and
+    takes the decision after cycles more; previous is the code pair of every decision before
+    the last one. window is the (low, high) range of the bisection in volts, and body replaces
+    the bisection in the control section.
     """
-    def nets(code):
-        return " ".join("one" if bit else "zero" for bit in code_bits(code))
-
     low, high = window if window is not None else (-WINDOW_MV * 1e-3, WINDOW_MV * 1e-3)
     if not low < high:
         raise ValueError(f"window {low:g} to {high:g} V is empty")
-    if calibrating and cycles < 1:
-        raise ValueError("a calibrating deck needs one cycle at least after byp falls")
+    if calibrating and (cycles < 1 or bypass_cycles < 1):
+        raise ValueError("a calibrating deck needs one cycle at least with byp high and one after it falls")
+    if previous is not None and not calibrating:
+        raise ValueError("codes before the last decision need a calibrating deck")
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    flags, sources, cal, byp, run_cycles = "", "", "zero", "zero", 0
+    nets = {side: ["one" if bit else "zero" for bit in code_bits(code)] for side, code in (("p", dp), ("n", dn))}
     if calibrating:
-        # trk rises near 13.6 ns and every 16 ns after it, and the logic's byp follows about 0.3 ns later
-        byp_fall = 13.8
-        release = 12 + CYCLE_NS * (cycles - 1) - 1
+        # trk rises near 13.6 ns and every 16 ns after it, and the logic's outputs follow about 0.3 ns later
+        byp_fall = 13.8 + CYCLE_NS * (bypass_cycles - 1)
+        run_cycles = bypass_cycles - 1 + cycles
         flags = FLAGS.format(byp_fall=byp_fall, byp_edge=byp_fall + 0.05)
-        leads = LEADS.format(
-            early_p=bypass_shift + lead / 2, early_n=bypass_shift - lead / 2, late_p=lead / 2, late_n=-lead / 2,
-            byp_fall=byp_fall, byp_edge=byp_fall + 0.05, release=release, edge=release + 0.05) \
-            if lead or bypass_shift else ""
-        cal, byp, run_cycles = "cal", "byp", cycles
-    else:
-        flags, leads, cal, byp, run_cycles = "", "", "zero", "zero", 0
+        cal, byp = "cal", "byp"
+        if previous is not None:
+            switch = 13.8 + CYCLE_NS * (run_cycles - 1)
+            for side, before_code, code in (("p", previous[0], dp), ("n", previous[1], dn)):
+                for bit, (before, after) in enumerate(zip(code_bits(before_code), code_bits(code))):
+                    if before != after:
+                        net = f"d{side}_in{bit}"
+                        nets[side][bit] = net
+                        sources += CODE_SOURCE.format(name=net, before="{vdd}" if before else "0",
+                                                      after="{vdd}" if after else "0", switch=switch,
+                                                      edge=switch + 0.05)
     text = BENCH.format(
         dp=dp, dn=dn, header=header, netlist=netlist, stdcells=stdcells, drivers=DRIVERS,
-        dp_nets=nets(dp), dn_nets=nets(dn), flags=flags, cal=cal, byp=byp, input_leads=leads,
-        input_p="sp_lead" if leads else "sp", input_n="sn_lead" if leads else "sn",
+        dp_nets=" ".join(nets["p"]), dn_nets=" ".join(nets["n"]), flags=flags + sources, cal=cal, byp=byp,
         start_low=f"{low:.6g}", start_high=f"{high:.6g}",
-        declare=DECLARE, body=deck_body(halvings, run_cycles))
+        declare=DECLARE, body=body if body is not None else deck_body(halvings, run_cycles))
     if common_mode is not None:
         text = text.replace("vcm_cs + xmid/2", f"{common_mode:.6g} + xmid/2").replace(
             "vcm_cs - xmid/2", f"{common_mode:.6g} - xmid/2")

@@ -100,11 +100,15 @@ def test_garbled_or_missing_calibration_log_raises():
 
 
 def test_tia_parameters_from_log():
-    text = "out_pos_mv = 2.003000e+01\nout_neg_mv = -1.997000e+01\nbw = 1.132e+07\nz_low_kohm = 9.96e+01\n"
+    text = ("out_pos_mv = 2.003000e+01\ncm_pos_mv = 6.162e+02\nout_neg_mv = -1.997000e+01\ncm_neg_mv = 6.181e+02\n"
+            "bw = 1.132e+07\nz_low_kohm = 9.96e+01\n")
     found = model.tia_parameters(text)
     assert found["tia_gain_ohm"] == pytest.approx(1e5)
     assert found["tia_offset_v"] == pytest.approx(0.3e-4)
     assert found["tia_bandwidth_hz"] == pytest.approx(11.32e6)
+    assert found["common_mode_v"] == {2e-7: pytest.approx(0.6162), -2e-7: pytest.approx(0.6181)}
+    with pytest.raises(ValueError):
+        model.tia_parameters(text.replace("cm_neg_mv = 6.181e+02\n", ""))
     # stray light of either sign must give the transimpedance its own sign
     with pytest.raises(ValueError):
         model.tia_parameters(text.replace("2.003000e+01", "-2.003000e+01").replace("-1.997000e+01", "1.997000e+01"))
@@ -174,6 +178,39 @@ def test_model_agrees_with_the_python_search(image, tmp_path):
         dp, dn, _, _ = model.model_calibration(image, path, stray)
         assert (dp if stray > 0 else dn) == expected
         assert (dn if stray > 0 else dp) == 1
+
+
+def test_kick_free_tables_meet_at_codes_1_and_1():
+    for kick in (1.4e-3, -1.4e-3):
+        bases = {True: 1.0e-3, False: 1.0e-3 - kick}
+        banks = {"p": {1: bases[True], 20: 20e-3}, "n": {1: bases[False], 21: -20e-3}}
+        tables = model.kick_free(banks, bases, kick)
+        assert tables["p"][1] == tables["n"][1] == pytest.approx(1.0e-3 - kick / 2)
+        assert tables["p"][20] == pytest.approx(20e-3 - kick / 2)
+        assert tables["n"][21] == pytest.approx(-20e-3 + kick / 2)
+
+
+def test_kick_from_the_held_threshold_after_each_decision():
+    text = "q_one = 1.08e+00\nq_zero = 2.0e-06\nref_one = 4.7e-04\nref_zero = -7.9e-04\n"
+    assert model.kick_from_log(text, 1.08) == pytest.approx(1.26e-3)
+    swapped = "q_one = 1.08e+00\nq_zero = 2.0e-06\nref_one = -7.9e-04\nref_zero = 4.7e-04\n"
+    assert model.kick_from_log(swapped, 1.08) == pytest.approx(-1.26e-3)
+    # the decisions must have been 1 and then 0, or the differences belong to other decisions
+    with pytest.raises(ValueError):
+        model.kick_from_log(text.replace("q_zero = 2.0e-06", "q_zero = 1.07e+00"), 1.08)
+    with pytest.raises(ValueError):
+        model.kick_from_log(text.replace("ref_zero = -7.9e-04\n", ""), 1.08)
+
+
+@pytest.mark.parametrize("kick, codes", [(2e-3, ((19, 1), (1, 20))), (-2e-3, ((21, 1), (1, 22)))])
+def test_model_held_threshold_follows_the_last_decision(image, tmp_path, kick, codes):
+    # the search repeats q = 1 on bank p and q = 0 on bank n, and a positive kick_v raises the
+    # trip after a 1 and lowers it after a 0 by half of it, so both flips come one code early
+    path = tmp_path / "params.txt"
+    path.write_text(LINEAR.read_text() + f"kick_v {kick:g}\n")
+    assert model.read_parameters(path)[0]["kick_v"] == pytest.approx(kick)
+    assert model.model_calibration(image, path, 2e-7)[:2] == codes[0]
+    assert model.model_calibration(image, path, -2e-7)[:2] == codes[1]
 
 
 def test_model_refuses_a_broken_parameter_file(image, tmp_path):

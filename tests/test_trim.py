@@ -109,3 +109,53 @@ def test_every_carry_has_its_codes():
     assert len(pairs) == 23
     for low, high in trim.CARRY_STEPS:
         assert {(low, 1), (high, 1), (1, low), (1, high)} <= pairs
+
+
+def deck_text(path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    stdcells = "/kit/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    return path.read_text().replace(stdcells, "STDCELLS").replace(str(trim.DRIVERS), "DRIVERS")
+
+
+def test_default_deck_is_the_trim_bench(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    deck = trim.write_deck(tmp_path, 5, 2, "HEADER", "NETLIST")
+    assert deck.name == "trip_5_2.sp"
+    assert deck_text(deck, monkeypatch) == (CASES / "trim_deck_5_2.sp").read_text()
+
+
+def test_calibrating_deck_switches_the_codes_before_its_decision(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    deck = trim.write_deck(tmp_path, 35, 1, "HEADER", "NETLIST", common_mode=0.6165, calibrating=True,
+                           bypass_cycles=2, cycles=2, previous=(1, 3), window=(0.026, 0.032), halvings=6,
+                           name="near")
+    text = deck.read_text()
+    assert deck.name == "near.sp"
+    assert "xcore vdd 0 tiap tian vthp vthn trk trkb cal byp clk1 clks" in text
+    assert "vcal_src cal_src 0 {vdd}" in text
+    # byp falls after the second rise of trk, and the codes switch after the third
+    assert "vbyp_src byp_src 0 pwl(0 {vdd} 29.8n {vdd} 29.85n 0)" in text
+    # 35 is 100011 and 1 is 000001 lsb first: dp bits 1 and 5 rise, dn bit 1 falls
+    assert "xcodes vdd 0 one dp_in1 zero zero zero dp_in5 one dn_in1 zero zero zero zero" in text
+    assert "vcode_dp_in1 dp_in1 0 pwl(0 0 45.8n 0 45.85n {vdd})" in text
+    assert "vcode_dp_in5 dp_in5 0 pwl(0 0 45.8n 0 45.85n {vdd})" in text
+    assert "vcode_dn_in1 dn_in1 0 pwl(0 {vdd} 45.8n {vdd} 45.85n 0)" in text
+    assert "dp_in0" not in text and "dn_in0" not in text
+    assert "let vp = 0.6165 + xmid/2" in text and "let vn = 0.6165 - xmid/2" in text
+    assert "tran 50p 60n" in text and "at=59.9n" in text
+    assert "let xlow = 0.026\n" in text and "let xhigh = 0.032\n" in text
+    assert "while count < 6" in text
+
+
+def test_deck_settings_out_of_range_raise(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    with pytest.raises(ValueError):
+        trim.write_deck(tmp_path, 1, 1, "HEADER", "NETLIST", window=(0.01, 0.01))
+    with pytest.raises(ValueError):
+        trim.write_deck(tmp_path, 1, 1, "HEADER", "NETLIST", calibrating=True, cycles=0)
+    with pytest.raises(ValueError):
+        trim.write_deck(tmp_path, 1, 1, "HEADER", "NETLIST", calibrating=True, bypass_cycles=0)
+    with pytest.raises(ValueError):
+        trim.write_deck(tmp_path, 1, 1, "HEADER", "NETLIST", previous=(2, 1))
+    with pytest.raises(ValueError):
+        trim.write_deck(tmp_path, 1, 1, "HEADER", "NETLIST", calibrating=True, previous=(64, 1))
