@@ -20,7 +20,7 @@ Blocks
      - Takes the TIA difference at the fall of trk. The threshold side takes vth at the same edge, or 0 while cal is high and byp low, when the cal gate shorts REF+ and REF-.
    * - comparator
      - wef_comparator_model
-     - At the rise of clk1, q = 1 when held - held_ref - trip(dp, dn) + n > 0. trip(dp, dn) = trip_p(dp) + trip_n(dn) - trip(1, 1) + offset, where trip_p and trip_n are each bank's table with the other bank at code 1. n is Gaussian with the decision's rms noise, from $dist_normal on an integer seed. q settles decision_ns later and the SR latch holds it until the next decision. A code that is unknown or outside 1 to 62 gives an unknown q.
+     - At the rise of clk1, q = 1 when held - held_ref - trip(dp, dn) - k + n > 0. trip(dp, dn) = trip_p(dp) + trip_n(dn) - trip(1, 1) + offset, where trip_p and trip_n are each bank's table with the other bank at code 1. k is kick_v / 2 after a decision of 1 and -kick_v / 2 after a decision of 0, the step that the last decision leaves on the held threshold difference while the cal gate holds REF+ and REF- together. n is Gaussian with the decision's rms noise, from $dist_normal on an integer seed. q settles decision_ns later and the SR latch holds it until the next decision. A code that is unknown or outside 1 to 62 gives an unknown q.
    * - clock generator
      - wef_clockgen_model
      - Walks S0 (trk), S1 (clks), S2 (clk1) and S3 on the rising edges of clk, one state each, and is held in S0 by the internal reset.
@@ -89,15 +89,17 @@ Settings
      - residual()
      - the trip at the present codes less the TIA's dark output, in V
 
-The parameter file holds one ``name value`` line for each of tia_gain_ohm, tia_bandwidth_hz, tia_offset_v, noise_rms_v and decision_ns, and one ``trip_p code value`` and one ``trip_n code value`` line for every code 1 to 62, in V. Both tables hold the same value at code 1.
+The parameter file holds one ``name value`` line for each of tia_gain_ohm, tia_bandwidth_hz, tia_offset_v, noise_rms_v and decision_ns, and one ``trip_p code value`` and one ``trip_n code value`` line for every code 1 to 62, in V. Both tables hold the same value at code 1. A kick_v line is optional, and without it kick_v is 0.
 
 Model bench
 -----------
 
 The command bench ``model`` (measure/model.py) runs at each corner with at most two ngspice processes.
 
-#. The TIA deck loads wef_tia with 2 pF photodiodes, 0.1 uA of dark current in each and the track-and-hold in track. Operating points at +200 nA and -200 nA of stray light on iinp give the transimpedance and the output offset at the hold capacitors, and an AC sweep the closed-loop bandwidth there.
-#. The trip decks of measure/trim.py give the trip at codes 1 and 1. For each sign of stray light, the bank that the calibration moves is searched from the TIA's output: each next code is estimated from the trips already measured, until the flip code and the code before it are both measured. Codes between measured ones are interpolated in the table, and codes beyond them extrapolated.
+#. The TIA deck loads wef_tia with 2 pF photodiodes, 0.1 uA of dark current in each and the track-and-hold in track. Operating points at +200 nA and -200 nA of stray light on iinp give the transimpedance, the output offset at the hold capacitors and the output common mode at each sign, and an AC sweep the closed-loop bandwidth there.
+#. The trip decks of measure/trim.py run at the search's operating point. The input pair sits at the TIA's output common mode of that sign, through 1 kOhm. cal is high throughout, and byp is high for two cycles, so that the threshold gates sample the 10 kOhm threshold source at 0.58 vdd, and falls after the next rise of trk. Both flags and the codes come through the logic's own output buffers and bit drivers. One decision follows with the cal gate closed, and the decision that is bisected comes next. The codes of that earlier decision are chosen so that it has the sign that the search repeats for any input near the trip, and they switch to the probed codes just after the last rise of trk, as the logic switches them.
+#. The trip at codes 1 and 1 is bisected after a decision of 1 (codes 1 and 62 before it). The kick deck then takes a decision of 1 at codes 1 and 62 and one of 0 at codes 62 and 1 at that input, and kick_v is the held threshold difference refp - refn just before the next decision after the 1, less that after the 0. The trip at codes 1 and 1 after a decision of 0 is the first less kick_v.
+#. For each sign of stray light, the bank that the calibration moves is searched from the TIA's output, every trip after a decision at codes 1 and 1, which is 1 for bank p and 0 for bank n at these inputs. Each next code is estimated from the trips already measured, until the flip code and the code before it are both measured, and each trip is bisected to about 0.1 mV within 3 mV of its estimate, 1.5 mV once the other bank's mean step is known and 0.5 mV once two trips of the bank are, or over the trim bench's whole window if it lies outside. The tables take half of kick_v off bank p's trips and add it to bank n's, and codes between measured ones are interpolated, codes beyond them extrapolated.
 #. The decks of measure/noise.py give the rms noise of one decision, kT/C of the hold nodes, the comparator and the TIA together, an estimate from .noise.
 #. The model calibrates without noise at both signs.
 #. The whole channel (wef_top with the co-simulated logic, as in the wake bench) runs from the pd-high operating point, through pd release, to the rise of ready at both signs, and its codes are read where ready rises.

@@ -49,8 +49,9 @@ save v(xcore.refp) v(xcore.refn)
 tran 50p {stop:g}n
 meas tran q_one find v(q) at={read_one:g}n
 meas tran q_zero find v(q) at={read_zero:g}n
-meas tran ref_one find v(xcore.refp,xcore.refn) at={before_zero:g}n
-meas tran ref_zero find v(xcore.refp,xcore.refn) at={before_next:g}n
+let ref_held = v(xcore.refp) - v(xcore.refn)
+meas tran ref_one find ref_held at={before_zero:g}n
+meas tran ref_zero find ref_held at={before_next:g}n
 """
 
 # clk1 to q near the decision bench's figure, which this bench does not rerun since it moves edges and not codes
