@@ -104,14 +104,14 @@ The command bench ``model`` (measure/model.py) runs at each corner with at most 
 #. The model calibrates without noise at both signs.
 #. The whole channel (wef_top with the co-simulated logic, as in the wake bench) runs from the pd-high operating point, through pd release, to the rise of ready at both signs, and its codes are read where ready rises.
 
-code_error is the largest difference of any code over both signs. The bench also prints each code, the model's residual and wake-up time, the transistors' wake-up time, the TIA's parameters, the noise and every trip measured. decision_ns is 1.1 ns, close to the decision bench's clk1 to Q. It shifts the model's edges and not its codes, and the model bench does not rerun it.
+code_error is the largest difference of any code over both signs. The bench also prints each code, the model's residual and wake-up time, the transistors' wake-up time, the TIA's parameters and output common modes, the noise, kick_v and every trip measured, each with the bank whose table it went into. decision_ns is 1.1 ns, close to the decision bench's clk1 to Q. It shifts the model's edges and not its codes, and the model bench does not rerun it.
 
 The command bench ``model_tia`` runs the TIA deck alone and prints gain_kohm, offset_mv and bw_mhz for the project row tia_bandwidth, which the planted fault tia_feedback_cap_large breaks.
 
 Agreement with the transistors
 ------------------------------
 
-The figures below come from ``signoff sim signoff/frontend.toml model --corner CORNER`` in a scratch merge of cacf2f7 with e4401c6, whose trip decks force the codes through the macro's per-bit drivers and whose noise bench integrates the TIA's noise through the hold response. The core is extracted and the other blocks are schematics. The model's codes are the model's, and the transistors' codes come from the whole channel on transistors.
+The figures below come from ``signoff sim signoff/frontend.toml model --corner CORNER`` at the commit given, with the core extracted and the other blocks as schematics. The model's codes are the model's, and the transistors' codes come from the whole channel on transistors.
 
 .. list-table::
    :header-rows: 1
@@ -121,38 +121,47 @@ The figures below come from ``signoff sim signoff/frontend.toml model --corner C
      - Model dp, dn
      - Transistors dp, dn
      - code_error
+     - Run
    * - tt
      - +200 nA
      - 22, 1
      - 22, 1
      - 0
+     - dbe8ec2
    * - tt
      - -200 nA
      - 1, 20
      - 1, 20
      - 0
+     - dbe8ec2
    * - ss_cold
      - +200 nA
-     - 37, 1
      - 35, 1
-     - 2
+     - 35, 1
+     - 0
+     - dbe8ec2
    * - ss_cold
      - -200 nA
      - 1, 33
      - 1, 33
-     - 2
+     - 0
+     - dbe8ec2
    * - ff_hot
      - +200 nA
      - 13, 1
      - 13, 1
      - 0
+     - dbe8ec2
    * - ff_hot
      - -200 nA
      - 1, 11
      - 1, 11
      - 0
+     - dbe8ec2
 
-model_agreement is met at tt and ff_hot and missed at ss_cold, where the comparator's trip during the search lies 1 to 2 mV away from the trip decks' (doc/notes, model codes two off at ss_cold). A scratch copy of c0e889d with per-bit drivers of one size in the trip decks gave the same codes at tt and ff_hot, and 2 codes at ss_cold the other way round (dp 36 against 37, dn 35 against 33). The trip decks of this branch alone force the codes with tie cells, and with them the bench reads 7 codes at tt (doc/notes, model codes seven off).
+model_agreement is met at every corner, with 0 codes. The trips are bisected on a grid of about 0.1 mV, so the trip at codes 1 and 1 reads the same at tt and ff_hot. kick_v is 0.61 mV at ss_cold and next to nothing at tt and ff_hot.
+
+Before the trip decks ran at the search's operating point, a scratch merge of cacf2f7 with e4401c6 read 0 codes at tt and ff_hot and 2 at ss_cold (model dp 37 against 35), because the comparator's trip during the search lay 1 to 2 mV from the trip decks' (doc/notes, model codes two off at ss_cold). Trip decks that force the codes with tie cells read 7 codes at tt (doc/notes, model codes seven off).
 
 .. list-table::
    :header-rows: 1
@@ -162,27 +171,31 @@ model_agreement is met at tt and ff_hot and missed at ss_cold, where the compara
      - Bandwidth
      - Output offset
      - Decision noise, rms
-     - Trip at codes 1 and 1
+     - Trip at codes 1 and 1, after a 1 and after a 0
+     - kick_v
    * - tt
      - 99.6 kOhm
      - 11.3 MHz
      - 0.7 uV
      - 0.74 mV
-     - -1.25 mV
+     - -0.80 mV, -0.80 mV
+     - 0.002 mV
    * - ss_cold
      - 145.0 kOhm
      - 7.04 MHz
      - 1.4 uV
      - 0.57 mV
-     - -1.69 mV
+     - -0.52 mV, -1.12 mV
+     - 0.61 mV
    * - ff_hot
      - 59.2 kOhm
      - 20.6 MHz
      - 3.8 uV
      - 0.93 mV
-     - -1.21 mV
+     - -0.80 mV, -0.80 mV
+     - 0.0002 mV
 
-The output offset is systematic alone, since the model bench draws no mismatch. The bandwidths are also the project row tia_bandwidth, from ``signoff sim signoff/frontend.toml model_tia`` at 73d8570 at each corner, schematic TIA with the extracted core as load. The noise is the noise bench's estimate as that merge computes it, and it is 0.46, 0.35 and 0.63 mV with the TIA's noise integrated up to its closed-loop bandwidth alone.
+The output offset is systematic alone, since the model bench draws no mismatch. The bandwidths are also the project row tia_bandwidth, from ``signoff sim signoff/frontend.toml model_tia`` at 73d8570 at each corner, schematic TIA with the extracted core as load. The noise is the noise bench's estimate, and it is 0.46, 0.35 and 0.63 mV with the TIA's noise integrated up to its closed-loop bandwidth alone.
 
 Each run of the model bench took two ngspice processes, one for the two whole-channel calibrations and one for the block runs in turn. The times were taken while other simulations shared the 8 cores.
 
@@ -194,24 +207,24 @@ Each run of the model bench took two ngspice processes, one for the two whole-ch
      - CPU time
      - Trip decks
    * - tt
-     - 10.9 min
-     - 21.3 min
-     - 6
+     - 12.7 min
+     - 24.7 min
+     - 4 and the kick deck
    * - ss_cold
-     - 13.2 min
-     - 19.7 min
-     - 6
+     - 17.3 min
+     - 32.4 min
+     - 6 and the kick deck
    * - ff_hot
-     - 9.5 min
-     - 15.7 min
-     - 6
+     - 9.9 min
+     - 18.8 min
+     - 5 and the kick deck
 
-At tt about 11 of the 21 CPU minutes are in the two whole-channel calibrations and about 7 in the trip decks (about 70 s each). model_tia takes about 30 s.
+A bisection step of the trip decks at the search's operating point simulates 60 ns, against 12 ns in the trim bench's decks, so the block runs now take as long as the two whole-channel calibrations beside them or longer. The bench took 24.7 CPU minutes at tt and 32.4 at ss_cold, more than the 20 a corner that it took with the former trip decks. At ss_cold the first probe's window, estimated from a step of 1 mV a count, missed the flip by about 1 mV, and that trip was bisected again over the whole window, which took about 4 of the 17 minutes of block runs. At tt about 12 of the 25 CPU minutes are in the two whole-channel calibrations and about 11 in the trip and kick decks. model_tia takes about 30 s.
 
 Records
 -------
 
-``make model-records`` runs the model bench at each corner where its parameter file is missing, then two records at each corner and stray sign, with the decision noise on. The results are in doc/model_records.csv, whose first line names the command, the commit and where the parameters came from. The run at 4bec086 took its parameters from the model bench runs above.
+``make model-records`` runs the model bench at each corner where its parameter file is missing, then two records at each corner and stray sign, with the decision noise on. The results are in doc/model_records.csv, whose first line names the command, the commit and where the parameters came from. The run at 4bec086 took its parameters from the model bench in a scratch merge of cacf2f7 with e4401c6, before the trip decks ran at the search's operating point, and the records have not been rerun with the present parameters.
 
 The encoder record calibrates once and then runs 2,000 periods of a full-scale sine with the threshold at +100 mV on the rising half and -100 mV on the falling half, as the wake bench does. The period is 2009.9 ns (497.5 kHz), detuned from 500 kHz so that the threshold crossings walk through every phase of the 16 ns comparator cycle. Each edge of Q is timed against the moment at which the transimpedance times the input difference crosses the threshold. The first period, in which the TIA still settles from the dark, is left out, and where noise makes Q chatter the edge nearest the ideal crossing stands for its period and the others count as extra.
 
@@ -311,4 +324,4 @@ The noise budget counts an early stop from a decision one whole step short of th
 What the model leaves out
 -------------------------
 
-The comparator has no memory of its last decision and no kick, its trip does not move with the threshold's common mode or with a ±100 mV threshold, and its decision time does not grow near the trip. The TIA is linear and has no lit-to-dark shift of its offset, and the bias start-up is a fixed 70 ns in the testbenches. A record of edge error therefore holds the sampling, the TIA's lag, the residual offset and the noise, and not the trip errors at ±100 mV that the function row judges on transistors.
+The comparator remembers its last decision only through kick_v, which is measured with the cal gate closed and also acts after ready, when the threshold gates track again. Its trip does not move with the threshold's common mode or with a ±100 mV threshold, and its decision time does not grow near the trip. The TIA is linear and has no lit-to-dark shift of its offset, and the bias start-up is a fixed 70 ns in the testbenches. A record of edge error therefore holds the sampling, the TIA's lag, the residual offset and the noise, and not the trip errors at ±100 mV that the function row judges on transistors.
