@@ -123,7 +123,7 @@ xhigh one vdd 0 sg13g2_tiehi
 xcodes vdd 0 {dp_nets} {dn_nets}
 + dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 wef_codedrive
 xbias vdd 0 zero ibias vocm bias_ok icmp wef_bias
-xcore vdd 0 tiap tian vthp vthn trk trkb zero zero clk1 clks icmp
+{flags}xcore vdd 0 tiap tian vthp vthn trk trkb {cal} {byp} clk1 clks icmp
 + dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 q qb wef_core
 cq q 0 5f
 cqb qb 0 5f
@@ -148,8 +148,8 @@ let vn = vcm_cs - xmid/2
 alter vsp dc = $&vp
 alter vsn dc = $&vn
 * q is read near the end of the clk1 phase, well after the slowest decision
-tran 50p 12n
-meas tran q_run find v(q) at=11.9n
+tran 50p {stop:g}n
+meas tran q_run find v(q) at={read:g}n
 let qv = q_run
 echo "decision $&xmid $&q_run"
 """
@@ -177,25 +177,76 @@ def indent(text, spaces):
     return "".join(" " * spaces + line + "\n" for line in text.splitlines())
 
 
-def deck_body():
-    return BISECT.format(halvings=HALVINGS, run=indent(RUN, 2))
+def deck_body(halvings=HALVINGS, cycles=0):
+    stop = 12 + CYCLE_NS * cycles
+    return BISECT.format(halvings=halvings, run=indent(RUN.format(stop=stop, read=stop - 0.1), 2))
+
+
+# calibration's own conditions: the logic's cal and byp through its output buffers, byp falling
+# just after a rise of trk as the logic clocks it, and the codes of the decision before the last
+# one, switched just after the last rise of trk as the logic switches them
+CYCLE_NS = 16
+FLAGS = """\
+vcal_src cal_src 0 {{vdd}}
+xcal_buf cal cal_src vdd 0 sg13g2_buf_1
+vbyp_src byp_src 0 pwl(0 {{vdd}} {byp_fall:g}n {{vdd}} {byp_edge:g}n 0)
+xbyp_buf byp byp_src vdd 0 sg13g2_buf_1
+cw_cal cal 0 5f
+cw_byp byp 0 15f
+"""
+CODE_SOURCE = "vcode_{name} {name} 0 pwl(0 {before} {switch:g}n {before} {edge:g}n {after})\n"
 
 
 # the bit drivers are no listed cell, so the decks include them as wef_logic has them
 DRIVERS = Path(__file__).resolve().parent.parent / "spice" / "wef_codedrive.spice"
 
 
-def write_deck(folder, dp, dn, header, netlist):
-    def nets(code):
-        return " ".join("one" if bit else "zero" for bit in code_bits(code))
+def write_deck(folder, dp, dn, header, netlist, common_mode=None, calibrating=False, bypass_cycles=2, cycles=2,
+               previous=None, window=None, halvings=HALVINGS, body=None, name=None):
+    """The trip deck of one code pair.
 
+    By default the input pair and both threshold pins sit at 0.58 vdd, cal and byp are low and
+    one decision is bisected over the whole window. common_mode sets the input pair's common
+    mode in volts. calibrating holds cal high and byp high for bypass_cycles, then low, and
+    takes the decision after cycles more; previous is the code pair of every decision before
+    the last one. window is the (low, high) range of the bisection in volts, and body replaces
+    the bisection in the control section.
+    """
+    low, high = window if window is not None else (-WINDOW_MV * 1e-3, WINDOW_MV * 1e-3)
+    if not low < high:
+        raise ValueError(f"window {low:g} to {high:g} V is empty")
+    if calibrating and (cycles < 1 or bypass_cycles < 1):
+        raise ValueError("a calibrating deck needs one cycle at least with byp high and one after it falls")
+    if previous is not None and not calibrating:
+        raise ValueError("codes before the last decision need a calibrating deck")
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    flags, sources, cal, byp, run_cycles = "", "", "zero", "zero", 0
+    nets = {side: ["one" if bit else "zero" for bit in code_bits(code)] for side, code in (("p", dp), ("n", dn))}
+    if calibrating:
+        # trk rises near 13.6 ns and every 16 ns after it, and the logic's outputs follow about 0.3 ns later
+        byp_fall = 13.8 + CYCLE_NS * (bypass_cycles - 1)
+        run_cycles = bypass_cycles - 1 + cycles
+        flags = FLAGS.format(byp_fall=byp_fall, byp_edge=byp_fall + 0.05)
+        cal, byp = "cal", "byp"
+        if previous is not None:
+            switch = 13.8 + CYCLE_NS * (run_cycles - 1)
+            for side, before_code, code in (("p", previous[0], dp), ("n", previous[1], dn)):
+                for bit, (before, after) in enumerate(zip(code_bits(before_code), code_bits(code))):
+                    if before != after:
+                        net = f"d{side}_in{bit}"
+                        nets[side][bit] = net
+                        sources += CODE_SOURCE.format(name=net, before="{vdd}" if before else "0",
+                                                      after="{vdd}" if after else "0", switch=switch,
+                                                      edge=switch + 0.05)
     text = BENCH.format(
         dp=dp, dn=dn, header=header, netlist=netlist, stdcells=stdcells, drivers=DRIVERS,
-        dp_nets=nets(dp), dn_nets=nets(dn),
-        start_low=f"{-WINDOW_MV * 1e-3:.6g}", start_high=f"{WINDOW_MV * 1e-3:.6g}",
-        declare=DECLARE, body=deck_body())
-    path = Path(folder) / f"trip_{dp}_{dn}.sp"
+        dp_nets=" ".join(nets["p"]), dn_nets=" ".join(nets["n"]), flags=flags + sources, cal=cal, byp=byp,
+        start_low=f"{low:.6g}", start_high=f"{high:.6g}",
+        declare=DECLARE, body=body if body is not None else deck_body(halvings, run_cycles))
+    if common_mode is not None:
+        text = text.replace("vcm_cs + xmid/2", f"{common_mode:.6g} + xmid/2").replace(
+            "vcm_cs - xmid/2", f"{common_mode:.6g} - xmid/2")
+    path = Path(folder) / f"{name or f'trip_{dp}_{dn}'}.sp"
     path.write_text(text)
     return path
 
