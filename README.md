@@ -117,11 +117,11 @@ The logic's leakage is given apart from the analog power-down current of the pow
 
 ## Model
 
-model/ holds a real-number SystemVerilog model of the channel that runs in Icarus around the RTL itself. The command bench model makes its parameters at each corner from block runs (the TIA's gain, bandwidth and offset, the trip points that the search meets with the macro's own bit drivers, and the decision noise from .noise), calibrates the noiseless model and the whole channel on transistors at both stray signs, and prints code_error. doc/model.rst describes the model and its equations, and `make model-records` runs its long records, edge-position error over thousands of encoder periods and 1,000 calibrations under noise a corner and stray sign, whose last results are in doc/model.rst and doc/model_records.csv.
+model/ holds a real-number SystemVerilog model of the channel that runs in Icarus around the RTL itself. The command bench model makes its parameters at each corner from block runs (the TIA's gain, bandwidth and offset, the trip points that the search meets with the macro's own bit drivers, and the decision noise from .noise), calibrates the noiseless model and the whole channel on transistors at both stray signs, and prints code_error. doc/model.rst describes the model and its equations, and `make model-records` runs its long records, edge-position error over thousands of encoder periods and 1,000 calibrations under noise a corner and stray sign, whose last results are in doc/model.rst and doc/model_records.csv. Those records were made with the parameters of a model bench run before its trip points moved to the search's own operating point and have not been run again since. The trip points that the model takes are found with the cal gate closed, the threshold sampled as in calibration and the input pair at the TIA's output common mode, after a decision of the search's own sign, and the shift of the held threshold with the last decision enters the model as kick_v.
 
 ## Getting started
 
-The project needs the sign-off command `signoff`, ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, KLayout with its Python module, and the IHP SG13G2 kit under $PDK_ROOT. `signoff` judges every row of the specification, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
+The project needs the sign-off command `signoff`, ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, KLayout with its Python module, Yosys and OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT. `signoff` judges every row of the specification, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
 
 Two commands do all the set-up on a fresh machine. Both first run `make deps`, which installs the Debian and Python packages that the project uses:
 
@@ -129,6 +129,8 @@ Two commands do all the set-up on a fresh machine. Both first run `make deps`, w
 make channel   # whole channel at typical, from power-down release to one encoder period, prints its figures
 make test      # builds the logic and the layout and passes the tests
 ```
+
+`make logic` and `make logic-flow` run the logic's Icarus benches and its stock flow outside signoff, and `make model-records` runs the model bench at each corner where its parameters are missing and then the model's long records in Icarus.
 
 CI runs `.ci/run`, which installs what it uses, builds with `make`, runs `make test`, then `signoff run` on each configuration in signoff/ (frontend.toml for the whole channel, core.toml for the drawn core), and prints signoff/pending.
 
