@@ -18,50 +18,52 @@ wheelencoder-frontend is a hard macro in IHP SG13G2 that forms one count-track c
 
 ## Results
 
-Every figure below was made by one `signoff run signoff/frontend.toml` of commit 001c1cf, with the core taken from its extracted layout in every bench that holds it and the other blocks as schematics, logic co-simulated, and by `signoff run signoff/core.toml` of the same commit for the drawn core alone, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C). The commits after it change signoff/pending, the documents and the name of one variable in a test. The worst figure over the corners, stray-light signs and mismatch samples of each row is given. Rows marked open are in signoff/pending with their reasons.
+The table gives the figures of the last run of each row, with the commit and the source that made it. The whole-channel rows still carry the figures of the `signoff run signoff/frontend.toml` of commit 001c1cf, since the `.ci/run` of a672edf that would have renewed them was stopped before its whole-channel rows were read (see CPU time). Runs by `signoff sim` are single benches at single corners. The core is taken from its extracted layout in every bench that holds it, and the bias, TIA and clock generator are schematics. Rows marked open are in signoff/pending with their reasons.
 
-| Row | Worst figure | Limit | Worst at | Source | Status |
-|---|---|---|---|---|---|
-| cal_converges | 1 | 1 | every corner and stray sign | extracted core | met |
-| function_typical (wrong Q samples over one encoder period) | 0 | 0 | tt | extracted core | met |
-| function | 1 | 0 | ff_hot, -200 nA (0 at every other corner and sign) | extracted core | open |
-| wake_time (pd release to ready) | 1.33 us | ≤ 2 us | ss_cold, +200 nA | extracted core | met |
-| residual_offset | 1.39 mV | ≤ 1.5 mV | ss_cold, +200 nA | extracted core | met |
-| residual_offset_mismatch (8 samples, both stray signs) | 1.40 mV | ≤ 1.5 mV | tt, +200 nA, sample 3 | extracted core | met |
-| trim_range_pos, trim_range_neg | 48.6 mV, 48.9 mV | ≥ 40 mV | ss_cold | extracted core | met |
-| trim_step (project row) | 1.71 mV | ≤ 1.35 mV | tt (1.63 at ff_hot, 1.32 at ss_cold) | extracted core | open |
-| decision_time (clk1 to Q) | 1.43 ns | ≤ 1.5 ns | ss_cold (1.05 at tt, 1.15 at ff_hot) | extracted core | met |
-| decision_time in signoff/core.toml | 1.42 ns | ≤ 1.5 ns | ss_cold (1.05 at tt, 1.15 at ff_hot) | extracted core | met |
-| kickback | 0.0027 mV | ≤ 0.5 mV | ss_cold | extracted core | met |
-| powerdown_current | 3.54 uA | ≤ 5 uA | ff_hot | extracted core | met |
-| active_power | 0.66 mW | ≤ 1.2 mW | tt | extracted core | met |
-| tia_dm_phase_margin | 64.7 deg | ≥ 60 deg | ff_hot | schematic | met |
-| tia_cm_phase_margin | 56.5 deg | ≥ 50 deg | ff_hot | schematic | met |
-| bias_startup | 73.1 ns | ≤ 300 ns | ss_cold | schematic | met |
-| tia_startup | 202.5 ns | ≤ 500 ns | ss_cold, -200 nA | schematic | met |
-| threshold_cm_error (project row) | 12.7 mV | ≤ 1.5 mV | ss_cold (4.9 at tt, 2.5 at ff_hot) | extracted core | open |
-| threshold_at_ready (project row) | 1.33 mV | ≤ 1.5 mV | tt | extracted core | met |
-| noise_to_step (project row, an estimate from .noise) | 1.19 | ≤ 0.5 | ff_hot (0.87 at tt, 0.89 at ss_cold) | extracted core | open |
-| residual_offset_stretch, residual_offset_mismatch_stretch | 1.39 mV, 1.40 mV | ≤ 0.75 mV | ss_cold, tt | extracted core | missed (stretch, gates nothing) |
-| decision_time_stretch | 1.43 ns | ≤ 1 ns | ss_cold | extracted core | missed (stretch, gates nothing) |
-| model_agreement, logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | no figure | | | | open: model, logic bench and logic flow not built |
+| Row | Worst figure | Limit | Worst at | Run | Source | Status |
+|---|---|---|---|---|---|---|
+| cal_converges | 1 | 1 | every corner and stray sign | signoff run at 001c1cf | extracted core | met |
+| function_typical (wrong Q samples over one encoder period) | 0 | 0 | tt (0 again at e4401c6) | signoff run at 001c1cf | extracted core | met |
+| function | 1 | 0 | ff_hot, -200 nA | signoff run at 001c1cf | extracted core | open |
+| wake_time (pd release to ready) | 1.33 us | ≤ 2 us | ss_cold, +200 nA | signoff run at 001c1cf | extracted core | met |
+| residual_offset | 1.03 mV | ≤ 1.5 mV | ff_hot, +200 nA (0.28 at ff_hot -200 nA, 0.63 and 0.66 at ss_cold) | signoff sim at 8b96722 (ff_hot) and d4b4e8b (ss_cold), whose circuits are the same; not run at tt | extracted core | met at the corners run |
+| residual_offset_mismatch (8 samples, both stray signs) | 1.40 mV | ≤ 1.5 mV | tt, +200 nA, sample 3 | signoff run at 001c1cf | extracted core | met |
+| trim_range_pos, trim_range_neg | 57.5 mV, 57.8 mV | ≥ 40 mV | ss_cold (69.3 at tt, 77.6 at ff_hot) | signoff sim at e4401c6 | extracted core | met |
+| trim_step (project row) | 1.54 mV | ≤ 1.35 mV | ff_hot (1.36 at tt, 1.14 at ss_cold) | signoff sim at e4401c6 | extracted core | open |
+| trim_step_min (project row, smallest of six carries) | 0.79 mV | ≥ 0 | ss_cold (0.97 at tt, 1.10 at ff_hot) | signoff sim at e4401c6 | extracted core | met |
+| trim_direction (project row, first carry of either bank) | 0.79 mV | ≥ 0 | ss_cold (0.97 at tt, 1.10 at ff_hot) | signoff sim of noise at e4401c6 | extracted core | met |
+| decision_time (clk1 to Q) | 1.41 ns | ≤ 1.5 ns | ss_cold (1.05 at tt, 1.15 at ff_hot) | signoff sim at e4401c6 | extracted core | met |
+| decision_time in signoff/core.toml | 1.40 ns | ≤ 1.5 ns | ss_cold | signoff run of the .ci/run at a672edf | extracted core | met |
+| kickback | 0.0022 mV | ≤ 0.5 mV | ss_cold | signoff sim at e4401c6 | extracted core | met |
+| powerdown_current | 4.37 uA | ≤ 5 uA | ff_hot | signoff sim at e4401c6 | extracted core | met |
+| active_power | 0.66 mW | ≤ 1.2 mW | tt | signoff sim of wake at e4401c6 | extracted core | met |
+| tia_dm_phase_margin | 64.7 deg | ≥ 60 deg | ff_hot | signoff run at 001c1cf | schematic | met |
+| tia_cm_phase_margin | 56.5 deg | ≥ 50 deg | ff_hot | signoff run at 001c1cf | schematic | met |
+| bias_startup (later of ibias and icmp, after release and after a 1 us ramp) | 103.1 ns | ≤ 300 ns | tt (98.1 at ss_cold, 98.9 at ff_hot) | signoff sim at e4401c6 | schematic | met |
+| tia_startup | 202.5 ns | ≤ 500 ns | ss_cold, -200 nA | signoff run at 001c1cf | schematic | met |
+| tia_bandwidth (project row, the model's TIA) | 7.04 MHz | ≥ 5 MHz | ss_cold (11.3 at tt, 20.6 at ff_hot) | signoff sim of model_tia at 73d8570 | schematic TIA, extracted core as load | met |
+| threshold_cm_error (project row) | 12.8 mV | ≤ 1.5 mV | ss_cold (4.8 at tt, 2.7 at ff_hot) | signoff sim at e4401c6 | extracted core | open |
+| threshold_at_ready (project row) | 1.35 mV | ≤ 1.5 mV | tt (1.33 at ss_cold, 1.29 at ff_hot) | signoff sim at e4401c6 | extracted core | met |
+| noise_to_step (project row, an estimate from .noise) | 0.845 | ≤ 0.5 | ff_hot (0.761 at tt, 0.716 at ss_cold) | signoff sim at e4401c6 | extracted core | open |
+| model_agreement | 0 codes | ≤ 1 | every corner and stray sign | signoff sim of model at dbe8ec2 | model against the extracted core | met |
+| logic_bench, logic_reset | 0, 0 | 0 | | signoff sim of logic at 9b9bb12 | RTL in Icarus | met |
+| logic_route, logic_setup_slack, logic_hold_slack | 0, 4.70 ns, 0.097 ns | 0, ≥ 0, ≥ 0 | slow corner for setup, fast for hold | signoff sim of logic_flow at 4bcd798 | routed logic | met |
+| residual_offset_stretch, residual_offset_mismatch_stretch | 1.03 mV, 1.40 mV | ≤ 0.75 mV | ff_hot, tt | as above | extracted core | missed (stretch, gates nothing) |
+| decision_time_stretch | 1.41 ns | ≤ 1 ns | ss_cold | signoff sim at e4401c6 | extracted core | missed (stretch, gates nothing) |
 
-The drawn core is DRC clean and matches its schematic in LVS (192 devices, 27 ports), and signoff/core.toml ends SIGNOFF PASS. Of the planted faults, bank_codes_swapped and bank_unit_gate_open are caught; bank_inverted_bit plants its fault in the core's schematic only, which no bench simulates any more, and is listed.
+The figures from single runs since 001c1cf were made on the merged design only for residual_offset at ff_hot and ss_cold. The others come from the branch on which each change was made, before the branches were merged, and the whole-channel rows of 001c1cf predate the new bias start-up, the sized bit drivers and the logic's new reset. Every row is run again by the `.ci/run` of each landing.
 
-The function rows judge each Q against the TIA difference read where trkb starts to rise, before the switches' own turn-off charge reaches the TIA output, and the comparator resets in S3, before track, so that the input quad gives its gate charge back to the hold capacitors before they meet the TIA and the 10 kOhm threshold source. The one wrong sample left, at ff_hot with -200 nA, lies 4.3 mV past the -100 mV threshold; at ff_hot the trip stays 3 to 7 mV past the threshold at either sign, from the switches' turn-off charge and the trim load weighed more at ±100 mV (doc/notes, wrong count-bit samples at the ±100 mV threshold). make crossings ran once at the five corners between the sign-off ones, on the design of a482e00 with clk1 on S2 and S3; its results, misses included, are in doc/crossings.md, and it has not been run on the present clock.
+The drawn core is DRC clean and matches its schematic in LVS (192 devices, 105 after parallel devices are merged), and signoff/core.toml ended SIGNOFF PASS in the `.ci/run` of a672edf, with its planted fault bank_unit_gate_open caught. Of the other planted faults, bank_bits_reversed was seen to fail trim_direction at ss_cold (-11.95 mV, signoff sim of noise on a patched copy of 38f3b19), logic_counter_63 to fail logic_bench (911 failures), and tia_feedback_cap_large to fail tia_bandwidth at tt (0.86 MHz), the last two on scratch copies of the branches on which they were made; bank_codes_swapped was not run against its new target row. Each is run again at every corner by `signoff run`.
+
+The function rows judge each Q against the TIA difference read where trkb starts to rise, before the switches' own turn-off charge reaches the TIA output, and the comparator resets in S3, before track, so that the input quad gives its gate charge back to the hold capacitors before they meet the TIA and the 10 kOhm threshold source. At ff_hot the trip stays 3 to 7 mV past the threshold at either sign, from the switches' turn-off charge and the trim load weighed more at ±100 mV (doc/notes, wrong count-bit samples at the ±100 mV threshold). make crossings ran once at the five corners between the sign-off ones, on the design of a482e00 with clk1 on S2 and S3; its results, misses included, are in doc/crossings.md, and it has not been run on the present design.
 
 ## CPU time
 
-The whole-channel decks run with one ngspice thread each, at reltol 1e-3 and with trtol kept at 7 beside the XSPICE logic (doc/notes, XSPICE devices and the truncation-error tolerance). Every bench that holds the core simulates its extraction, taken from Magic's netlist without the 62 dummies whose terminals all lie on one net (`make extracted`), which leaves 236 devices. The offset bench finds the trip with the reset codes during the first settle count and the calibrated trip after ready, each with halving steps.
+The whole-channel decks run with one ngspice thread each, at reltol 1e-3 and with trtol kept at 7 beside the XSPICE logic (doc/notes, XSPICE devices and the truncation-error tolerance). Every bench that holds the core simulates its extraction without the 62 dummies whose terminals all lie on one net (`make extracted`), which leaves 249 devices.
 
-| Bench | Runs in CI | Simulated each | Wall time each, eight or more runs sharing 8 cores | Per simulated us |
-|---|---|---|---|---|
-| wake | 7 | 3.0 to 3.6 us | 8.2 to 12.5 min | about 3.6 min |
-| offset | 22 | 1.8 to 2.2 us | 5.1 to 6.6 min | about 2.8 min |
+The `.ci/run` of a672edf on a clean clone, with an empty HOME and a copy of shared/ beside it, built everything and passed its 109 tests within two minutes, and signoff/core.toml ended SIGNOFF PASS after 1859 s. The run was stopped after 59 minutes, with signoff/frontend.toml still at the last of its 22 offset runs and the rows after them not yet started, because it could not end within the session. Its seven wake runs took about 30 minutes each and its offset runs about 13 minutes each, with up to 17 ngspice processes on the 8 cores while the trim runs (two workers each) and the core's DRC ran beside them. The whole run was on course for about two hours of wall time, against the 45 minutes aimed at and the 120-minute limit of a landing. Its CPU minutes were not recorded.
 
-These come from the signoff run of signoff/frontend.toml at 001c1cf, with signoff/core.toml running beside it on two more jobs, so they are wall minutes with eight or more runs sharing the 8 cores, not CPU minutes; the spec check took 2267 s and the planted faults 291 s. At a482e00, with clk1 still on S2 and S3 and three more runs of make crossings beside it, the wake runs took 8.7 to 20.8 min and the offset runs 4.9 to 9.9 min. On a quiet core the wake deck at tt took 9.2 CPU minutes for 3.0 simulated microseconds, about 3.1 per microsecond, and `make channel` took 9 min 9 s of wall time (a run on the extracted core before the comparator's second stage was replaced; not rerun since).
-
-The `.ci/run` of commit ee75598 on a clean clone, with an empty HOME and a copy of shared/ beside it, ended SIGNOFF PASS for signoff/core.toml (524 s) and SIGNOFF OPEN for signoff/frontend.toml (2513 s, of which 2229 s in its rows and 283 s in its planted faults), with the same figures as the signoff run at 001c1cf, and took 42 min 6 s of wall time on 8 cores, within the 45 minutes aimed at and over the 30 that the specification aims at. A second `.ci/run` in the same way on a clean clone of ed50912 (the commits after ee75598 change README.md, one note in doc/notes and the name of one variable in tests/test_wake.py) ended with the same verdicts, SIGNOFF PASS in 536 s and SIGNOFF OPEN in 2594 s, and took 43 min 27 s; the commit after it changes only this paragraph. The earlier CI runs took 49 min 15 s (045691a, extracted core, clk1 on S2 and S3), 46 min 48 s (3ad22cc, schematic core) and 55 min 16 s (34b4970), and the first cut's 118 minutes. doc/notes (whole-channel CPU time) gives the runs behind these figures and the changes that were tried and not kept.
+Against the former CI (330 CPU minutes in 43 minutes), the work added here is the model bench (about 25, 32 and 19 CPU minutes at tt, ss_cold and ff_hot), a trim bench of 23 trip points where it had 13 (31, 21 and 23 CPU minutes), and the faults' reruns. A 0.8 us window of the wake deck at tt with +200 nA took 200 CPU seconds on the design of d3ddf39 and 208 s with the present design and the former bias, both on a lightly loaded machine, so the whole-channel decks themselves are close to their former cost, and the new bias start-up was not timed alone on a quiet machine. Bringing the CI back within 45 minutes needs the trim and model benches' trip searches made cheaper, and is not done.
 
 ## Ports
 
