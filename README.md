@@ -61,7 +61,7 @@ The function rows judge each Q against the TIA difference read where trkb starts
 
 The whole-channel decks run with one ngspice thread each, at reltol 1e-3 and with trtol kept at 7 beside the XSPICE logic (doc/notes, XSPICE devices and the truncation-error tolerance). Every bench that holds the core simulates its extraction without the 62 dummies whose terminals all lie on one net (`make extracted`), which leaves 249 devices.
 
-The `.ci/run` of a672edf on a clean clone, with an empty HOME and a copy of shared/ beside it, built everything and passed its 109 tests within two minutes, and signoff/core.toml ended SIGNOFF PASS after 1859 s. The run was stopped after 59 minutes, with signoff/frontend.toml still at the last of its 22 offset runs and the rows after them not yet started, because it could not end within the session. Its seven wake runs took about 30 minutes each and its offset runs about 13 minutes each, with up to 17 ngspice processes on the 8 cores while the trim runs (two workers each) and the core's DRC ran beside them. The whole run was on course for about two hours of wall time, against the 45 minutes aimed at and the 120-minute limit of a landing. Its CPU minutes were not recorded.
+The `.ci/run` of a672edf on a clean clone, with an empty HOME and a copy of shared/ beside it, built everything and passed its 109 tests within two minutes, and signoff/core.toml ended SIGNOFF PASS after 1859 s. The run was stopped after 59 minutes, with signoff/frontend.toml still at the last of its 22 offset runs and the rows after them not yet started, because it could not end within the session. Its seven wake runs took about 30 minutes each and its offset runs about 13 minutes each, with up to 17 ngspice processes on the 8 cores while the trim runs (two workers each) and the core's DRC ran beside them. From its progress and the CPU of the benches still to come, the whole run was on course for between 100 and 120 minutes of wall time, against the 45 minutes aimed at and close to the 120-minute limit of a landing. Its CPU minutes were not recorded.
 
 Against the former CI (330 CPU minutes in 43 minutes), the work added here is the model bench (about 25, 32 and 19 CPU minutes at tt, ss_cold and ff_hot), a trim bench of 23 trip points where it had 13 (31, 21 and 23 CPU minutes), and the faults' reruns. A 0.8 us window of the wake deck at tt with +200 nA took 200 CPU seconds on the design of d3ddf39, 208 s with the present design and the former bias, and 222 s with the present design, each with at most one other simulation on the machine, so the whole-channel decks cost about 11% more than before, about two thirds of it from the tail reference's start-up circuit. Bringing the CI back within 45 minutes needs the trim and model benches' trip searches made cheaper, and is not done.
 
