@@ -37,10 +37,10 @@ The table gives the figures of the last run of each row, with the commit and the
 | kickback | 0.0022 mV | ≤ 0.5 mV | ss_cold | signoff sim at e4401c6 | extracted core | met |
 | powerdown_current | 4.37 uA | ≤ 5 uA | ff_hot | signoff sim at e4401c6 | extracted core | met |
 | active_power | 0.66 mW | ≤ 1.2 mW | tt | signoff sim of wake at e4401c6 | extracted core | met |
-| tia_dm_phase_margin | 64.7 deg | ≥ 60 deg | ff_hot | signoff run at 001c1cf | schematic | met |
-| tia_cm_phase_margin | 56.5 deg | ≥ 50 deg | ff_hot | signoff run at 001c1cf | schematic | met |
+| tia_dm_phase_margin | 64.7 deg | ≥ 60 deg | ff_hot | signoff run at 001c1cf; 64.67 deg again by signoff sim at c0c57a2 | schematic | met |
+| tia_cm_phase_margin | 56.5 deg | ≥ 50 deg | ff_hot | signoff run at 001c1cf; 56.48 deg again by signoff sim at c0c57a2 | schematic | met |
 | bias_startup (later of ibias and icmp, after release and after a 1 us ramp) | 103.1 ns | ≤ 300 ns | tt (98.1 at ss_cold, 98.9 at ff_hot) | signoff sim at e4401c6 | schematic | met |
-| tia_startup | 202.5 ns | ≤ 500 ns | ss_cold, -200 nA | signoff run at 001c1cf | schematic | met |
+| tia_startup | 202.7 ns | ≤ 500 ns | ss_cold, -200 nA (195.5 at +200 nA) | signoff sim at c0c57a2, ss_cold only | schematic | met |
 | tia_bandwidth (project row, the model's TIA) | 7.04 MHz | ≥ 5 MHz | ss_cold (11.3 at tt, 20.6 at ff_hot) | signoff sim of model_tia at 73d8570 | schematic TIA, extracted core as load | met |
 | threshold_cm_error (project row) | 12.8 mV | ≤ 1.5 mV | ss_cold (4.8 at tt, 2.7 at ff_hot) | signoff sim at e4401c6 | extracted core | open |
 | threshold_at_ready (project row) | 1.35 mV | ≤ 1.5 mV | tt (1.33 at ss_cold, 1.29 at ff_hot) | signoff sim at e4401c6 | extracted core | met |
