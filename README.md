@@ -25,7 +25,7 @@ The table gives the figures of the last run of each row, with the commit and the
 | cal_converges | 1 | 1 | every corner and stray sign | signoff run at 001c1cf | extracted core | met |
 | function_typical (wrong Q samples over one encoder period) | 0 | 0 | tt (0 again at e4401c6) | signoff run at 001c1cf | extracted core | met |
 | function | 1 | 0 | ff_hot, -200 nA | signoff run at 001c1cf | extracted core | open |
-| wake_time (pd release to ready) | 1.33 us | ≤ 2 us | ss_cold, +200 nA | signoff run at 001c1cf | extracted core | met |
+| wake_time (pd release to ready) | 1.33 us | ≤ 2 us | ss_cold, +200 nA (1.30 us there by signoff sim at c0c57a2, with calibration converged at codes 35 and 1 and 0 wrong samples of 130) | signoff run at 001c1cf | extracted core | met |
 | residual_offset | 1.03 mV | ≤ 1.5 mV | ff_hot, +200 nA (0.28 at ff_hot -200 nA, 0.63 and 0.66 at ss_cold) | signoff sim at 8b96722 (ff_hot) and d4b4e8b (ss_cold), whose circuits are the same; not run at tt | extracted core | met at the corners run |
 | residual_offset_mismatch (8 samples, both stray signs) | 1.40 mV | ≤ 1.5 mV | tt, +200 nA, sample 3 | signoff run at 001c1cf | extracted core | met |
 | trim_range_pos, trim_range_neg | 57.5 mV, 57.8 mV | ≥ 40 mV | ss_cold (69.3 at tt, 77.6 at ff_hot) | signoff sim at e4401c6 | extracted core | met |
@@ -51,7 +51,7 @@ The table gives the figures of the last run of each row, with the commit and the
 | residual_offset_stretch, residual_offset_mismatch_stretch | 1.03 mV, 1.40 mV | ≤ 0.75 mV | ff_hot, tt | as above | extracted core | missed (stretch, gates nothing) |
 | decision_time_stretch | 1.41 ns | ≤ 1 ns | ss_cold | signoff sim at e4401c6 | extracted core | missed (stretch, gates nothing) |
 
-Of the single runs since 001c1cf, only those of residual_offset at ff_hot and ss_cold, of tia_startup at ss_cold and of the TIA's loop margins at ff_hot were made on the merged design. The others come from the branch on which each change was made, before the branches were merged, and the whole-channel rows of 001c1cf predate the new bias start-up, the sized bit drivers and the logic's new reset. Every row is run again by the `.ci/run` of each landing.
+Of the single runs since 001c1cf, only those of residual_offset at ff_hot and ss_cold, of wake at ss_cold with +200 nA, of tia_startup at ss_cold and of the TIA's loop margins at ff_hot were made on the merged design. The others come from the branch on which each change was made, before the branches were merged, and the whole-channel rows of 001c1cf predate the new bias start-up, the sized bit drivers and the logic's new reset. Every row is run again by the `.ci/run` of each landing.
 
 The drawn core is DRC clean and matches its schematic in LVS (192 devices, 105 after parallel devices are merged), and signoff/core.toml ended SIGNOFF PASS in the `.ci/run` of a672edf, with its planted fault bank_unit_gate_open caught. Of the other planted faults, bank_bits_reversed was seen to fail trim_direction at ss_cold (-11.95 mV, signoff sim of noise on a patched copy of 38f3b19), logic_counter_63 to fail logic_bench (911 failures), and tia_feedback_cap_large to fail tia_bandwidth at tt (0.86 MHz), the last two on scratch copies of the branches on which they were made; bank_codes_swapped was not run against its new target row. Each is run again at every corner by `signoff run`.
 
