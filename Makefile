@@ -10,6 +10,12 @@ COSIM_LIB     := $(COSIM_DIR)/wef_calctrl.so
 PDK_ROOT   ?= /opt/pdk
 LAYOUT_DIR := build/layout
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+# the kit's PCell library writes its preprocessed modules under one fixed name in the temporary
+# folder, so two layout builds at once (the faults' copies) each get a folder of their own
+define klayout_run
+tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r $(1); status=$$?; rm -rf $$tmp; exit $$status
+endef
 CORE_SPICE := spice/wef_trackhold.spice spice/wef_comparator.spice spice/wef_bank.spice spice/wef_core.spice
 
 all: deps cosim layout extracted
@@ -30,7 +36,7 @@ layout: $(LAYOUT_DIR)/wef_core.gds $(LAYOUT_DIR)/wef_core_schematic.spice
 
 $(LAYOUT_DIR)/wef_core.gds: layout/wef_core.py
 	mkdir -p $(LAYOUT_DIR)
-	$(KLAYOUT) -r layout/wef_core.py
+	$(call klayout_run,layout/wef_core.py)
 
 # the drawn core has no estimated wire loads, so the layout is compared with the blocks without them
 $(LAYOUT_DIR)/wef_core_schematic.spice: $(CORE_SPICE)
@@ -49,7 +55,7 @@ layout-rules: layout deps
 	python3 layout/rules.py $(LAYOUT_DIR)/wef_core.gds
 
 layout-image: layout
-	$(KLAYOUT) -r layout/render.py
+	$(call klayout_run,layout/render.py)
 
 # the kit image carries newer iverilog and verilator ahead of Debian's on PATH, which these only back up
 APT_PACKAGES := make g++ perl patch iverilog verilator
