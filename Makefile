@@ -43,11 +43,11 @@ $(LAYOUT_DIR)/wef_core_schematic.spice: $(CORE_SPICE)
 	mkdir -p $(LAYOUT_DIR)
 	sed '/^cw_/d' $(CORE_SPICE) > $@
 
-# dummies with every terminal on one net carry no current and no charge but cost a device
-# evaluation at every timepoint, so the whole-channel benches take the extraction without them
-$(LAYOUT_DIR)/wef_core_extracted.spice: $(LAYOUT_DIR)/wef_core.gds $(LAYOUT_DIR)/wef_core_schematic.spice
+# dummies and the separate fingers of one device each cost a device evaluation at every
+# timepoint, so the benches take the extraction without dummies and with fingers merged
+$(LAYOUT_DIR)/wef_core_extracted.spice: $(LAYOUT_DIR)/wef_core.gds $(LAYOUT_DIR)/wef_core_schematic.spice layout/merge_parallel.py
 	signoff extract signoff/core.toml wef_core
-	awk '!($$1 ~ /^X/ && $$2 == $$3 && $$3 == $$4 && $$4 == $$5)' build/extracted/wef_core.spice > $@
+	python3 layout/merge_parallel.py build/extracted/wef_core.spice $@
 
 extracted: $(LAYOUT_DIR)/wef_core_extracted.spice
 
