@@ -113,7 +113,7 @@ Figures from `signoff extract signoff/core.toml wef_core` at 5dd531c (layout/wef
    * - Area
      - 6772 um2 (35.9 um by 188.5 um)
    * - Extracted devices
-     - 311, of which 62 are dummies with every terminal on one net; the whole-channel benches take the other 249 (`make extracted`)
+     - 311, of which 62 are dummies with every terminal on one net; the benches take the other 249, with parallel fingers of one size merged into 88 instances (83 transistors and 5 MIM capacitors, `make extracted`)
    * - Extracted capacitors, summed
      - 574.5 fF
    * - Wiring on lp and ln

@@ -147,7 +147,7 @@ let vp = vcm_cs + xmid/2
 let vn = vcm_cs - xmid/2
 alter vsp dc = $&vp
 alter vsn dc = $&vn
-* q is read near the end of the clk1 phase, well after the slowest decision
+* q is read 4 ns after clk1 rises, over twice the slowest decision time
 tran 50p {stop:g}n
 meas tran q_run find v(q) at={read:g}n
 let qv = q_run
@@ -178,7 +178,7 @@ def indent(text, spaces):
 
 
 def deck_body(halvings=HALVINGS, cycles=0):
-    stop = 12 + CYCLE_NS * cycles
+    stop = 9 + CYCLE_NS * cycles
     return BISECT.format(halvings=halvings, run=indent(RUN.format(stop=stop, read=stop - 0.1), 2))
 
 

@@ -142,7 +142,7 @@ def test_calibrating_deck_switches_the_codes_before_its_decision(tmp_path, monke
     assert "vcode_dn_in1 dn_in1 0 pwl(0 {vdd} 45.8n {vdd} 45.85n 0)" in text
     assert "dp_in0" not in text and "dn_in0" not in text
     assert "let vp = 0.6165 + xmid/2" in text and "let vn = 0.6165 - xmid/2" in text
-    assert "tran 50p 60n" in text and "at=59.9n" in text
+    assert "tran 50p 57n" in text and "at=56.9n" in text
     assert "let xlow = 0.026\n" in text and "let xhigh = 0.032\n" in text
     assert "while count < 6" in text
 

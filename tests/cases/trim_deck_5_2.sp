@@ -53,9 +53,9 @@ while count < 12
   let vn = vcm_cs - xmid/2
   alter vsp dc = $&vp
   alter vsn dc = $&vn
-  * q is read near the end of the clk1 phase, well after the slowest decision
-  tran 50p 12n
-  meas tran q_run find v(q) at=11.9n
+  * q is read 4 ns after clk1 rises, over twice the slowest decision time
+  tran 50p 9n
+  meas tran q_run find v(q) at=8.9n
   let qv = q_run
   echo "decision $&xmid $&q_run"
   if qv gt half

@@ -59,7 +59,7 @@ The function rows judge each Q against the TIA difference read where trkb starts
 
 ## CPU time
 
-The whole-channel decks run with one ngspice thread each, at reltol 1e-3 and with trtol kept at 7 beside the XSPICE logic (doc/notes, XSPICE devices and the truncation-error tolerance). Every bench that holds the core simulates its extraction without the 62 dummies whose terminals all lie on one net (`make extracted`), which leaves 249 devices.
+The whole-channel decks run with one ngspice thread each, at reltol 1e-3 and with trtol kept at 7 beside the XSPICE logic (doc/notes, XSPICE devices and the truncation-error tolerance). Every bench that holds the core simulates its extraction without the 62 dummies whose terminals all lie on one net, and with the fingers of one size on the same four nets merged into one instance with m fingers and their mean diffusion areas (`make extracted`, layout/merge_parallel.py), which leaves 83 transistor instances of the extraction's 244 transistors. The kit's models multiply every current, charge and junction area by m and scale the mismatch by 1/sqrt(m), so the circuit is the same, while each mismatch sample draws one offset for a merged device where it drew one a finger. A trip deck of the trim bench at tt ran 2.4 times faster with the merged extraction (30.5 against 74.2 CPU seconds, the same twelve decisions), and a 0.5 us window of the wake deck at tt 1.5 times faster (89 against 134 CPU seconds), both run here side by side on the extraction of 68b69a2.
 
 The `.ci/run` of a672edf on a clean clone, with an empty HOME and a copy of shared/ beside it, built everything and passed its 109 tests within two minutes, and signoff/core.toml ended SIGNOFF PASS after 1859 s. The run was stopped after 59 minutes, with signoff/frontend.toml still at the last of its 22 offset runs and the rows after them not yet started, because it could not end within the session. Its seven wake runs took about 30 minutes each and its offset runs about 13 minutes each, with up to 17 ngspice processes on the 8 cores while the trim runs (two workers each) and the core's DRC ran beside them. From its progress and the CPU of the benches still to come, the whole run was on course for between 100 and 120 minutes of wall time, against the 45 minutes aimed at and close to the 120-minute limit of a landing. Its CPU minutes were not recorded.
 
