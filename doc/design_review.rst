@@ -19,7 +19,7 @@ Review of the plan
      - A bank driven by the inverted bit adds load to the node that it should speed up, so every search runs to code 62 and leaves about 75 mV.
      - blocks convergence and residual
      - Source and drain of each unit carry the true bit, and each count removes one unit from the latch node that stayed high.
-     - trim bench prints both ranges with their sign (rows trim_range_pos and trim_range_neg); ``tests/test_trim.py`` fails on a wrong sign; planted fault ``bank_codes_swapped`` (code buses to the opposite banks, in schematic and layout) aimed at trim_range_pos.
+     - trim bench prints both ranges with their sign (rows trim_range_pos and trim_range_neg); ``tests/test_trim.py`` fails on a wrong sign; planted fault ``bank_codes_swapped`` (code buses to the opposite banks, in schematic and layout), aimed at trim_direction since D7 and seen to fail it at tt (-0.97 mV, signoff sim of noise on a patched copy of 0a1e4e4).
    * - 2
      - Dark calibration against a lit channel adds 1 uA times the Rf mismatch, 1.1 mV at one sigma with narrow rhigh.
      - blocks residual when lit
@@ -106,7 +106,7 @@ Review of the first cut
    * - R2
      - The search keeps the code at which the decision flipped, so the residual lies anywhere within one step, and the rows sampled only the two ends of the stray light. The offset bench resolved a trip to 0.15 mV.
      - blocks residual_offset in truth
-     - The largest step at every corner bounds the residual (project row trim_step). The offset bench moves its input against every decision, in steps that halve from 1.6 mV to 0.1 mV at the TIA output (scaled by a replica of Rf at each corner), and takes the trip midway between the samples decided high and low over the last 16 cycles, which resolves it to 0.05 mV.
+     - The largest step at every corner bounds the residual (project row trim_step). The offset bench moves its input against every decision, in steps that halve from 1.6 mV to 0.1 mV at the TIA output (scaled by a replica of Rf at each corner), and takes the trip midway between the samples decided high and low over the last 8 cycles, which resolves it to 0.05 mV.
      - trim bench at every corner (row trim_step); offset bench. The simulated decision toggles over about 0.3 mV near the trip and the search can end on either neighbouring code, so the residual moves by up to a step with the simulator tolerance (doc/notes, repeatability of the residual offset).
    * - R3
      - With 19 fF hold capacitors the comparator inputs fell about 157 mV during a decision, and kT/C on four hold nodes gave 0.9 mV rms per decision.
