@@ -12,7 +12,8 @@ powerdown: supply current of the macro with pd high and clk running
 .include drivers.spice
 
 .param vdd=1.2 tclk=4n
-.param tpd=300n tfrom=2.3u tstop=3.3u
+* the supply current is flat to 0.1% from 0.5 us after pd rises at ff_hot
+.param tpd=300n tfrom=0.8u tstop=1.8u
 
 vmacro vdd 0 {vdd}
 vbench vddb 0 {vdd}
