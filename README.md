@@ -53,7 +53,7 @@ The table gives the figures of the last run of each row, with the commit and the
 
 Of the single runs since 001c1cf, only those of residual_offset at ff_hot and ss_cold, of wake at ss_cold with +200 nA, of tia_startup at ss_cold and of the TIA's loop margins at ff_hot were made on the merged design. The others come from the branch on which each change was made, before the branches were merged, and the whole-channel rows of 001c1cf predate the new bias start-up, the sized bit drivers and the logic's new reset. Every row is run again by the `.ci/run` of each landing.
 
-The drawn core is DRC clean and matches its schematic in LVS (192 devices, 105 after parallel devices are merged), and signoff/core.toml ended SIGNOFF PASS in the `.ci/run` of a672edf, with its planted fault bank_unit_gate_open caught. Of the other planted faults, bank_bits_reversed was seen to fail trim_direction at ss_cold (-11.95 mV, signoff sim of noise on a patched copy of 38f3b19), logic_counter_63 to fail logic_bench (911 failures), and tia_feedback_cap_large to fail tia_bandwidth at tt (0.86 MHz), the last two on scratch copies of the branches on which they were made; bank_codes_swapped was not run against its new target row. Each is run again at every corner by `signoff run`.
+The drawn core is DRC clean and matches its schematic in LVS (192 devices, 105 after parallel devices are merged), and signoff/core.toml ended SIGNOFF PASS in the `.ci/run` of a672edf, with its planted fault bank_unit_gate_open caught. Of the other planted faults, bank_bits_reversed was seen to fail trim_direction at ss_cold (-11.95 mV, signoff sim of noise on a patched copy of 38f3b19), logic_counter_63 to fail logic_bench (911 failures), and tia_feedback_cap_large to fail tia_bandwidth at tt (0.86 MHz), the last two on scratch copies of the branches on which they were made, and bank_codes_swapped to fail it at tt (-0.97 mV, signoff sim of noise on a patched copy of 0a1e4e4). Each is run again at every corner by `signoff run`.
 
 The function rows judge each Q against the TIA difference read where trkb starts to rise, before the switches' own turn-off charge reaches the TIA output, and the comparator resets in S3, before track, so that the input quad gives its gate charge back to the hold capacitors before they meet the TIA and the 10 kOhm threshold source. At ff_hot the trip stays 3 to 7 mV past the threshold at either sign, from the switches' turn-off charge and the trim load weighed more at ±100 mV (doc/notes, wrong count-bit samples at the ±100 mV threshold). make crossings ran once at the five corners between the sign-off ones, on the design of a482e00 with clk1 on S2 and S3; its results, misses included, are in doc/crossings.md, and it has not been run on the present design.
 
