@@ -45,8 +45,8 @@ $(LAYOUT_DIR)/wef_core_schematic.spice: $(CORE_SPICE)
 
 # dummies and the separate fingers of one device each cost a device evaluation at every
 # timepoint, so the benches take the extraction without dummies and with fingers merged
-$(LAYOUT_DIR)/wef_core_extracted.spice: $(LAYOUT_DIR)/wef_core.gds $(LAYOUT_DIR)/wef_core_schematic.spice layout/merge_parallel.py
-	signoff extract signoff/core.toml wef_core
+$(LAYOUT_DIR)/wef_core_extracted.spice: $(LAYOUT_DIR)/wef_core.gds $(LAYOUT_DIR)/wef_core_schematic.spice layout/merge_parallel.py layout/extract.toml
+	signoff extract layout/extract.toml wef_core
 	python3 layout/merge_parallel.py build/extracted/wef_core.spice $@
 
 extracted: $(LAYOUT_DIR)/wef_core_extracted.spice
