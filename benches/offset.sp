@@ -16,9 +16,9 @@ offset: whole channel, trip points with the trim at its reset codes and after a 
 * timer in us after ready: lit from 0.05, zero-signal window from xzero, then the input tracks the trip
 * point from xtrack, moving one step a cycle against each decision, the step halving from 1.6 mV to
 * 0.1 mV; the last nwindow cycles, at 0.1 mV, give the trip point
-.param xzero=0.19 xtrack=0.26 nwindow=8
-.param xhalf1={xtrack+3*cycle} xhalf2={xhalf1+2*cycle} xhalf3={xhalf2+2*cycle} xhalf4={xhalf3+2*cycle}
-.param xwindow={xhalf4+2*cycle} xend={xwindow+nwindow*cycle}
+.param xzero=0.20 xtrack=0.30 nwindow=16
+.param xhalf1={xtrack+4*cycle} xhalf2={xhalf1+3*cycle} xhalf3={xhalf2+3*cycle} xhalf4={xhalf3+3*cycle}
+.param xwindow={xhalf4+4*cycle} xend={xwindow+nwindow*cycle}
 * second timer in us from the start: the trip point with the reset codes is tracked in the dark during the
 * settle count of the wake-up, with steps from 10 mV to 1.25 mV, and its input is taken away about six
 * cycles before the search begins, so the TIA has settled again by the first decision
@@ -72,7 +72,7 @@ set wr_singlescale
 set wr_vecnames
 save v(ready) v(q) v(xdut.trk) v(xdut.tiap) v(xdut.tian) v(timer) v(start)
 * one cycle past xend, as the control language takes no parameters
-stop when v(timer) > 0.58
+stop when v(timer) > 0.844
 run
 print xzero xtrack xwindow xend ywindow ystop
 wrdata offset.dat v(ready) v(q) v(xdut.trk) v(xdut.tiap) v(xdut.tian) v(timer) v(start)

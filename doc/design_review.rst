@@ -106,7 +106,7 @@ Review of the first cut
    * - R2
      - The search keeps the code at which the decision flipped, so the residual lies anywhere within one step, and the rows sampled only the two ends of the stray light. The offset bench resolved a trip to 0.15 mV.
      - blocks residual_offset in truth
-     - The largest step at every corner bounds the residual (project row trim_step). The offset bench moves its input against every decision, in steps that halve from 1.6 mV to 0.1 mV at the TIA output (scaled by a replica of Rf at each corner), and takes the trip midway between the samples decided high and low over the last 8 cycles, which resolves it to 0.05 mV.
+     - The largest step at every corner bounds the residual (project row trim_step). The offset bench moves its input against every decision, in steps that halve from 1.6 mV to 0.1 mV at the TIA output (scaled by a replica of Rf at each corner), and takes the trip midway between the samples decided high and low over the last 16 cycles, which resolves it to 0.05 mV.
      - trim bench at every corner (row trim_step); offset bench. The simulated decision toggles over about 0.3 mV near the trip and the search can end on either neighbouring code, so the residual moves by up to a step with the simulator tolerance (doc/notes, repeatability of the residual offset).
    * - R3
      - With 19 fF hold capacitors the comparator inputs fell about 157 mV during a decision, and kT/C on four hold nodes gave 0.9 mV rms per decision.
