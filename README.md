@@ -18,52 +18,55 @@ wheelencoder-frontend is a hard macro in IHP SG13G2 that forms one count-track c
 
 ## Results
 
-The table gives the figures of the last run of each row, with the commit and the source that made it. The whole-channel rows still carry the figures of the `signoff run signoff/frontend.toml` of commit 001c1cf, since the `.ci/run` of a672edf that would have renewed them was stopped before its whole-channel rows were read (see CPU time). Runs by `signoff sim` are single benches at single corners. The core is taken from its extracted layout in every bench that holds it, and the bias, TIA and clock generator are schematics. Rows marked open are in signoff/pending with their reasons.
+The table gives the figures of the last full `.ci/run` whose rows were read, that of 74a069a on a clean clone (signoff run of signoff/frontend.toml and signoff/core.toml, both green: frontend SIGNOFF OPEN with only listed rows failing, core SIGNOFF PASS). Every bench that holds the core takes it from its extracted layout, and the bias, TIA and clock generator are schematics. The `.ci/run` of 0f025e2, with the core's own benches on the merged extraction and the shorter power-down window, gave the same figures for every row but two: powerdown_current read 4.372 uA, and residual_offset failed at ss_cold, where the shorter offset schedule tried in that commit never reached the trip (doc/notes, offset schedule at ss_cold). That schedule is withdrawn, so the offset deck is again the one of 74a069a. Rows marked open are in signoff/pending with their reasons.
 
-| Row | Worst figure | Limit | Worst at | Run | Source | Status |
-|---|---|---|---|---|---|---|
-| cal_converges | 1 | 1 | every corner and stray sign | signoff run at 001c1cf | extracted core | met |
-| function_typical (wrong Q samples over one encoder period) | 0 | 0 | tt (0 again at e4401c6) | signoff run at 001c1cf | extracted core | met |
-| function | 1 | 0 | ff_hot, -200 nA | signoff run at 001c1cf | extracted core | open |
-| wake_time (pd release to ready) | 1.33 us | ≤ 2 us | ss_cold, +200 nA (1.30 us there by signoff sim at c0c57a2, with calibration converged at codes 35 and 1 and 0 wrong samples of 130) | signoff run at 001c1cf | extracted core | met |
-| residual_offset | 1.03 mV | ≤ 1.5 mV | ff_hot, +200 nA (0.28 at ff_hot -200 nA, 0.63 and 0.66 at ss_cold) | signoff sim at 8b96722 (ff_hot) and d4b4e8b (ss_cold), whose circuits are the same; not run at tt | extracted core | met at the corners run |
-| residual_offset_mismatch (8 samples, both stray signs) | 1.40 mV | ≤ 1.5 mV | tt, +200 nA, sample 3 | signoff run at 001c1cf | extracted core | met |
-| trim_range_pos, trim_range_neg | 57.5 mV, 57.8 mV | ≥ 40 mV | ss_cold (69.3 at tt, 77.6 at ff_hot) | signoff sim at e4401c6 | extracted core | met |
-| trim_step (project row) | 1.54 mV | ≤ 1.35 mV | ff_hot (1.36 at tt, 1.14 at ss_cold) | signoff sim at e4401c6 | extracted core | open |
-| trim_step_min (project row, smallest of six carries) | 0.79 mV | ≥ 0 | ss_cold (0.97 at tt, 1.10 at ff_hot) | signoff sim at e4401c6 | extracted core | met |
-| trim_direction (project row, first carry of either bank) | 0.79 mV | ≥ 0 | ss_cold (0.97 at tt, 1.10 at ff_hot) | signoff sim of noise at e4401c6 | extracted core | met |
-| decision_time (clk1 to Q) | 1.41 ns | ≤ 1.5 ns | ss_cold (1.05 at tt, 1.15 at ff_hot) | signoff sim at e4401c6 | extracted core | met |
-| decision_time in signoff/core.toml | 1.40 ns | ≤ 1.5 ns | ss_cold | signoff run of the .ci/run at a672edf | extracted core | met |
-| kickback | 0.0022 mV | ≤ 0.5 mV | ss_cold | signoff sim at e4401c6 | extracted core | met |
-| powerdown_current | 4.37 uA | ≤ 5 uA | ff_hot | signoff sim at e4401c6 | extracted core | met |
-| active_power | 0.66 mW | ≤ 1.2 mW | tt | signoff sim of wake at e4401c6 | extracted core | met |
-| tia_dm_phase_margin | 64.7 deg | ≥ 60 deg | ff_hot | signoff run at 001c1cf; 64.67 deg again by signoff sim at c0c57a2 | schematic | met |
-| tia_cm_phase_margin | 56.5 deg | ≥ 50 deg | ff_hot | signoff run at 001c1cf; 56.48 deg again by signoff sim at c0c57a2 | schematic | met |
-| bias_startup (later of ibias and icmp, after release and after a 1 us ramp) | 103.1 ns | ≤ 300 ns | tt (98.1 at ss_cold, 98.9 at ff_hot) | signoff sim at e4401c6 | schematic | met |
-| tia_startup | 202.7 ns | ≤ 500 ns | ss_cold, -200 nA (195.5 at +200 nA) | signoff sim at c0c57a2, ss_cold only | schematic | met |
-| tia_bandwidth (project row, the model's TIA) | 7.04 MHz | ≥ 5 MHz | ss_cold (11.3 at tt, 20.6 at ff_hot) | signoff sim of model_tia at 73d8570 | schematic TIA, extracted core as load | met |
-| threshold_cm_error (project row) | 12.8 mV | ≤ 1.5 mV | ss_cold (4.8 at tt, 2.7 at ff_hot) | signoff sim at e4401c6 | extracted core | open |
-| threshold_at_ready (project row) | 1.35 mV | ≤ 1.5 mV | tt (1.33 at ss_cold, 1.29 at ff_hot) | signoff sim at e4401c6 | extracted core | met |
-| noise_to_step (project row, an estimate from .noise) | 0.845 | ≤ 0.5 | ff_hot (0.761 at tt, 0.716 at ss_cold) | signoff sim at e4401c6 | extracted core | open |
-| model_agreement | 0 codes | ≤ 1 | every corner and stray sign | signoff sim of model at dbe8ec2 | model against the extracted core | met |
-| logic_bench, logic_reset | 0, 0 | 0 | | signoff sim of logic at 9b9bb12 | RTL in Icarus | met |
-| logic_route, logic_setup_slack, logic_hold_slack | 0, 4.70 ns, 0.097 ns | 0, ≥ 0, ≥ 0 | slow corner for setup, fast for hold | signoff sim of logic_flow at 4bcd798 | routed logic | met |
-| residual_offset_stretch, residual_offset_mismatch_stretch | 1.03 mV, 1.40 mV | ≤ 0.75 mV | ff_hot, tt | as above | extracted core | missed (stretch, gates nothing) |
-| decision_time_stretch | 1.41 ns | ≤ 1 ns | ss_cold | signoff sim at e4401c6 | extracted core | missed (stretch, gates nothing) |
+| Row | Worst figure | Limit | Worst at | Source | Status |
+|---|---|---|---|---|---|
+| cal_converges | 1 | 1 | every corner and stray sign | extracted core | met |
+| function_typical (wrong Q samples over one encoder period) | 0 | 0 | tt | extracted core | met |
+| function | 1 | 0 | ff_hot, -200 nA (0 at tt and ss_cold, and at ff_hot with +200 nA) | extracted core | open |
+| wake_time (pd release to ready) | 1.30 us | ≤ 2 us | ss_cold, +200 nA (0.90 us the shortest) | extracted core | met |
+| residual_offset | 0.82 mV | ≤ 1.5 mV | ff_hot, +200 nA (0.13 mV the smallest of six runs) | extracted core | met |
+| residual_offset_mismatch (8 samples, both stray signs) | 1.19 mV | ≤ 1.5 mV | tt, -200 nA, sample 2 (0.05 mV the smallest of 16 runs) | extracted core | met |
+| trim_range_pos, trim_range_neg | 57.7 mV, 58.1 mV | ≥ 40 mV | ss_cold (77.6 and 78.0 mV at ff_hot) | extracted core | met |
+| trim_step (project row) | 1.54 mV | ≤ 1.35 mV | ff_hot (1.14 at ss_cold) | extracted core | open |
+| trim_step_min (project row, smallest of six carries) | 0.79 mV | ≥ 0 | ss_cold (1.10 at ff_hot) | extracted core | met |
+| trim_direction (project row, first carry of either bank) | 0.79 mV | ≥ 0 | ss_cold (1.10 at ff_hot) | extracted core | met |
+| decision_time (clk1 to Q) | 1.41 ns | ≤ 1.5 ns | ss_cold (1.05 at tt) | extracted core | met |
+| decision_time in signoff/core.toml (reltol 1e-4) | 1.40 ns | ≤ 1.5 ns | ss_cold (1.05 at tt) | extracted core | met |
+| kickback | 0.0032 mV | ≤ 0.5 mV | ss_cold | extracted core | met |
+| powerdown_current | 4.37 uA | ≤ 5 uA | ff_hot | extracted core | met |
+| active_power | 0.66 mW | ≤ 1.2 mW | tt | extracted core | met |
+| tia_dm_phase_margin | 64.7 deg | ≥ 60 deg | ff_hot (71.7 the largest) | schematic | met |
+| tia_cm_phase_margin | 56.5 deg | ≥ 50 deg | ff_hot (63.4 the largest) | schematic | met |
+| bias_startup (later of ibias and icmp, after release and after a 1 us ramp) | 103.1 ns | ≤ 300 ns | tt (98.1 at ss_cold) | schematic | met |
+| tia_startup | 202.7 ns | ≤ 500 ns | ss_cold, -200 nA (141.7 the shortest) | schematic | met |
+| tia_bandwidth (project row, the model's TIA) | 7.04 MHz | ≥ 5 MHz | ss_cold (20.6 at ff_hot) | schematic TIA, extracted core as load | met |
+| threshold_cm_error (project row) | 12.8 mV | ≤ 1.5 mV | ss_cold (2.7 the smallest) | extracted core | open |
+| threshold_at_ready (project row) | 1.33 mV | ≤ 1.5 mV | tt (1.29 the smallest) | extracted core | met |
+| noise_to_step (project row, an estimate from .noise) | 0.845 | ≤ 0.5 | ff_hot (0.716 at ss_cold) | extracted core | open |
+| model_agreement | 1 code | ≤ 1 | tt (0 at the other corners) | model against the extracted core | met |
+| logic_bench, logic_reset | 0, 0 | 0 | | RTL in Icarus | met |
+| logic_route, logic_setup_slack, logic_hold_slack | 0, 4.70 ns, 0.097 ns | 0, ≥ 0, ≥ 0 | slow corner for setup, fast for hold | routed logic | met |
+| residual_offset_stretch, residual_offset_mismatch_stretch | 0.82 mV, 1.19 mV | ≤ 0.75 mV | ff_hot, tt | extracted core | missed (stretch, gates nothing) |
+| decision_time_stretch | 1.41 ns | ≤ 1 ns | ss_cold | extracted core | missed (stretch, gates nothing) |
 
-Of the single runs since 001c1cf, only those of residual_offset at ff_hot and ss_cold, of wake at ss_cold with +200 nA, of tia_startup at ss_cold and of the TIA's loop margins at ff_hot were made on the merged design. The others come from the branch on which each change was made, before the branches were merged, and the whole-channel rows of 001c1cf predate the new bias start-up, the sized bit drivers and the logic's new reset. Every row is run again by the `.ci/run` of each landing.
-
-The drawn core is DRC clean and matches its schematic in LVS (192 devices, 105 after parallel devices are merged), and signoff/core.toml ended SIGNOFF PASS in the `.ci/run` of a672edf, with its planted fault bank_unit_gate_open caught. Of the other planted faults, bank_bits_reversed was seen to fail trim_direction at ss_cold (-11.95 mV, signoff sim of noise on a patched copy of 38f3b19), logic_counter_63 to fail logic_bench (911 failures), and tia_feedback_cap_large to fail tia_bandwidth at tt (0.86 MHz), the last two on scratch copies of the branches on which they were made, and bank_codes_swapped to fail it at tt (-0.97 mV, signoff sim of noise on a patched copy of 0a1e4e4). Each is run again at every corner by `signoff run`.
+The drawn core is DRC clean and matches its schematic in LVS (192 devices, 105 after parallel devices are merged), and signoff/core.toml ended SIGNOFF PASS in the `.ci/run` of 74a069a and of 0f025e2, with its planted fault bank_unit_gate_open caught by LVS. The four planted faults of signoff/frontend.toml were caught in both runs: bank_bits_reversed and bank_codes_swapped by trim_direction (-16.3 and -1.10 mV at ff_hot), tia_feedback_cap_large by tia_bandwidth (0.54 MHz at ss_cold) and logic_counter_63 by logic_bench (911 failures).
 
 The function rows judge each Q against the TIA difference read where trkb starts to rise, before the switches' own turn-off charge reaches the TIA output, and the comparator resets in S3, before track, so that the input quad gives its gate charge back to the hold capacitors before they meet the TIA and the 10 kOhm threshold source. At ff_hot the trip stays 3 to 7 mV past the threshold at either sign, from the switches' turn-off charge and the trim load weighed more at ±100 mV (doc/notes, wrong count-bit samples at the ±100 mV threshold). make crossings ran once at the five corners between the sign-off ones, on the design of a482e00 with clk1 on S2 and S3; its results, misses included, are in doc/crossings.md, and it has not been run on the present design.
 
 ## CPU time
 
-The whole-channel decks run with one ngspice thread each, at reltol 1e-3 and with trtol kept at 7 beside the XSPICE logic (doc/notes, XSPICE devices and the truncation-error tolerance). Every bench that holds the core simulates its extraction without the 62 dummies whose terminals all lie on one net, and with the fingers of one size on the same four nets merged into one instance with m fingers and their mean diffusion areas (`make extracted`, layout/merge_parallel.py), which leaves 83 transistor instances of the extraction's 244 transistors. The kit's models multiply every current, charge and junction area by m and scale the mismatch by 1/sqrt(m), so the circuit is the same, while each mismatch sample draws one offset for a merged device where it drew one a finger. A trip deck of the trim bench at tt ran 2.4 times faster with the merged extraction (30.5 against 74.2 CPU seconds, the same twelve decisions), and a 0.5 us window of the wake deck at tt 1.5 times faster (89 against 134 CPU seconds), both run here side by side on the extraction of 68b69a2.
+The whole-channel decks run with one ngspice thread each, at reltol 1e-3 and with trtol kept at 7 beside the XSPICE logic (doc/notes, XSPICE devices and the truncation-error tolerance). Every bench that holds the core simulates its extraction without the 62 dummies whose terminals all lie on one net, and with the fingers of one size on the same four nets merged into one instance with m fingers and their mean diffusion areas (`make extracted`, layout/merge_parallel.py), which leaves 83 transistor instances of the extraction's 244 transistors. The kit's models multiply every current, charge and junction area by m and scale the mismatch by 1/sqrt(m), so the circuit is the same, while each mismatch sample draws one offset for a merged device where it drew one a finger. A trip deck of the trim bench at tt ran 2.4 times faster with the merged extraction (30.5 against 74.2 CPU seconds, the same twelve decisions), and a 0.5 us window of the wake deck at tt 1.5 times faster (89 against 134 CPU seconds), both run here side by side on the extraction of 68b69a2. The trip decks read q 4 ns after clk1 rises instead of 7 ns, which gave the same 23 trips at ss_cold in 22% less CPU, and the power-down bench averages from 0.8 to 1.8 us instead of 2.3 to 3.3 us, since the supply current is flat to 0.1% from 0.5 us after pd rises.
 
-The `.ci/run` of a672edf on a clean clone, with an empty HOME and a copy of shared/ beside it, built everything and passed its 109 tests within two minutes, and signoff/core.toml ended SIGNOFF PASS after 1859 s. The run was stopped after 59 minutes, with signoff/frontend.toml still at the last of its 22 offset runs and the rows after them not yet started, because it could not end within the session. Its seven wake runs took about 30 minutes each and its offset runs about 13 minutes each, with up to 17 ngspice processes on the 8 cores while the trim runs (two workers each) and the core's DRC ran beside them. From its progress and the CPU of the benches still to come, the whole run was on course for between 100 and 120 minutes of wall time, against the 45 minutes aimed at and close to the 120-minute limit of a landing. Its CPU minutes were not recorded.
+Each `.ci/run` below ran on a clean clone on this machine (8 cores, nothing else running), with an empty HOME and a copy of shared/ beside it, and its wall and CPU time (user plus system of .ci/run and every process under it) were taken by /usr/bin/time.
 
-Against the former CI (330 CPU minutes in 43 minutes), the work added here is the model bench (about 25, 32 and 19 CPU minutes at tt, ss_cold and ff_hot), a trim bench of 23 trip points where it had 13 (31, 21 and 23 CPU minutes), and the faults' reruns. A 0.8 us window of the wake deck at tt with +200 nA took 200 CPU seconds on the design of d3ddf39, 208 s with the present design and the former bias, and 222 s with the present design, each with at most one other simulation on the machine, so the whole-channel decks cost about 11% more than before, about two thirds of it from the tail reference's start-up circuit. Bringing the CI back within 45 minutes needs the trim and model benches' trip searches made cheaper, and is not done.
+| Commit | Wall | CPU | Result |
+|---|---|---|---|
+| 74a069a | 69 min (4129 s) | 533 min | green: frontend SIGNOFF OPEN (only listed rows failing), core SIGNOFF PASS (1571 s) |
+| 0f025e2 | 74 min (4429 s) | 566 min | failed: residual_offset had no value at ss_cold (the shorter offset schedule, since withdrawn); core SIGNOFF PASS (1302 s) |
+
+Both are over the 45 minutes aimed at, though within the 120 minutes of a landing. The CI is bound by CPU: the machine's 8 cores stay busy from the first wake runs to the faults. Summing the wall time of each simulation in the run folders of 74a069a (which overstates CPU where more than 8 processes shared the cores at the start), the offset bench took 187 minutes in 22 runs, wake 126 in 7, threshold_cm 41 in 3, the model bench 40 and the trim bench 30 (each with two workers), threshold_filter 22, kickback 20, powerdown 15 in one run, and the rest 35 together. The whole-channel runs that the locked rows call for (7 of wake, 22 of offset, 6 calibrations in the model bench and one power-down) are about two thirds of the CPU, and each simulates 1.3 to 3.5 us of the channel at about 20 timepoints a nanosecond, with device evaluation most of the cost. Raising the largest step from 100 ps to 400 ps in a 1 us window of the wake deck saved 11% of its CPU and was not adopted, since trip decks moved by up to 0.2 mV with a larger step. The former attempt of 68b69a2 to land failed after 6157 s, on a race of two layout builds in the faults' copies (doc/notes, layout builds that ran at once in the faults' copies).
 
 ## Ports
 
