@@ -65,6 +65,7 @@ Each `.ci/run` below ran on a clean clone on this machine (8 cores, nothing else
 |---|---|---|---|
 | 74a069a | 69 min (4129 s) | 533 min | green: frontend SIGNOFF OPEN (only listed rows failing), core SIGNOFF PASS (1571 s) |
 | 0f025e2 | 74 min (4429 s) | 566 min | failed: residual_offset had no value at ss_cold (the shorter offset schedule, since withdrawn); core SIGNOFF PASS (1302 s) |
+| 3b01627 | not seen to end | not recorded | started as the last run of the session: core SIGNOFF PASS (1270 s); the wake, trim and 22 offset runs had ended with the figures of 74a069a (residual 0.61 and 0.68 mV at ss_cold) when the session ended at about 48 minutes into the run |
 
 Both are over the 45 minutes aimed at, though within the 120 minutes of a landing. The CI is bound by CPU: the machine's 8 cores stay busy from the first wake runs to the faults. Summing the wall time of each simulation in the run folders of 74a069a (which overstates CPU where more than 8 processes shared the cores at the start), the offset bench took 187 minutes in 22 runs, wake 126 in 7, threshold_cm 41 in 3, the model bench 40 and the trim bench 30 (each with two workers), threshold_filter 22, kickback 20, powerdown 15 in one run, and the rest 35 together. The whole-channel runs that the locked rows call for (7 of wake, 22 of offset, 6 calibrations in the model bench and one power-down) are about two thirds of the CPU, and each simulates 1.3 to 3.5 us of the channel at about 20 timepoints a nanosecond, with device evaluation most of the cost. Raising the largest step from 100 ps to 400 ps in a 1 us window of the wake deck saved 11% of its CPU and was not adopted, since trip decks moved by up to 0.2 mV with a larger step. The former attempt of 68b69a2 to land failed after 6157 s, on a race of two layout builds in the faults' copies (doc/notes, layout builds that ran at once in the faults' copies).
 
