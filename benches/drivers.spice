@@ -12,10 +12,10 @@ vsrc raw vss pwl(0 {vdd} {trel} {vdd} {trel+50p} 0)
 xbuf pd raw vddb vss sg13g2_buf_1
 .ends
 
-* threshold pins through 10 kohm, common mode 0.58 vdd
-.subckt bench_threshold vss vthp vthn vth
+* threshold pins through rs each, 10 kohm unless given, common mode 0.58 vdd
+.subckt bench_threshold vss vthp vthn vth rs=10k
 ep vthp_s vss vol='0.58*vdd + v(vth)/2'
 en vthn_s vss vol='0.58*vdd - v(vth)/2'
-rp vthp_s vthp 10k
-rn vthn_s vthn 10k
+rp vthp_s vthp {rs}
+rn vthn_s vthn {rs}
 .ends

@@ -37,8 +37,12 @@ bstart start 0 v=time*1e6
 bpdraw pdraw 0 v=time < {trel} ? {vdd} : 0
 xpdbuf pd pdraw vddb 0 sg13g2_buf_1
 
+* the threshold pins as the README's source: 10 kohm and 10 pF each, at zero difference; rth=1 makes them stiff
+.param rth=10k cth=10p
 vth vth 0 0
-xthreshold 0 vthp vthn vth bench_threshold
+xthreshold 0 vthp vthn vth bench_threshold rs={rth}
+cthp vthp 0 {cth}
+cthn vthn 0 {cth}
 
 * photodiodes, dark then 1 uA each, with the tracking inputs split between them
 * a b-source pwl extrapolates its last segment, so each table ends on a flat point far out

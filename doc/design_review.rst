@@ -284,3 +284,8 @@ The channel with the drawn and extracted core was read as a design review: the n
      - fault that cannot be caught
      - It is replaced by bank_bits_reversed, a slip in the layout script's bit wiring (bank_p takes its code bus in reverse order, in layout and schematic alike, so LVS still matches). An inverted bit would need inverters drawn in the core, which has none. Both bank faults are aimed at the project row trim_direction, the sign of each bank's first carry, which the noise bench reads from three trip points a corner.
      - the faults bank_bits_reversed and bank_codes_swapped in signoff/frontend.toml.
+   * - D8
+     - Threshold-gate drive lines coupled unequally to REF+ and REF-, shifting the trip in operation from the calibrated one.
+     - blocks residual_offset
+     - Mirrored driver halves, twin spines, cal gate on the axis.
+     - offset bench with a 10 kOhm, 10 pF threshold; residual_offset_stiff_threshold.

@@ -41,7 +41,7 @@ The core is a stack of horizontal bands. Every band is its own mirror image abou
    * - 11
      - hold capacitors of inp and inn
 
-The devices on lp and ln sit innermost in bands 1 and 2, and each side holds the drains and sources of its own node (lp on the left), so only gates take lp and ln across the axis. The second stage's nmos on the left is xstage_reset, whose source is lp, so resetb, latchb and q are on the left as well. The NAND latch and the output buffers have bands 3 and 4 to themselves, directly above the comparator's rows, with the cross-coupled pair innermost, so latch and latchb span a few um instead of the width of the comparator's rows. The quad is drawn as halves in the order dummy, in_p, in_n, ref_n, ref_p and back, and the tails with their current sources as halves in the order src_in, src_ref, tail_in, tail_ref and back, so every device has its centroid on the axis. Every other quad half is mirrored, so a drain strip on xn always faces one on xp. The dummies have gate, source and drain on vss, and LVS drops them as shorted dummies. The track gates and hold capacitors of inp and inn, and of refp and refn, are mirrored pairs.
+The devices on lp and ln sit innermost in bands 1 and 2, and each side holds the drains and sources of its own node (lp on the left), so only gates take lp and ln across the axis. The second stage's nmos on the left is xstage_reset, whose source is lp, so resetb, latchb and q are on the left as well. The NAND latch and the output buffers have bands 3 and 4 to themselves, directly above the comparator's rows, with the cross-coupled pair innermost, so latch and latchb span a few um instead of the width of the comparator's rows. The quad is drawn as halves in the order dummy, in_p, in_n, ref_n, ref_p and back, and the tails with their current sources as halves in the order src_in, src_ref, tail_in, tail_ref and back, so every device has its centroid on the axis. Every other quad half is mirrored, so a drain strip on xn always faces one on xp. The dummies have gate, source and drain on vss, and LVS drops them as shorted dummies. The track gates and hold capacitors of inp and inn, and of refp and refn, are mirrored pairs. The drivers of the threshold gates (trk_ref and trk_refb) are drawn as halves mirrored about the axis, between the threshold gates and the centre, and the cal gate sits on the axis between static neighbours: a substrate tie on each side in band 8 and the pull-ups of shortb and short in band 9. The threshold gates switch every cycle in operation and stand still during the search, when the cal gate shorts refp and refn, so a drive line that couples more to one REF node than to the other shifts the trip in operation by an amount that the calibration cannot see (see the note on the threshold gates' drive lines).
 
 Every pmos is drawn with fingers of 2 um or less, and the script adds fingers to a pmos whose entry would give wider ones. A taller NWell makes the kit's deck generate an nBuLay beside the row-end ties, which fails NBL.a. The tail current sources are drawn with 20 um fingers, eight to a device against the schematic's sixteen, so the tail row stays 29.4 um wide instead of 43.4 um. Their fingers reach 20.6 um above the row's own ties, so the icmp capacitor's row carries a substrate tie at each end. The first-stage latch nmos are drawn with two 3 um fingers. LVS merges the fingers, so only the total width has to agree with the schematic.
 
@@ -75,7 +75,7 @@ The dummies of the top and bottom rows are spaced by at least the unit's width p
 Routing
 -------
 
-Every terminal outside the banks is brought to Metal2 by a via on the device. Source and drain go up and gates go down, each as a Metal2 stub to a channel of horizontal Metal3 tracks above or below its band. A net that appears in more than one channel gets a vertical Metal4 spine. The vss spine is drawn twice, mirrored about the axis, and every vss track reaches both, so the spines of a mirrored pair have ground beside them alike on both sides. Mirrored nets (lp and ln, xn and xp, the hold nodes and the other differential pairs) are routed on mirrored spines with tracks of equal span, and two mirrored tracks share a level where they do not cross the axis.
+Every terminal outside the banks is brought to Metal2 by a via on the device. Source and drain go up and gates go down, each as a Metal2 stub to a channel of horizontal Metal3 tracks above or below its band. A net that appears in more than one channel gets a vertical Metal4 spine. The vss spine is drawn twice, mirrored about the axis, and every vss track reaches both, so the spines of a mirrored pair have ground beside them alike on both sides. The spines of trk_ref and trk_refb are drawn twice in the same way, so their tracks span both sides alike. Mirrored nets (lp and ln, xn and xp, the hold nodes and the other differential pairs) are routed on mirrored spines with tracks of equal span, and two mirrored tracks share a level where they do not cross the axis.
 
 Where both nets of a first-stage pair (lp and ln, xn and xp) cross the axis they take two adjacent levels with a vss shield track outside each, so each net sees the other and one shield. lp and ln cross in two channels and share one shield, with their order swapped from one channel to the other. The hold nodes lie between two shields in every channel. The second stage's pairs (setb and resetb, latch and latchb) get no shield, since the extra load slowed the latch at ss_cold more than their imbalance moves the trip point. Where they cross, they take two adjacent levels with an empty level outside each, so each net sees only its mate, and clks and the other pair stay a level away. A shielded level is kept clear over the whole span of its pair, and every shield runs to the vss spine. The spines of lp and ln are 1.5 um from the axis on their own bank's side, and other spines keep one free column from a latch, hold or NAND latch node's spine, three for a net without a mirror. A spine that passes bands 3 and 4 without a pin there (xn and xp on their way to the quad) keeps a column clear of those bands' pins.
 

@@ -11,33 +11,57 @@ OUTPUT = os.environ.get("WEF_CORE_GDS", "build/layout/wef_core.gds")
 # every pmos is drawn with fingers of 2 um or less, with more fingers than its entry gives where needed, so
 # its row's NWell stays too narrow to generate a buried layer (NBL.a)
 
+
+def halved(entry):
+    name, model, w, l, drain, gate, source, *fingers = entry
+    fingers = fingers[0] if fingers else 1
+    assert fingers == 1 or fingers % 2 == 0, f"{name}: an odd number of fingers cannot be halved"
+    # a device of one finger is halved in width, one of several keeps its finger width
+    return (name, model, w / 2, l, drain, gate, source, max(1, fingers // 2))
+
+
+# the threshold gates' drivers switch every cycle in operation and stand still while the cal gate shorts
+# REF+ and REF-, so whatever they couple unequally onto the two REF hold nodes is an offset that the
+# calibration cannot see: each is drawn as two halves mirrored about the axis, between the threshold gates
+# and the centre, and the cal gate sits on the axis between static neighbours
+TRACKHOLD_DRIVERS_N = [
+    ("xtrk_ref_n", "nmos", 2.0, 0.13, "trk_ref", "trk_refb", "vss"),
+    ("xtrk_refb_nt", "nmos", 2.0, 0.13, "trk_refb", "trk", "trk_ref_mid"),
+    ("xtrk_refb_ns", "nmos", 2.0, 0.13, "trk_ref_mid", "shortb", "vss"),
+]
+TRACKHOLD_DRIVERS_P = [
+    ("xtrk_ref_p", "pmos", 4.0, 0.13, "trk_ref", "trk_refb", "vdd"),
+    ("xtrk_refb_pt", "pmos", 2.0, 0.13, "trk_refb", "trk", "vdd"),
+    ("xtrk_refb_ps", "pmos", 2.0, 0.13, "trk_refb", "shortb", "vdd"),
+]
+TRACKHOLD_DRIVER_HALVES_N = [(halved(entry),) * 2 for entry in TRACKHOLD_DRIVERS_N]
+TRACKHOLD_DRIVER_HALVES_P = [(halved(entry),) * 2 for entry in TRACKHOLD_DRIVERS_P]
+
 TRACKHOLD_NMOS_PAIRS = [
     (("xgate_inp_n", "nmos", 6.0, 0.5, "tiap", "trk", "inp", 2), ("xgate_inn_n", "nmos", 6.0, 0.5, "tian", "trk", "inn", 2)),
     (("xgate_refp_n", "nmos", 6.0, 0.5, "vthp", "trk_ref", "refp", 2), ("xgate_refn_n", "nmos", 6.0, 0.5, "vthn", "trk_ref", "refn", 2)),
+    *TRACKHOLD_DRIVER_HALVES_N,
 ]
 TRACKHOLD_NMOS_CENTRE = [
-    ("xtrk_ref_n", "nmos", 1.0, 0.13, "trk_ref", "trk_refb", "vss"),
-    ("xtrk_refb_ns", "nmos", 1.0, 0.13, "trk_ref_mid", "shortb", "vss"),
-    ("xtrk_refb_nt", "nmos", 1.0, 0.13, "trk_refb", "trk", "trk_ref_mid"),
-    ("xgate_cal_n", "nmos", 1.5, 0.5, "refp", "short", "refn"),
-    ("xshort_n", "nmos", 0.3, 0.13, "short", "shortb", "vss"),
     ("xshortb_nc", "nmos", 0.6, 0.13, "shortb", "cal", "shortb_mid"),
     ("xshortb_nb", "nmos", 0.6, 0.13, "shortb_mid", "bypb", "vss"),
+    "ptap1",
+    ("xgate_cal_n", "nmos", 1.5, 0.5, "refp", "short", "refn"),
+    "ptap1",
+    ("xshort_n", "nmos", 0.3, 0.13, "short", "shortb", "vss"),
     ("xbypb_n", "nmos", 0.3, 0.13, "bypb", "byp", "vss"),
 ]
 
 TRACKHOLD_PMOS_PAIRS = [
     (("xgate_inp_p", "pmos", 6.0, 0.5, "tiap", "trkb", "inp", 3), ("xgate_inn_p", "pmos", 6.0, 0.5, "tian", "trkb", "inn", 3)),
     (("xgate_refp_p", "pmos", 6.0, 0.5, "vthp", "trk_refb", "refp", 3), ("xgate_refn_p", "pmos", 6.0, 0.5, "vthn", "trk_refb", "refn", 3)),
+    *TRACKHOLD_DRIVER_HALVES_P,
 ]
 TRACKHOLD_PMOS_CENTRE = [
-    ("xtrk_ref_p", "pmos", 2.0, 0.13, "trk_ref", "trk_refb", "vdd"),
-    ("xtrk_refb_ps", "pmos", 1.0, 0.13, "trk_refb", "shortb", "vdd"),
-    ("xtrk_refb_pt", "pmos", 1.0, 0.13, "trk_refb", "trk", "vdd"),
-    ("xgate_cal_p", "pmos", 1.5, 0.5, "refp", "shortb", "refn"),
-    ("xshort_p", "pmos", 0.6, 0.13, "short", "shortb", "vdd"),
     ("xshortb_pc", "pmos", 0.6, 0.13, "shortb", "cal", "vdd"),
     ("xshortb_pb", "pmos", 0.6, 0.13, "shortb", "bypb", "vdd"),
+    ("xgate_cal_p", "pmos", 1.5, 0.5, "refp", "shortb", "refn"),
+    ("xshort_p", "pmos", 0.6, 0.13, "short", "shortb", "vdd"),
     ("xbypb_p", "pmos", 0.6, 0.13, "bypb", "byp", "vdd"),
 ]
 
@@ -131,7 +155,7 @@ RUN_GAP = 0.3
 # the latch nodes' spines stay this far from the axis, which keeps their coupling to each other small
 LATCH_SPINE_OFFSET = 1.5
 LATCH_NODES = {"lp": -1, "ln": 1}
-TWINNED_NETS = {"vss"}
+TWINNED_NETS = {"vss", "xhold_trk_ref", "xhold_trk_refb"}
 HOLD_PAIRS = [("inp", "inn"), ("refp", "refn")]
 GUARDED_NODES = {"lp", "ln", "inp", "inn", "refp", "refn"}
 SHIELDED_NODES = GUARDED_NODES | {"xcompare_xn", "xcompare_xp"}
@@ -376,21 +400,19 @@ def transistor(entry, prefix):
     return element, ({"b": "vss"} if tied else device_nets(entry, prefix))
 
 
-def halved(entry):
-    name, model, w, l, drain, gate, source, *fingers = entry
-    fingers = fingers[0] if fingers else 1
-    assert fingers == 1 or fingers % 2 == 0, f"{name}: an odd number of fingers cannot be halved"
-    # a device of one finger is halved in width, one of several keeps its finger width
-    return (name, model, w / 2, l, drain, gate, source, max(1, fingers // 2))
+def centre_entry(entry, prefix):
+    """A row's centre entry: a transistor, or a tie named by its model."""
+    if isinstance(entry, str):
+        return tap(entry), {"b": "vss" if entry == "ptap1" else "vdd"}
+    return transistor(entry, prefix)
 
 
 def trackhold():
     """Track-and-hold: switch rows with the inp/inn and refp/refn gates paired about the axis, hold capacitors on top."""
     nmos_pairs = [(transistor(left, "xhold"), transistor(right, "xhold")) for left, right in TRACKHOLD_NMOS_PAIRS]
-    nmos_centre = [transistor(entry, "xhold") for entry in TRACKHOLD_NMOS_CENTRE]
-    nmos_centre.insert(len(nmos_centre) // 2, (tap("ptap1"), {"b": "vss"}))
+    nmos_centre = [centre_entry(entry, "xhold") for entry in TRACKHOLD_NMOS_CENTRE]
     pmos_pairs = [(transistor(left, "xhold"), transistor(right, "xhold")) for left, right in TRACKHOLD_PMOS_PAIRS]
-    pmos_centre = [transistor(entry, "xhold") for entry in TRACKHOLD_PMOS_CENTRE]
+    pmos_centre = [centre_entry(entry, "xhold") for entry in TRACKHOLD_PMOS_CENTRE]
     rows = {
         "switch_n": symmetric_row("trackhold_nmos", nmos_pairs, nmos_centre, "ptap1"),
         "switch_p": symmetric_row("trackhold_pmos", pmos_pairs, pmos_centre, "ntap1"),

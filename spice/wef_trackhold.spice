@@ -22,13 +22,14 @@ xshortb_nb shortb_mid bypb vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.20
 xshort_n short shortb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xshort_p short shortb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* threshold gates track with trk unless the cal gate is closed
-xtrk_refb_pt trk_refb trk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtrk_refb_ps trk_refb shortb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtrk_refb_nt trk_refb trk trk_ref_mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtrk_refb_ns trk_ref_mid shortb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtrk_ref_n trk_ref trk_refb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtrk_ref_p trk_ref trk_refb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* threshold gates track with trk unless the cal gate is closed; each driver is drawn as two halves mirrored
+* about the axis, so that its nets couple alike to REF+ and REF-, which the cal gate shorts during the search
+xtrk_refb_pt trk_refb trk vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; with ps, sized for the 60 fF of trk_refb's wire
+xtrk_refb_ps trk_refb shortb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtrk_refb_nt trk_refb trk trk_ref_mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stacked, as wide as the pmos
+xtrk_refb_ns trk_ref_mid shortb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtrk_ref_n trk_ref trk_refb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; two 6 um gates and 50 fF of wire, turned off
+xtrk_ref_p trk_ref trk_refb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; low 0.75 ns after trk at ss_cold, 3 ns before clk1
 
 * hold capacitors, about 300 fF each for kT/C
 xcap_inp inp vss cap_cmim w=14u l=14u
@@ -47,6 +48,6 @@ cw_refp refp vss 2f
 cw_refn refn vss 2f
 cw_short short vss 0.5f
 cw_shortb shortb vss 0.5f
-cw_trk_ref trk_ref vss 1f
-cw_trk_refb trk_refb vss 1f
+cw_trk_ref trk_ref vss 50f
+cw_trk_refb trk_refb vss 60f
 .ends
