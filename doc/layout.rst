@@ -99,7 +99,7 @@ The layout is compared with build/layout/wef_core_schematic.spice, which is the 
 Results
 -------
 
-Figures from `signoff extract signoff/core.toml wef_core` at 5dd531c (layout/wef_core.py and the core's netlists are those of d3ddf39), which runs the extraction and netgen's match, read from its extracted netlist, and from `signoff sim signoff/frontend.toml decision --corner C` on the extracted core at e4401c6. DRC was last run by the `signoff run signoff/core.toml` of the CI run recorded in the README.
+Figures from `make extracted` at e99b903 (`signoff extract` of layout/extract.toml, which runs Magic's extraction and netgen's match), read from build/extracted/wef_core.spice, and from the core's decision bench in the `.ci/run` of e99b903 on the extracted core. DRC was last run by the `signoff run signoff/core.toml` of the CI run recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -111,26 +111,34 @@ Figures from `signoff extract signoff/core.toml wef_core` at 5dd531c (layout/wef
    * - Schematic devices
      - 192 (126 bank units, 38 in the comparator, 28 in the track-and-hold)
    * - Area
-     - 6772 um2 (35.9 um by 188.5 um)
+     - 7065 um2 (37.1 um by 190.4 um)
    * - Extracted devices
-     - 311, of which 62 are dummies with every terminal on one net; the benches take the other 249, with parallel fingers of one size merged into 88 instances (83 transistors and 5 MIM capacitors, `make extracted`)
+     - 317, of which 62 are dummies with every terminal on one net; the benches take the other 255, with parallel fingers of one size merged into 88 instances (83 transistors and 5 MIM capacitors, `make extracted`)
    * - Extracted capacitors, summed
-     - 574.5 fF
+     - 637.0 fF
    * - Wiring on lp and ln
-     - 27.1 fF and 26.8 fF
+     - 27.4 fF and 27.1 fF
    * - Wiring on xn and xp
-     - 21.6 fF and 21.8 fF
+     - 20.9 fF and 21.1 fF
    * - Wiring on setb and resetb
      - 10.4 fF each
    * - Wiring on q and qb
-     - 3.3 fF and 3.1 fF
+     - 4.3 fF and 4.0 fF
+   * - Wiring on trk_ref and trk_refb
+     - 49.2 fF and 61.3 fF
+   * - Coupling of trk_ref to refp and to refn
+     - 0.252 fF each
+   * - Coupling of trk_refb to refp and to refn
+     - 0.330 fF and 0.336 fF
+   * - Coupling of trk to refp and to refn
+     - 0.074 fF and 0.052 fF
    * - Coupling of clk1 to lp and to ln
      - 0.11 fF each
    * - Coupling of clk1 to xn and to xp
      - 0.010 fF and 0.009 fF
    * - decision.time_ns at tt, ss_cold, ff_hot
-     - 1.05 ns, 1.41 ns, 1.15 ns
+     - 1.06 ns, 1.41 ns, 1.16 ns
    * - decision.trip_mv at tt, ss_cold, ff_hot
-     - -2.1 mV, -1.9 mV, -2.3 mV
+     - -0.76 mV at each
 
 The wiring figures sum every extracted capacitor on the net, devices' own overlap included. The decision time meets its 1.5 ns limit at every corner, with the least margin at ss_cold, where lp and ln dwell near 0.5 V before they part (see the note on the decision time with the NAND latch).

@@ -37,3 +37,5 @@ Residual after the fix, from signoff sim of offset on the extracted core, with t
      - 0.54 mV
 
 The two sources now agree within 0.07 mV, and what is left is the search's own end error, up to one trim step. The offset bench drives the pins as the README's source in every run, and the project row residual_offset_stiff_threshold takes the 1 Ohm source at tt.
+
+The `.ci/run` of e99b903 gave the same residuals, 1.01 mV at worst over the mismatch set at typical, and the function row found no wrong sample at any corner, where the run of 74a069a had found one at ff_hot with -200 nA. The core's decision bench found its trip at codes 1 and 1, with the threshold gates switching, at -0.76 mV at every corner, against -1.9 to -2.3 mV before.

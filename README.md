@@ -18,46 +18,47 @@ wheelencoder-frontend is a hard macro in IHP SG13G2 that forms one count-track c
 
 ## Results
 
-The table gives the figures of the last full `.ci/run` whose rows were read, that of 74a069a on a clean clone (signoff run of signoff/frontend.toml and signoff/core.toml, both green: frontend SIGNOFF OPEN with only listed rows failing, core SIGNOFF PASS). Every bench that holds the core takes it from its extracted layout, and the bias, TIA and clock generator are schematics. The `.ci/run` of 0f025e2, with the core's own benches on the merged extraction and the shorter power-down window, gave the same figures for every row but two: powerdown_current read 4.372 uA, and residual_offset failed at ss_cold, where the shorter offset schedule tried in that commit never reached the trip (doc/notes, offset schedule at ss_cold). That schedule is withdrawn, so the offset deck is again the one of 74a069a. Rows marked open are in signoff/pending with their reasons.
+The table gives the figures of the last full `.ci/run` whose rows were read, that of e99b903 on a clean clone (signoff run of signoff/frontend.toml and signoff/core.toml). Core SIGNOFF PASS; the frontend run had every row met or listed, and failed only because the pending row of function had nothing left under it, since function found no wrong sample at any corner; that row is removed. Every bench that holds the core takes it from its extracted layout, and the bias, TIA and clock generator are schematics. The offset bench drives the threshold pins through 10 kOhm and 10 pF each, the source for which the release delay is sized (doc/notes, threshold gates' drive lines and the REF hold nodes). Rows marked open are in signoff/pending with their reasons.
 
 | Row | Worst figure | Limit | Worst at | Source | Status |
 |---|---|---|---|---|---|
 | cal_converges | 1 | 1 | every corner and stray sign | extracted core | met |
 | function_typical (wrong Q samples over one encoder period) | 0 | 0 | tt | extracted core | met |
-| function | 1 | 0 | ff_hot, -200 nA (0 at tt and ss_cold, and at ff_hot with +200 nA) | extracted core | open |
+| function | 0 | 0 | every corner and stray sign | extracted core | met |
 | wake_time (pd release to ready) | 1.30 us | ≤ 2 us | ss_cold, +200 nA (0.90 us the shortest) | extracted core | met |
-| residual_offset | 0.82 mV | ≤ 1.5 mV | ff_hot, +200 nA (0.13 mV the smallest of six runs) | extracted core | met |
-| residual_offset_mismatch (8 samples, both stray signs) | 1.19 mV | ≤ 1.5 mV | tt, -200 nA, sample 2 (0.05 mV the smallest of 16 runs) | extracted core | met |
-| trim_range_pos, trim_range_neg | 57.7 mV, 58.1 mV | ≥ 40 mV | ss_cold (77.6 and 78.0 mV at ff_hot) | extracted core | met |
-| trim_step (project row) | 1.54 mV | ≤ 1.35 mV | ff_hot (1.14 at ss_cold) | extracted core | open |
-| trim_step_min (project row, smallest of six carries) | 0.79 mV | ≥ 0 | ss_cold (1.10 at ff_hot) | extracted core | met |
-| trim_direction (project row, first carry of either bank) | 0.79 mV | ≥ 0 | ss_cold (1.10 at ff_hot) | extracted core | met |
-| decision_time (clk1 to Q) | 1.41 ns | ≤ 1.5 ns | ss_cold (1.05 at tt) | extracted core | met |
-| decision_time in signoff/core.toml (reltol 1e-4) | 1.40 ns | ≤ 1.5 ns | ss_cold (1.05 at tt) | extracted core | met |
-| kickback | 0.0032 mV | ≤ 0.5 mV | ss_cold | extracted core | met |
-| powerdown_current | 4.37 uA | ≤ 5 uA | ff_hot | extracted core | met |
-| active_power | 0.66 mW | ≤ 1.2 mW | tt | extracted core | met |
+| residual_offset | 1.02 mV | ≤ 1.5 mV | ff_hot, -200 nA (0.19 mV the smallest of six runs) | extracted core | met |
+| residual_offset_mismatch (8 samples, both stray signs) | 1.01 mV | ≤ 1.5 mV | tt, -200 nA, sample 1 (0.06 mV the smallest of 16 runs) | extracted core | met |
+| residual_offset_stiff_threshold (project row, threshold pins through 1 Ohm) | 0.77 mV | ≤ 1.5 mV | tt, -200 nA (0.15 mV with +200 nA) | extracted core | met |
+| trim_range_pos, trim_range_neg | 57.7 mV, 58.1 mV | ≥ 40 mV | ss_cold (77.5 and 77.9 mV at ff_hot) | extracted core | met |
+| trim_step (project row) | 1.49 mV | ≤ 1.35 mV | ff_hot (1.41 at tt, 1.14 at ss_cold) | extracted core | open |
+| trim_step_min (project row, smallest of six carries) | 0.79 mV | ≥ 0 | ss_cold (1.05 at ff_hot) | extracted core | met |
+| trim_direction (project row, first carry of either bank) | 0.79 mV | ≥ 0 | ss_cold (1.05 at ff_hot) | extracted core | met |
+| decision_time (clk1 to Q) | 1.42 ns | ≤ 1.5 ns | ss_cold (1.06 at tt) | extracted core | met |
+| decision_time in signoff/core.toml (reltol 1e-4) | 1.41 ns | ≤ 1.5 ns | ss_cold (1.06 at tt) | extracted core | met |
+| kickback | 0.0023 mV | ≤ 0.5 mV | ss_cold | extracted core | met |
+| powerdown_current | 4.41 uA | ≤ 5 uA | ff_hot | extracted core | met |
+| active_power | 0.67 mW | ≤ 1.2 mW | tt | extracted core | met |
 | tia_dm_phase_margin | 64.7 deg | ≥ 60 deg | ff_hot (71.7 the largest) | schematic | met |
 | tia_cm_phase_margin | 56.5 deg | ≥ 50 deg | ff_hot (63.4 the largest) | schematic | met |
 | bias_startup (later of ibias and icmp, after release and after a 1 us ramp) | 103.1 ns | ≤ 300 ns | tt (98.1 at ss_cold) | schematic | met |
 | tia_startup | 202.7 ns | ≤ 500 ns | ss_cold, -200 nA (141.7 the shortest) | schematic | met |
 | tia_bandwidth (project row, the model's TIA) | 7.04 MHz | ≥ 5 MHz | ss_cold (20.6 at ff_hot) | schematic TIA, extracted core as load | met |
-| threshold_cm_error (project row) | 12.8 mV | ≤ 1.5 mV | ss_cold (2.7 the smallest) | extracted core | open |
-| threshold_at_ready (project row) | 1.33 mV | ≤ 1.5 mV | tt (1.29 the smallest) | extracted core | met |
-| noise_to_step (project row, an estimate from .noise) | 0.845 | ≤ 0.5 | ff_hot (0.716 at ss_cold) | extracted core | open |
+| threshold_cm_error (project row) | 12.5 mV | ≤ 1.5 mV | ss_cold (4.9 at tt, 0.43 at ff_hot) | extracted core | open |
+| threshold_at_ready (project row) | 1.22 mV | ≤ 1.5 mV | ss_cold (1.15 the smallest) | extracted core | met |
+| noise_to_step (project row, an estimate from .noise) | 0.880 | ≤ 0.5 | ff_hot (0.716 at ss_cold) | extracted core | open |
 | model_agreement | 1 code | ≤ 1 | tt (0 at the other corners) | model against the extracted core | met |
 | logic_bench, logic_reset | 0, 0 | 0 | | RTL in Icarus | met |
 | logic_route, logic_setup_slack, logic_hold_slack | 0, 4.70 ns, 0.097 ns | 0, ≥ 0, ≥ 0 | slow corner for setup, fast for hold | routed logic | met |
-| residual_offset_stretch, residual_offset_mismatch_stretch | 0.82 mV, 1.19 mV | ≤ 0.75 mV | ff_hot, tt | extracted core | missed (stretch, gates nothing) |
-| decision_time_stretch | 1.41 ns | ≤ 1 ns | ss_cold | extracted core | missed (stretch, gates nothing) |
+| residual_offset_stretch, residual_offset_mismatch_stretch | 1.02 mV, 1.01 mV | ≤ 0.75 mV | ff_hot, tt | extracted core | missed (stretch, gates nothing) |
+| decision_time_stretch | 1.42 ns | ≤ 1 ns | ss_cold | extracted core | missed (stretch, gates nothing) |
 
-The drawn core is DRC clean and matches its schematic in LVS (192 devices, 105 after parallel devices are merged), and signoff/core.toml ended SIGNOFF PASS in the `.ci/run` of 74a069a and of 0f025e2, with its planted fault bank_unit_gate_open caught by LVS. The four planted faults of signoff/frontend.toml were caught in both runs: bank_bits_reversed and bank_codes_swapped by trim_direction (-16.3 and -1.10 mV at ff_hot), tia_feedback_cap_large by tia_bandwidth (0.54 MHz at ss_cold) and logic_counter_63 by logic_bench (911 failures).
+The drawn core is DRC clean and matches its schematic in LVS (192 devices, 105 after parallel devices are merged), and signoff/core.toml ended SIGNOFF PASS in the `.ci/run` of e99b903, with its planted fault bank_unit_gate_open caught by LVS. The four planted faults of signoff/frontend.toml were caught in that run: bank_bits_reversed and bank_codes_swapped by trim_direction (-16.4 and -1.10 mV at ff_hot), tia_feedback_cap_large by tia_bandwidth (0.54 MHz at ss_cold) and logic_counter_63 by logic_bench (911 failures).
 
-The function rows judge each Q against the TIA difference read where trkb starts to rise, before the switches' own turn-off charge reaches the TIA output, and the comparator resets in S3, before track, so that the input quad gives its gate charge back to the hold capacitors before they meet the TIA and the 10 kOhm threshold source. At ff_hot the trip stays 3 to 7 mV past the threshold at either sign, from the switches' turn-off charge and the trim load weighed more at ±100 mV (doc/notes, wrong count-bit samples at the ±100 mV threshold). make crossings ran once at the five corners between the sign-off ones, on the design of a482e00 with clk1 on S2 and S3; its results, misses included, are in doc/crossings.md, and it has not been run on the present design.
+The function rows judge each Q against the TIA difference read where trkb starts to rise, before the switches' own turn-off charge reaches the TIA output, and the comparator resets in S3, before track, so that the input quad gives its gate charge back to the hold capacitors before they meet the TIA and the 10 kOhm threshold source. The trip at ±100 mV was last found before the threshold gates' drivers were mirrored, 3 to 7 mV past the threshold at ff_hot at either sign, from the switches' turn-off charge and the trim load weighed more at ±100 mV (doc/notes, wrong count-bit samples at the ±100 mV threshold); it has not been found again since. make crossings ran once at the five corners between the sign-off ones, on the design of a482e00 with clk1 on S2 and S3; its results, misses included, are in doc/crossings.md, and it has not been run on the present design.
 
 ## CPU time
 
-The whole-channel decks run with one ngspice thread each, at reltol 1e-3 and with trtol kept at 7 beside the XSPICE logic (doc/notes, XSPICE devices and the truncation-error tolerance). Every bench that holds the core simulates its extraction without the 62 dummies whose terminals all lie on one net, and with the fingers of one size on the same four nets merged into one instance with m fingers and their mean diffusion areas (`make extracted`, layout/merge_parallel.py), which leaves 83 transistor instances of the extraction's 244 transistors. The kit's models multiply every current, charge and junction area by m and scale the mismatch by 1/sqrt(m), so the circuit is the same, while each mismatch sample draws one offset for a merged device where it drew one a finger. A trip deck of the trim bench at tt ran 2.4 times faster with the merged extraction (30.5 against 74.2 CPU seconds, the same twelve decisions), and a 0.5 us window of the wake deck at tt 1.5 times faster (89 against 134 CPU seconds), both run here side by side on the extraction of 68b69a2. The trip decks read q 4 ns after clk1 rises instead of 7 ns, which gave the same 23 trips at ss_cold in 22% less CPU, and the power-down bench averages from 0.8 to 1.8 us instead of 2.3 to 3.3 us, since the supply current is flat to 0.1% from 0.5 us after pd rises.
+The whole-channel decks run with one ngspice thread each, at reltol 1e-3 and with trtol kept at 7 beside the XSPICE logic (doc/notes, XSPICE devices and the truncation-error tolerance). Every bench that holds the core simulates its extraction without the 62 dummies whose terminals all lie on one net, and with the fingers of one size on the same four nets merged into one instance with m fingers and their mean diffusion areas (`make extracted`, layout/merge_parallel.py), which leaves 83 transistor instances of the extraction's 250 transistors. The kit's models multiply every current, charge and junction area by m and scale the mismatch by 1/sqrt(m), so the circuit is the same, while each mismatch sample draws one offset for a merged device where it drew one a finger. A trip deck of the trim bench at tt ran 2.4 times faster with the merged extraction (30.5 against 74.2 CPU seconds, the same twelve decisions), and a 0.5 us window of the wake deck at tt 1.5 times faster (89 against 134 CPU seconds), both run here side by side on the extraction of 68b69a2. The trip decks read q 4 ns after clk1 rises instead of 7 ns, which gave the same 23 trips at ss_cold in 22% less CPU, and the power-down bench averages from 0.8 to 1.8 us instead of 2.3 to 3.3 us, since the supply current is flat to 0.1% from 0.5 us after pd rises.
 
 Each `.ci/run` below ran on a clean clone on this machine (8 cores, nothing else running), with an empty HOME and a copy of shared/ beside it, and its wall and CPU time (user plus system of .ci/run and every process under it) were taken by /usr/bin/time.
 
@@ -66,8 +67,9 @@ Each `.ci/run` below ran on a clean clone on this machine (8 cores, nothing else
 | 74a069a | 69 min (4129 s) | 533 min | green: frontend SIGNOFF OPEN (only listed rows failing), core SIGNOFF PASS (1571 s) |
 | 0f025e2 | 74 min (4429 s) | 566 min | failed: residual_offset had no value at ss_cold (the shorter offset schedule, since withdrawn); core SIGNOFF PASS (1302 s) |
 | 3b01627 | not seen to end | not recorded | started as the last run of the session: core SIGNOFF PASS (1270 s); the wake, trim and 22 offset runs had ended with the figures of 74a069a (residual 0.61 and 0.68 mV at ss_cold) when the session ended at about 48 minutes into the run |
+| e99b903 | 38 min (2301 s) | 286 min | failed only on the pending row of function, which had nothing left under it (removed in the next commit); every other row met or listed; core SIGNOFF PASS (598 s) |
 
-Both are over the 45 minutes aimed at, though within the 120 minutes of a landing. The CI is bound by CPU: the machine's 8 cores stay busy from the first wake runs to the faults. Summing the wall time of each simulation in the run folders of 74a069a (which overstates CPU where more than 8 processes shared the cores at the start), the offset bench took 187 minutes in 22 runs, wake 126 in 7, threshold_cm 41 in 3, the model bench 40 and the trim bench 30 (each with two workers), threshold_filter 22, kickback 20, powerdown 15 in one run, and the rest 35 together. The whole-channel runs that the locked rows call for (7 of wake, 22 of offset, 6 calibrations in the model bench and one power-down) are about two thirds of the CPU, and each simulates 1.3 to 3.5 us of the channel at about 20 timepoints a nanosecond, with device evaluation most of the cost. Raising the largest step from 100 ps to 400 ps in a 1 us window of the wake deck saved 11% of its CPU and was not adopted, since trip decks moved by up to 0.2 mV with a larger step. The former attempt of 68b69a2 to land failed after 6157 s, on a race of two layout builds in the faults' copies (doc/notes, layout builds that ran at once in the faults' copies).
+The runs of 74a069a and 0f025e2 were over the 45 minutes aimed at, though within the 120 minutes of a landing, and that of e99b903, with two more offset runs, was within them. Its runs were shorter one by one: a wake run took 8 to 10 minutes against about 18 in the run of 74a069a, and the core's configuration, whose decks did not change, 598 s against 1270 to 1571 s. What made the same decks faster was not studied, so the 38 minutes are not a margin that a slower machine keeps. At 286 CPU minutes the CI would not end within 120 minutes on a machine of 2 cores, which allows 240. The CI is bound by CPU: the machine's 8 cores stay busy from the first wake runs to the faults. Summing the wall time of each simulation in the run folders of 74a069a (which overstates CPU where more than 8 processes shared the cores at the start), the offset bench took 187 minutes in 22 runs, wake 126 in 7, threshold_cm 41 in 3, the model bench 40 and the trim bench 30 (each with two workers), threshold_filter 22, kickback 20, powerdown 15 in one run, and the rest 35 together. The whole-channel runs that the locked rows call for (7 of wake, 22 of offset, 6 calibrations in the model bench and one power-down) are about two thirds of the CPU, and each simulates 1.3 to 3.5 us of the channel at about 20 timepoints a nanosecond, with device evaluation most of the cost. Raising the largest step from 100 ps to 400 ps in a 1 us window of the wake deck saved 11% of its CPU and was not adopted, since trip decks moved by up to 0.2 mV with a larger step. The former attempt of 68b69a2 to land failed after 6157 s, on a race of two layout builds in the faults' copies (doc/notes, layout builds that ran at once in the faults' copies).
 
 ## Ports
 
@@ -89,7 +91,7 @@ The input convention is I(iinp) minus I(iinn), ±2 uA at full scale. pd must be 
 |---|---|---|
 | wef_bias | spice/wef_bias.spice | beta-multiplier reference on rhigh with start-up, vocm divider at 0.58 vdd, icmp, the comparator's tail reference from a replica of its input device held at a fixed overdrive, with a start-up kick of its own, and bias_ok once both the reference current and icmp flow |
 | wef_tia | spice/wef_tia.spice | two-stage Miller OTA with a self-cascoded tail, degenerated resistive CMFB, 100 kOhm rhigh feedback, reset clamps, an Rf bypass wide enough that the inputs follow the outputs before it opens, and a start-up branch |
-| wef_trackhold | spice/wef_trackhold.spice | four transmission gates of 6 um by 0.5 um with 300 fF cap_cmim hold capacitors; during calibration the threshold gates sample while byp is high and then stay open while the cal gate holds REF+ and REF- shorted |
+| wef_trackhold | spice/wef_trackhold.spice | four transmission gates of 6 um by 0.5 um with 300 fF cap_cmim hold capacitors; during calibration the threshold gates sample while byp is high and then stay open while the cal gate holds REF+ and REF- shorted; the threshold gates' drivers are drawn as halves mirrored about the axis, so that their drive lines, which switch in operation and not in the search, couple alike to REF+ and REF- (doc/notes, threshold gates' drive lines and the REF hold nodes) |
 | wef_comparator | spice/wef_comparator.spice | NMOS input quad of 20 um by 1 um on fixed-current tails under the clk1 switches, cross-coupled latch of 12 um (nmos at 0.25 um, pmos at 0.15 um), x nodes restored in track, second stage that conducts only once the latch nodes part, NAND SR latch and output buffers (see below for the departure from the specification) |
 | wef_bank | spice/wef_bank.spice | 63 repeated NMOS gate-capacitor units of 0.15 um by 0.39 um, bit k of 2^k units, source and drain on the true bit |
 | wef_core | spice/wef_core.spice | track-and-hold, comparator and both banks, the drawn cell (layout/wef_core.py, doc/layout.rst) |
