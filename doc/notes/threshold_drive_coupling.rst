@@ -5,7 +5,7 @@ With the threshold pins driven as the README's source, 10 kOhm and 10 pF on each
 
 Cause. The threshold gates are driven by trk_ref and trk_refb, which switch every cycle in operation and stand still during the search, while the cal gate shorts REF+ and REF-. Whatever these lines couple more to one REF hold node than to the other is an offset in operation that the calibration cannot see. In the extraction of 9ff7e2a, trk_refb coupled 0.68 fF to refn against 0.35 fF to refp, and trk_ref 0.16 fF against 0.25 fF; trk_refb and trk_ref also coupled 0.16 and 0.11 fF to inp against 0.03 and 0.04 fF to inn. The drivers (the inverter that makes trk_ref and the NAND that makes trk_refb) sat left of the cal gate in both switch rows, and the drain of the NAND's series nmos and of its trk pmos faced the cal gate's refn strip at 0.8 um, with Metal2 stubs beside each other through the channel above. Their spines stood on the left, beside the inp side. Weighed by the direction of each edge at the end of track (trk and trk_ref fall, trk_refb rises), the unequal coupling came to about 0.5 fF between the two sides of the comparator's input. Why 10 kOhm with no capacitance hid most of it was not studied; the 1 Ohm source and the README's source gave the same residual.
 
-Fix. Each driver is drawn as two halves mirrored about the axis, between the threshold gates and the centre of its row, and the spines of trk_ref and trk_refb are drawn twice, mirrored, as vss's are, so both nets are their own mirror image. The cal gate sits on the axis, between substrate ties in the nmos row and between the static pull-ups of shortb and short in the pmos row. In the new extraction trk_ref couples 0.252 fF to each REF node, trk_refb 0.330 and 0.336 fF, and both couple within 0.01 fF alike to inp and inn. What remains unequal is trk at 0.074 against 0.052 fF and clk1 at 0.048 against 0.019 fF on refp and refn, whose shifts at the hold edge are of opposite sign; twin spines for trk and clk1 found no free column with the present rules.
+Fix. Each driver is drawn as two halves mirrored about the axis, between the threshold gates and the centre of its row, and the spines of trk_ref and trk_refb are drawn twice, mirrored, as vss's are, so both nets are their own mirror image. The cal gate sits on the axis, between substrate ties in the nmos row and between the static pull-ups of shortb and short in the pmos row. In the new extraction trk_ref couples 0.252 fF to each REF node, trk_refb 0.330 and 0.336 fF, and both couple within 0.01 fF alike to inp and inn. What remains unequal is trk at 0.074 against 0.052 fF and clk1 at 0.048 against 0.019 fF on refp and refn, which move refp against refn in opposite directions once the switches are off, trk as it falls at the end of track and clk1 as it rises for the decision; twin spines for trk and clk1 found no free column with the present rules.
 
 The twin spines and tracks across both halves raised the wiring on trk_ref from 23 to 49 fF and on trk_refb from 23 to 61 fF. With the drivers at their former sizes trk_ref fell 1.14 ns after trk at ss_cold instead of 0.64 ns, so every driver is twice as wide: trk_ref then falls 0.62 ns after trk and is below 0.1 V 3 ns before clk1 rises (a transient of the decision deck at ss_cold, extracted core). The core grew from 35.9 um by 188.5 um to 37.1 um by 190.4 um; DRC and LVS pass (signoff run of signoff/core.toml, drawn checks).
 
