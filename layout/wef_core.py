@@ -433,8 +433,7 @@ def comparator():
 
     def paired(name, pairs, centre, tie_model):
         pairs = [(transistor(left, "xcompare"), transistor(right, "xcompare")) for left, right in pairs]
-        centre = [(tap(entry), {"b": "vss" if entry == "ptap1" else "vdd"}) if isinstance(entry, str)
-                  else transistor(entry, "xcompare") for entry in centre]
+        centre = [centre_entry(entry, "xcompare") for entry in centre]
         return symmetric_row(name, pairs, centre, tie_model)
 
     return {
