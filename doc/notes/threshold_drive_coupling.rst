@@ -7,6 +7,8 @@ Cause. The threshold gates are driven by trk_ref and trk_refb, which switch ever
 
 Fix. Each driver is drawn as two halves mirrored about the axis, between the threshold gates and the centre of its row, and the spines of trk_ref and trk_refb are drawn twice, mirrored, as vss's are, so both nets are their own mirror image. The cal gate sits on the axis, between substrate ties in the nmos row and between the static pull-ups of shortb and short in the pmos row. In the new extraction trk_ref couples 0.252 fF to each REF node, trk_refb 0.330 and 0.336 fF, and both couple within 0.01 fF alike to inp and inn. What remains unequal is trk at 0.074 against 0.052 fF and clk1 at 0.048 against 0.019 fF on refp and refn, which move refp against refn in opposite directions once the switches are off, trk as it falls at the end of track and clk1 as it rises for the decision; twin spines for trk and clk1 found no free column with the present rules.
 
+Two steps on the way did not serve. Moving the whole drivers away from the cal gate, still on its left, left trk_refb at 0.309 fF to refp against 0.173 fF to refn and 0.169 against 0.017 fF to inp and inn, since their spines and tracks stayed on one side. Flanking the pmos cal gate with substrate-tie cells failed LVS with three pnpmpa devices and refp and refn cut from the cal gate: the row's pSD is drawn over the bounding box of its pmos, so a tie inside the row becomes p+ diffusion in the NWell. The pmos cal gate is flanked by the pull-ups of shortb and short instead, and ties inside a row stay in the nmos row.
+
 The twin spines and tracks across both halves raised the wiring on trk_ref from 23 to 49 fF and on trk_refb from 23 to 61 fF. With the drivers at their former sizes trk_ref fell 1.14 ns after trk at ss_cold instead of 0.64 ns, so every driver is twice as wide: trk_ref then falls 0.62 ns after trk and is below 0.1 V 3 ns before clk1 rises (a transient of the decision deck at ss_cold, extracted core). The core grew from 35.9 um by 188.5 um to 37.1 um by 190.4 um; DRC and LVS pass (signoff run of signoff/core.toml, drawn checks).
 
 Residual after the fix, from signoff sim of offset on the extracted core, with the README's source and with the pins driven through 1 Ohm:
