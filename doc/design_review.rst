@@ -289,3 +289,8 @@ The channel with the drawn and extracted core was read as a design review: the n
      - blocks residual_offset
      - Mirrored driver halves, twin spines, cal gate on the axis.
      - offset bench with a 10 kOhm, 10 pF threshold; residual_offset_stiff_threshold.
+   * - D9
+     - The README called decision_time met and said a low bias_ok resets the logic from any power-up state.
+     - overclaim
+     - The rows name the failing hot, low-supply corners; pd alone clears the recorded loss.
+     - reading.

@@ -141,4 +141,4 @@ Figures from `make extracted` at e99b903 (`signoff extract` of layout/extract.to
    * - decision.trip_mv at tt, ss_cold, ff_hot
      - -0.76 mV at each
 
-The wiring figures sum every extracted capacitor on the net, devices' own overlap included. The decision time meets its 1.5 ns limit at every corner, with the least margin at ss_cold, where lp and ln dwell near 0.5 V before they part (see the note on the decision time with the NAND latch).
+The wiring figures sum every extracted capacitor on the net, devices' own overlap included. The decision time meets its 1.5 ns limit at tt, ss_cold and ff_hot, with the least margin at ss_cold, where lp and ln dwell near 0.5 V before they part (see the note on the decision time with the NAND latch).

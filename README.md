@@ -33,8 +33,8 @@ The table gives the figures of the last full `.ci/run` whose rows were read, tha
 | trim_step (project row) | 1.49 mV | ≤ 1.35 mV | ff_hot (1.41 at tt, 1.14 at ss_cold) | extracted core | open |
 | trim_step_min (project row, smallest of six carries) | 0.79 mV | ≥ 0 | ss_cold (1.05 at ff_hot) | extracted core | met |
 | trim_direction (project row, first carry of either bank) | 0.79 mV | ≥ 0 | ss_cold (1.05 at ff_hot) | extracted core | met |
-| decision_time (clk1 to Q) | 1.42 ns | ≤ 1.5 ns | ss_cold (1.06 at tt) | extracted core | met |
-| decision_time in signoff/core.toml (reltol 1e-4) | 1.41 ns | ≤ 1.5 ns | ss_cold (1.06 at tt) | extracted core | met |
+| decision_time (clk1 to Q) | 1.42 ns | ≤ 1.5 ns | ss_cold (1.06 at tt) | extracted core | met at tt, ss_cold and ff_hot, failing at ss and ff at 125 C and 1.08 V (2.36 and 1.61 ns, crossings run of a482e00), listed |
+| decision_time in signoff/core.toml (reltol 1e-4) | 1.41 ns | ≤ 1.5 ns | ss_cold (1.06 at tt) | extracted core | met at tt, ss_cold and ff_hot, failing at ss and ff at 125 C and 1.08 V (2.36 and 1.61 ns, crossings run of a482e00), listed |
 | kickback | 0.0023 mV | ≤ 0.5 mV | ss_cold | extracted core | met |
 | powerdown_current | 4.41 uA | ≤ 5 uA | ff_hot | extracted core | met |
 | active_power | 0.67 mW | ≤ 1.2 mW | tt | extracted core | met |
@@ -108,7 +108,7 @@ The calibration takes the first decision as a majority of three and a candidate 
 
 The comparator departs from the specification in two ways. Its second stage is precharged by clk1, and clks, which the clock generator still makes, is not used inside it; and Q is held in a NAND SR latch, where the specification names a NOR latch. The NAND latch came in with the redesign that removed the comparator's memory of its last decision and brought the decision time on the extracted core within 1.5 ns at ss_cold (doc/notes, comparator memory of its last decision, and decision time with the NAND latch). A second stage reset on clks with a NOR latch has not been built or measured since, so the measured reason for keeping the present form is not yet on record.
 
-After ready a lost bias_ok clears ready and sets the logic's outputs to their reset values (cal and byp high, both codes at 1) until the next pd, so the channel must be powered down and woken again to calibrate. A low bias_ok resets the logic in every state, which also resets it from any power-up state (doc/notes, reset of the logic by a low bias_ok from an unknown state).
+After ready a lost bias_ok clears ready and sets the logic's outputs to their reset values (cal and byp high, both codes at 1) until the next pd, so the channel must be powered down and woken again to calibrate. A low bias_ok resets the search in every state. The flop that records a lost bias_ok is cleared only by pd, which is one reason why pd must be high at power-up (doc/notes, reset of the logic by a low bias_ok from an unknown state).
 
 ## Calibration logic
 
