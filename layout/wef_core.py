@@ -374,7 +374,7 @@ def symmetric_row(name, pairs, centre, tie_model, flipped=()):
     """A row that is its own mirror image: ties at both ends, the pairs' left devices, the centre, the right devices mirrored.
 
     The pairs numbered in flipped have their left device mirrored and their right one not."""
-    tie = (tap(tie_model), {"b": "vss" if tie_model == "ptap1" else "vdd"}, False)
+    tie = (*tie_entry(tie_model), False)
     left = [(element, nets, number in flipped) for number, ((element, nets), _) in enumerate(pairs)]
     right = [(element, nets, number not in flipped) for number, (_, (element, nets)) in reversed(list(enumerate(pairs)))]
     middle = [(element, nets, False) for element, nets in centre]
@@ -400,18 +400,26 @@ def transistor(entry, prefix):
     return element, ({"b": "vss"} if tied else device_nets(entry, prefix))
 
 
+def tie_entry(model):
+    """A substrate tie (ptap1) on vss or a well tie (ntap1) on vdd."""
+    return tap(model), {"b": "vss" if model == "ptap1" else "vdd"}
+
+
 def centre_entry(entry, prefix):
     """A row's centre entry: a transistor, or a tie named by its model."""
-    if isinstance(entry, str):
-        return tap(entry), {"b": "vss" if entry == "ptap1" else "vdd"}
-    return transistor(entry, prefix)
+    return tie_entry(entry) if isinstance(entry, str) else transistor(entry, prefix)
+
+
+def pair_entries(pairs, prefix):
+    """The left and right transistors of each mirrored pair of a row."""
+    return [(transistor(left, prefix), transistor(right, prefix)) for left, right in pairs]
 
 
 def trackhold():
     """Track-and-hold: switch rows with the inp/inn and refp/refn gates paired about the axis, hold capacitors on top."""
-    nmos_pairs = [(transistor(left, "xhold"), transistor(right, "xhold")) for left, right in TRACKHOLD_NMOS_PAIRS]
+    nmos_pairs = pair_entries(TRACKHOLD_NMOS_PAIRS, "xhold")
     nmos_centre = [centre_entry(entry, "xhold") for entry in TRACKHOLD_NMOS_CENTRE]
-    pmos_pairs = [(transistor(left, "xhold"), transistor(right, "xhold")) for left, right in TRACKHOLD_PMOS_PAIRS]
+    pmos_pairs = pair_entries(TRACKHOLD_PMOS_PAIRS, "xhold")
     pmos_centre = [centre_entry(entry, "xhold") for entry in TRACKHOLD_PMOS_CENTRE]
     rows = {
         "switch_n": symmetric_row("trackhold_nmos", nmos_pairs, nmos_centre, "ptap1"),
@@ -432,7 +440,7 @@ def comparator():
     tie = (tap("ptap1"), {"b": "vss"}, False)
 
     def paired(name, pairs, centre, tie_model):
-        pairs = [(transistor(left, "xcompare"), transistor(right, "xcompare")) for left, right in pairs]
+        pairs = pair_entries(pairs, "xcompare")
         centre = [centre_entry(entry, "xcompare") for entry in centre]
         return symmetric_row(name, pairs, centre, tie_model)
 
