@@ -79,7 +79,7 @@ Every terminal outside the banks is brought to Metal2 by a via on the device. So
 
 Where both nets of a first-stage pair (lp and ln, xn and xp) cross the axis they take two adjacent levels with a vss shield track outside each, so each net sees the other and one shield. lp and ln cross in two channels and share one shield, with their order swapped from one channel to the other. The hold nodes lie between two shields in every channel. The second stage's pairs (setb and resetb, latch and latchb) get no shield, since the extra load slowed the latch at ss_cold more than their imbalance moves the trip point. Where they cross, they take two adjacent levels with an empty level outside each, so each net sees only its mate, and clks and the other pair stay a level away. A shielded level is kept clear over the whole span of its pair, and every shield runs to the vss spine. The spines of lp and ln are 1.5 um from the axis on their own bank's side, and other spines keep one free column from a latch, hold or NAND latch node's spine, three for a net without a mirror. A spine that passes bands 3 and 4 without a pin there (xn and xp on their way to the quad) keeps a column clear of those bands' pins.
 
-Ports are labelled on their Metal3 tracks with the schematic's names, in the top cell. clks is a port of the core that no device inside uses, and it is labelled on a short Metal3 track of its own below the bottom channel.
+Ports are labelled in the top cell with the schematic's names, each on the left end of its leftmost Metal3 track, the lowest channel's where tracks end alike, so a build places them the same way every time. clks is a port of the core that no device inside uses, and it is labelled on a short Metal3 track of its own below the bottom channel.
 
 Checks
 ------

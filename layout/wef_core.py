@@ -693,7 +693,9 @@ def route(bands):
 
     # tracks by the left-edge rule
     tracks, shields = {}, {}
-    for key in {(index, direction) for _, _, index, _, direction in pins}:
+    # channels in a fixed order, so the port labels, which take the first of a net's leftmost tracks, do not
+    # move with Python's string hashing from one build to the next
+    for key in sorted({(index, direction) for _, _, index, _, direction in pins}):
         spans = {}
         for net, x, index, y, direction in pins:
             if (index, direction) == key:
