@@ -18,7 +18,7 @@ wheelencoder-frontend is a hard macro in IHP SG13G2 that forms one count-track c
 
 ## Results
 
-The table gives the figures of the last full `.ci/run` whose rows were read, that of e99b903 on a clean clone (signoff run of signoff/frontend.toml and signoff/core.toml). Core SIGNOFF PASS; the frontend run had every row met or listed, and failed only because the pending row of function had nothing left under it, since function found no wrong sample at any corner. That row is removed, and the `.ci/run` of 5d15c69, 5e36f7d and e53a7cf were green with the same figures (frontend SIGNOFF OPEN with only listed rows failing, core SIGNOFF PASS). Every bench that holds the core takes it from its extracted layout, and the bias, TIA and clock generator are schematics. The offset bench drives the threshold pins through 10 kOhm and 10 pF each, the source for which the release delay is sized (doc/notes, threshold gates' drive lines and the REF hold nodes). Rows marked open are in signoff/pending with their reasons.
+The table gives the figures of the last full `.ci/run` whose rows were read, that of e99b903 on a clean clone (signoff run of signoff/frontend.toml and signoff/core.toml). Core SIGNOFF PASS; the frontend run had every row met or listed, and failed only because the pending row of function had nothing left under it, since function found no wrong sample at any corner. That row is removed, and the `.ci/run` of 5d15c69, 5e36f7d, e53a7cf and 5d08967 were green with the same figures (frontend SIGNOFF OPEN with only listed rows failing, core SIGNOFF PASS). Every bench that holds the core takes it from its extracted layout, and the bias, TIA and clock generator are schematics. The offset bench drives the threshold pins through 10 kOhm and 10 pF each, the source for which the release delay is sized (doc/notes, threshold gates' drive lines and the REF hold nodes). Rows marked open are in signoff/pending with their reasons.
 
 | Row | Worst figure | Limit | Worst at | Source | Status |
 |---|---|---|---|---|---|
@@ -71,8 +71,9 @@ Each `.ci/run` below ran on a clean clone on this machine (8 cores, nothing else
 | 5d15c69 | 44 min (2653 s) | 332 min | green: frontend SIGNOFF OPEN (only listed rows failing, every figure as in the run of e99b903), core SIGNOFF PASS (687 s) |
 | 5e36f7d | 50 min (2985 s) | 370 min | green: frontend SIGNOFF OPEN (only listed rows failing, every figure as in the run of e99b903), core SIGNOFF PASS (762 s); timed by bash's `time` around `bash .ci/run` |
 | e53a7cf | 56 min (3344 s) | 418 min | green: frontend SIGNOFF OPEN (only listed rows failing, every figure as in the run of e99b903), core SIGNOFF PASS (834 s); timed as for 5e36f7d |
+| 5d08967 | 57 min (3417 s) | 431 min | green: frontend SIGNOFF OPEN (only listed rows failing, every figure as in the run of e99b903), core SIGNOFF PASS (881 s); timed as for 5e36f7d |
 
-The runs of 74a069a and 0f025e2 were over the 45 minutes aimed at, though within the 120 minutes of a landing, and those of e99b903 and 5d15c69, with two more offset runs, were within them, while that of 5e36f7d, whose layout script gives the same extraction byte for byte, took 50 minutes and that of e53a7cf, which changed documents only, 56: the same simulations took 286, 332, 370 and 418 CPU minutes in the four runs, so the CI does not hold the 45 minutes. In the run of e99b903 the simulations were shorter one by one than in that of 74a069a: a wake run took 8 to 10 minutes against about 18 in the run of 74a069a, and the core's configuration, whose decks did not change, 598 s against 1270 to 1571 s. What made the same decks faster was not studied, so the 38 minutes are not a margin that a slower machine keeps. At 286 to 418 CPU minutes the CI would not end within 120 minutes on a machine of 2 cores, which allows 240. The CI is bound by CPU: the machine's 8 cores stay busy from the first wake runs to the faults. Summing the wall time of each simulation in the run folders of 74a069a (which overstates CPU where more than 8 processes shared the cores at the start), the offset bench took 187 minutes in 22 runs, wake 126 in 7, threshold_cm 41 in 3, the model bench 40 and the trim bench 30 (each with two workers), threshold_filter 22, kickback 20, powerdown 15 in one run, and the rest 35 together. The whole-channel runs that the locked rows call for (7 of wake, 22 of offset, 6 calibrations in the model bench and one power-down) are about two thirds of the CPU, and each simulates 1.3 to 3.5 us of the channel at about 20 timepoints a nanosecond, with device evaluation most of the cost. Raising the largest step from 100 ps to 400 ps in a 1 us window of the wake deck saved 11% of its CPU and was not adopted, since trip decks moved by up to 0.2 mV with a larger step. The former attempt of 68b69a2 to land failed after 6157 s, on a race of two layout builds in the faults' copies (doc/notes, layout builds that ran at once in the faults' copies).
+The runs of 74a069a and 0f025e2 were over the 45 minutes aimed at, though within the 120 minutes of a landing, and those of e99b903 and 5d15c69, with two more offset runs, were within them, while that of 5e36f7d, whose layout script gives the same extraction byte for byte, took 50 minutes that of e53a7cf, which changed documents only, 56, and that of 5d08967, whose layout differs only in where four port labels sit, 57: the same simulations took 286, 332, 370, 418 and 431 CPU minutes in the five runs, so the CI does not hold the 45 minutes. In the run of e99b903 the simulations were shorter one by one than in that of 74a069a: a wake run took 8 to 10 minutes against about 18 in the run of 74a069a, and the core's configuration, whose decks did not change, 598 s against 1270 to 1571 s. What made the same decks faster was not studied, so the 38 minutes are not a margin that a slower machine keeps. At 286 to 431 CPU minutes the CI would not end within 120 minutes on a machine of 2 cores, which allows 240. The CI is bound by CPU: the machine's 8 cores stay busy from the first wake runs to the faults. Summing the wall time of each simulation in the run folders of 74a069a (which overstates CPU where more than 8 processes shared the cores at the start), the offset bench took 187 minutes in 22 runs, wake 126 in 7, threshold_cm 41 in 3, the model bench 40 and the trim bench 30 (each with two workers), threshold_filter 22, kickback 20, powerdown 15 in one run, and the rest 35 together. The whole-channel runs that the locked rows call for (7 of wake, 22 of offset, 6 calibrations in the model bench and one power-down) are about two thirds of the CPU, and each simulates 1.3 to 3.5 us of the channel at about 20 timepoints a nanosecond, with device evaluation most of the cost. Raising the largest step from 100 ps to 400 ps in a 1 us window of the wake deck saved 11% of its CPU and was not adopted, since trip decks moved by up to 0.2 mV with a larger step. The former attempt of 68b69a2 to land failed after 6157 s, on a race of two layout builds in the faults' copies (doc/notes, layout builds that ran at once in the faults' copies).
 
 ## Ports
 
